@@ -1,0 +1,5 @@
+// Tap and row end, with no logic.
+module dp_tapend (
+    input CLK
+);
+endmodule
