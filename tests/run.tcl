@@ -1,0 +1,52 @@
+package require tcltest
+
+set here [file dirname [file normalize [info script]]]
+set ::root [file dirname $here]
+tcltest::configure -testdir $here -verbose {body error}
+
+# KNOWN MISSES
+# A test named in tests/misses may fail without failing the run.
+set misses {}
+set listed [file join $here misses]
+if {[file exists $listed]} {
+    set file [open $listed]
+    foreach line [split [read $file] \n] {
+        if {[regexp {^\s*(#|$)} $line]} continue
+        lappend misses [lindex $line 0]
+    }
+    close $file
+}
+
+# FAILURES BY NAME
+set ::failures {}
+set ::failed_before 0
+trace add execution tcltest::test leave [list apply {{command args} {
+    if {$::tcltest::numTests(Failed) > $::failed_before} {
+        lappend ::failures [lindex $command 1]
+    }
+    set ::failed_before $::tcltest::numTests(Failed)
+}}]
+
+foreach test [lsort [glob -directory $here *.test]] {
+    source $test
+}
+
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
+set unlisted {}
+foreach name $::failures {
+    if {$name in $misses} {
+        puts "listed miss: $name"
+    } else {
+        lappend unlisted $name
+    }
+}
+foreach name $misses {
+    if {$name ni $::failures} {
+        puts "listed miss passes now, so tests/misses must drop it: $name"
+        lappend unlisted $name
+    }
+}
+tcltest::cleanupTests 1
+puts "$passed passed, $failed failed"
+exit [expr {[llength $unlisted] > 0}]

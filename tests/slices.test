@@ -1,0 +1,106 @@
+package require tcltest
+namespace import tcltest::*
+source [file join $::root tests helpers.tcl]
+
+namespace eval slices {}
+source [file join $::root slices template.tcl]
+source [file join $::root slices draw.tcl]
+source [file join $::root slices assemble.tcl]
+
+# LEAST WIDTH
+
+test mos-nfet-narrow {an nfet one grid step under 0.42 um is refused} -body {
+    draw::mos nfet_01v8 MNX 0 0 0.415 0.15
+} -returnCodes error -result {draw: MNX (nfet_01v8) width 0.415 um is under the least width 0.42 um}
+
+test mos-pfet-narrow {a pfet one grid step under 0.42 um is refused} -body {
+    draw::mos pfet_01v8 MPX 0 0 0.415 0.15
+} -returnCodes error -match glob -result {*MPX (pfet_01v8) width 0.415 um is under the least width*}
+
+test mos-keeper-narrow {the hvt keeper under 0.42 um is refused} -body {
+    draw::mos pfet_01v8_hvt MPK 0 0 0.40 1.0
+} -returnCodes error -match glob -result {*MPK (pfet_01v8_hvt) width 0.40 um*}
+
+test mos-short {a length one grid step under 0.15 um is refused} -body {
+    draw::mos nfet_01v8 MNX 0 0 0.42 0.145
+} -returnCodes error -match glob -result {*length 0.145 um is under the least length 0.15 um}
+
+test mos-unknown {an unknown device kind is refused} -body {
+    draw::mos nfet_99v9 MNX 0 0 0.42 0.15
+} -returnCodes error -result {draw: unknown device nfet_99v9}
+
+# GRID
+
+test units-on-grid {a length on the 0.005 um grid converts exactly} -body {
+    list [draw::units 7.82] [draw::units 0.195] [draw::units 0.005]
+} -result {1564 39 1}
+
+test units-off-grid {half a grid step is refused} -body {
+    draw::units 0.1925
+} -returnCodes error -result {draw: 0.1925 um is off the 0.005 um grid}
+
+test template-on-grid {the template as written is on the grid} -body {
+    template::check
+} -result 1
+
+test template-off-grid {a template number half a step off the grid is named} -setup {
+    set saved $template::pitch
+    set template::pitch 7.8225
+} -body {
+    template::check
+} -cleanup {
+    set template::pitch $saved
+} -returnCodes error -result {template: pitch = 7.8225 is off the 0.005 um manufacturing grid}
+
+test template-garbled {a template number that is no number is named} -setup {
+    set saved $template::clk_y
+    set template::clk_y 1.53x
+} -body {
+    template::check
+} -cleanup {
+    set template::clk_y $saved
+} -returnCodes error -result {template: clk_y is not a number: 1.53x}
+
+test empty-rectangle {an empty rectangle is refused} -body {
+    draw::rect met1 1.0 0 1.0 0.26
+} -returnCodes error -match glob -result {draw: empty rectangle*}
+
+# ASSEMBLY GEOMETRY
+
+test merge-rails-upward {a rail and the rail above it merge into one} -body {
+    slices::merge_rows {{0.0 3.82 25.3 4.08} {0.0 4.08 25.3 4.34}}
+} -result {{0.0 3.82 25.3 4.34}}
+
+test merge-rails-downward {the same rails given the other way round merge alike} -body {
+    slices::merge_rows {{0.0 4.08 25.3 4.34} {0.0 3.82 25.3 4.08}}
+} -result {{0.0 3.82 25.3 4.34}}
+
+test merge-rails-apart {rails one grid step apart stay two} -body {
+    slices::merge_rows {{0.0 0.0 25.3 0.26} {0.0 0.265 25.3 0.5}}
+} -result {{0.0 0.0 25.3 0.26} {0.0 0.265 25.3 0.5}}
+
+test transform-flipped {a flipped pin lands mirrored in its row} -body {
+    slices::transform {3.31 0.835 3.59 1.205} 0.92 4.08 1
+} -result {4.23 6.955 4.51 7.325}
+
+# BUILD IN MAGIC
+
+test build-narrow-nfet {a slice drawn with a 0.41 um nfet stops the build and writes no cell} -body {
+    lassign [build_copy narrow_nfet "dp_tapend dp_and2" narrow_nfet.patch] status output files
+    list $status [build_error $output] $files
+} -result {1 {error: draw: MNB (nfet_01v8) width 0.41 um is under the least width 0.42 um} {}}
+
+test build-unknown-cell {an unknown slice name stops the build and writes no cell} -body {
+    lassign [build_copy unknown "dp_and2 dp_nand9"] status output files
+    list $status [build_error $output] $files
+} -result {1 {error: build: unknown cell dp_nand9 (known: dp_tapend dp_and2 dp_and2_tapped dp_and2_x3 dp_rows_vdd dp_rows_vss)} {}}
+
+test build-off-grid {a template number off the grid stops the build and writes no cell} -body {
+    lassign [build_copy off_grid "dp_tapend" off_grid_pitch.patch] status output files
+    list $status [build_error $output] $files
+} -result {1 {error: template: pitch = 7.8225 is off the 0.005 um manufacturing grid} {}}
+
+test build-no-list {a build with no list of cells stops and writes nothing} -body {
+    lassign [build_copy no_list -] status output files
+    list $status [string match "error: *DP_CELLS*" [build_error $output]] $files
+} -result {1 1 {}}
