@@ -41,8 +41,9 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
+# The test runner prints its own time, so that its count stays the last line.
 unit:
-	$(call timed,unit,tclsh tests/run.tcl)
+	@tclsh tests/run.tcl
 
 test: cells signoff pending unit
 

@@ -1,10 +1,3 @@
-# li1 bar joining two source or drain contacts of neighbouring devices
-proc slices::jumper {from to} {
-    lassign $from x1 y1
-    lassign $to . . x2
-    draw::rect li1 $x1 $y1 $x2 [expr {$y1 + 0.17}]
-}
-
 # ROWS AND ARRAYS
 
 proc slices::cell_width {cell} {

@@ -1,6 +1,3 @@
-# Run as: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc slices/build.tcl
-# with DP_CELLS naming the cells to build and DP_BUILD the output folder.
-
 namespace eval slices {
     variable here [file dirname [file normalize [info script]]]
     variable ports {}               ;# cell -> ports drawn in it

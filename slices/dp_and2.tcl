@@ -17,8 +17,8 @@ proc slices::dp_and2 {name} {
 
     # STACK
     draw::to_rail [dict get $foot left] VSS
-    slices::jumper [dict get $foot right] [dict get $mnb left]
-    slices::jumper [dict get $mnb right] [dict get $mna left]
+    draw::jumper [dict get $foot right] [dict get $mnb left]
+    draw::jumper [dict get $mnb right] [dict get $mna left]
 
     # DYNAMIC NODE, LOWER HALF
     lassign [dict get $mna right] x1 y1 x2 y2

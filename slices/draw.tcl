@@ -52,16 +52,14 @@ proc draw::boundary {width height} {
 }
 
 # The frame every slice shares: rails, n-well and the CLK line.
-proc draw::frame {width {clock 1}} {
+proc draw::frame {width} {
     set height $::template::height
     set rail $::template::rail_width
     rect met1 0 0 $width $rail
     rect met1 0 [expr {$height - $rail}] $width $height
     rect nwell 0 $::template::well_bottom $width $height
-    if {$clock} {
-        set half [expr {$::template::clk_width / 2.0}]
-        rect met1 0 [expr {$::template::clk_y - $half}] $width [expr {$::template::clk_y + $half}]
-    }
+    set half [expr {$::template::clk_width / 2.0}]
+    rect met1 0 [expr {$::template::clk_y - $half}] $width [expr {$::template::clk_y + $half}]
     boundary $width $height
 }
 
@@ -105,12 +103,6 @@ proc draw::pin_stack {name k j index direction} {
     port $name met2 [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
         [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}] $index $direction
     return [list $x $y]
-}
-
-# li1 to met1 contact, with a met1 pad of at least the least area
-proc draw::mcon_pad {x y {width 0.33} {height 0.29}} {
-    cut mcon $::template::mcon_size $x $y
-    centred met1 $width $height $x $y
 }
 
 # DEVICES
@@ -207,6 +199,13 @@ proc draw::to_rail {contact rail} {
     } else {
         rect li1 $x1 $y1 $x2 [expr {$y + 0.085}]
     }
+}
+
+# li1 bar joining two source or drain contacts of neighbouring devices
+proc draw::jumper {from to} {
+    lassign $from x1 y1
+    lassign $to . . x2
+    rect li1 $x1 $y1 $x2 [expr {$y1 + 0.17}]
 }
 
 # FINISH

@@ -1,5 +1,6 @@
 package require tcltest
 
+set started [clock seconds]
 set here [file dirname [file normalize [info script]]]
 set ::root [file dirname $here]
 tcltest::configure -testdir $here -verbose {body error}
@@ -48,5 +49,6 @@ foreach name $misses {
     }
 }
 tcltest::cleanupTests 1
+puts [format "stage unit: %.1f min" [expr {([clock seconds] - $started) / 60.0}]]
 puts "$passed passed, $failed failed"
 exit [expr {[llength $unlisted] > 0}]
