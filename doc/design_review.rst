@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan. Each finding below is a failing case they could show. A second reading of the plan added cases R2-1 to R2-3, and building the first slices added B1. The last column says which test or run covers the finding now, and which part will bring it when that part is not built yet.
+Each finding below is a failing case worked through the plan, with its severity, its fix and the test or run that covers it. DR1 to DR9 came before any design work, R2-1 to R2-3 from a second reading of the plan, and B1 from building the first slices. Where the covering part is not built yet, the last column names the part that brings it.
 
 .. list-table::
    :header-rows: 1
