@@ -18,7 +18,7 @@ The project needs these on the machine, with the sky130A PDK under `$PDK_ROOT`:
 | `signoff` | the project's sign-off |
 | tclsh with tcltest, make, patch | the unit tests and the build |
 
-.ci/run installs the Debian packages (tcl, tcllib, make, patch, gawk) and stops with an error if a machine tool is missing.
+.ci/run installs the Debian packages (tcl, make, patch, gawk) and stops with an error if a machine tool is missing.
 
 `signoff` judges what the build made: DRC in the kit's KLayout deck and Magic's full rules, LVS against the schematics in cells/, extraction, the LEFs, originality against the kit's cells, logic against the Verilog models at tt and ss, the specification rows and the committed LEFs against the rebuilt ones. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which `make test` prints.
 
