@@ -1,6 +1,6 @@
 # CI budget
 
-CI must end within 60 minutes on a 2-core machine. Every stage prints its own minutes, and the table keeps the figures from the last run we recorded: `.ci/run` on a clean clone of this commit, held to two cores with `taskset -c 0,1`, with an empty environment apart from PATH and PDK_ROOT.
+CI must end within 60 minutes on a 2-core machine. Every stage prints its own minutes, and the table keeps the figures from the last run we recorded: `.ci/run` on a clean clone of the commit that precedes this table (its build and tests are unchanged since), held to two cores with `taskset -c 0,1`, with an empty environment apart from PATH and PDK_ROOT.
 
 | stage | minutes |
 |---|---|
