@@ -35,6 +35,10 @@ foreach test [lsort [glob -directory $here *.test]] {
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 set unlisted {}
+if {$passed + $failed == 0} {
+    puts "no test ran"
+    lappend unlisted none
+}
 foreach name $::failures {
     if {$name in $misses} {
         puts "listed miss: $name"

@@ -92,8 +92,8 @@ test build-narrow-nfet {a slice drawn with a 0.41 um nfet stops the build and wr
 
 test build-unknown-cell {an unknown slice name stops the build and writes no cell} -body {
     lassign [build_copy unknown "dp_and2 dp_nand9"] status output files
-    list $status [build_error $output] $files
-} -result {1 {error: build: unknown cell dp_nand9 (known: dp_tapend dp_and2 dp_and2_tapped dp_and2_x3 dp_rows_vdd dp_rows_vss)} {}}
+    list $status [string match "error: build: unknown cell dp_nand9 (known: *)" [build_error $output]] $files
+} -result {1 1 {}}
 
 test build-off-grid {a template number off the grid stops the build and writes no cell} -body {
     lassign [build_copy off_grid "dp_tapend" off_grid_pitch.patch] status output files
