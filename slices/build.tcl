@@ -1,75 +1,69 @@
 namespace eval slices {
     variable here [file dirname [file normalize [info script]]]
     variable ports {}               ;# cell -> ports drawn in it
-    variable layouts {
-        dp_and2_tapped {{0 dp_tapend dp_and2 dp_tapend}}
-        dp_and2_x3     {{0 dp_tapend dp_and2 dp_and2 dp_and2 dp_tapend}}
-        dp_rows_vdd    {{0 dp_tapend dp_and2 dp_and2 dp_and2 dp_tapend}
-                        {1 dp_tapend dp_and2 dp_and2 dp_and2 dp_tapend}}
-        dp_rows_vss    {{1 dp_tapend dp_and2 dp_and2 dp_and2 dp_tapend}
-                        {0 dp_tapend dp_and2 dp_and2 dp_and2 dp_tapend}}
-    }
     variable slices {dp_tapend dp_and2}
 }
 
-foreach file {template.tcl draw.tcl assemble.tcl dp_tapend.tcl dp_and2.tcl} {
+foreach file {template.tcl draw.tcl dp_tapend.tcl dp_and2.tcl} {
     source [file join $::slices::here $file]
 }
 
-proc slices::known {} {
+proc slices::check_names {names} {
     variable slices
-    variable layouts
-    return [concat $slices [dict keys $layouts]]
-}
-
-# The cells a list needs, slices before the arrays made of them.
-proc slices::order {names} {
-    variable layouts
-    set needed {}
     foreach name $names {
-        if {$name ni [known]} {
-            error "build: unknown cell $name (known: [known])"
-        }
-        if {[dict exists $layouts $name]} {
-            foreach row [dict get $layouts $name] {
-                foreach cell [lrange $row 1 end] {
-                    if {$cell ni $needed} {
-                        lappend needed $cell
-                    }
-                }
-            }
+        if {$name ni $slices} {
+            error "build: unknown cell $name (known: $slices)"
         }
     }
-    foreach name $names {
-        if {$name ni $needed} {
-            lappend needed $name
-        }
-    }
-    return $needed
 }
 
 proc slices::build {name} {
-    variable layouts
     variable ports
     set ::draw::ports {}
-    if {[dict exists $layouts $name]} {
-        assemble $name [dict get $layouts $name]
-    } else {
-        set scratch ${name}_scratch
-        draw::new_cell $scratch
-        $name $name
-        draw::finish $scratch $name
-    }
+    set scratch ${name}_scratch
+    draw::new_cell $scratch
+    $name $name
+    draw::finish $scratch $name
     dict set ports $name $::draw::ports
 }
 
+# A length in Magic's internal units, written in um without trailing zeros
+proc slices::um {units} {
+    set value [expr {$units / double($::draw::scale)}]
+    return [regsub {\.?0+$} [format %.3f $value] {}]
+}
+
+# The assembly outside Magic reads the ports from this file, one line each in
+# port index order: name, layer, rectangle in um, direction and use.
+proc slices::write_ports {name file} {
+    variable ports
+
+    # In batch mode the port command needs a box, even to look up an index.
+    magic::box values 0 0 0 0
+    set lines {}
+    foreach port [dict get $ports $name] {
+        lassign $port label layer rectangle direction use
+        set numbers {}
+        foreach value $rectangle {
+            lappend numbers [um [draw::units $value]]
+        }
+        lappend lines [list [magic::port $label index] "$label $layer [join $numbers] $direction $use"]
+    }
+    set channel [open $file w]
+    foreach line [lsort -integer -index 0 $lines] {
+        puts $channel [lindex $line 1]
+    }
+    close $channel
+}
+
 proc slices::write {name folder} {
-    foreach kind {mag gds lef} {
+    foreach kind {mag gds lef ports} {
         file mkdir [file join $folder $kind]
     }
     magic::load $name
     magic::gds write [file join $folder gds $name]
     magic::lef write [file join $folder lef $name] -pinonly
+    write_ports $name [file join $folder ports $name.ports]
     set here [pwd]
     cd [file join $folder mag]
     magic::save $name
@@ -80,8 +74,8 @@ proc slices::main {} {
     set names $::env(DP_CELLS)
     set folder $::env(DP_BUILD)
     template::check
-    set order [order $names]
-    foreach name $order {
+    check_names $names
+    foreach name $names {
         build $name
     }
     foreach name $names {

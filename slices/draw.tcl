@@ -68,7 +68,7 @@ proc draw::frame {width} {
 # The label covers exactly the pin shape, so that lef write -pinonly gives that shape.
 proc draw::port {name layer x1 y1 x2 y2 index direction {use signal}} {
     box $x1 $y1 $x2 $y2
-    magic::label $name FreeSans 0 0 0 0 c $layer
+    magic::label $name FreeSans 20 0 0 0 c $layer
     magic::select area label
     magic::port make $index
     magic::port class $direction
@@ -91,10 +91,10 @@ proc draw::clock_port {width index} {
 }
 
 # Signal pin: li1 up through mcon, met1 and via1 to a met2 pad centred on
-# met2 track k and met3 track j.
-proc draw::pin_stack {name k j index direction} {
+# met2 track k in the pin row.
+proc draw::pin_stack {name k index direction} {
     set x [::template::met2_track $k]
-    set y [::template::met3_track $j]
+    set y $::template::pin_y
     cut mcon $::template::mcon_size $x $y
     centred met1 {*}$::template::pad_met1 $x $y
     cut via1 $::template::via1_size $x $y
@@ -110,9 +110,11 @@ proc draw::pin_stack {name k j index direction} {
 # Places one of Magic's sky130 generator cells with its origin at (x, y) and
 # returns the absolute rectangles of its diffusion, contacts and gate pad.
 # nfets get the gate contact on top and pfets at the bottom, so that both face
-# the CLK line. The generator draws 0.42 um for anything narrower and only
-# prints a message, so a narrower width is refused here.
-proc draw::mos {kind name x y w l} {
+# the CLK line. A pfet placed with gate_contact 0 has no pad, and its gate is
+# returned as the poly stripe, whose ends stand 0.13 um past the diffusion.
+# The generator draws 0.42 um for anything narrower and only prints a
+# message, so a narrower width is refused here.
+proc draw::mos {kind name x y w l {gate_contact 1}} {
     switch -- $kind {
         nfet_01v8 { set offset 0.0;  set nmos 1 }
         pfet_01v8 - pfet_01v8_hvt { set offset 0.18; set nmos 0 }
@@ -124,12 +126,17 @@ proc draw::mos {kind name x y w l} {
     if {$l < $::template::lmin - 1e-9} {
         error "draw: $name ($kind) length $l um is under the least length $::template::lmin um"
     }
+    if {$nmos && !$gate_contact} {
+        error "draw: $name ($kind) must have its gate contact"
+    }
     units $x
     units $y
     units $w
     units $l
 
-    if {$nmos} {
+    if {!$gate_contact} {
+        set contacts {topc 0 botc 0}
+    } elseif {$nmos} {
         set contacts {topc 1 botc 0}
     } else {
         set contacts {topc 0 botc 1}
@@ -144,20 +151,24 @@ proc draw::mos {kind name x y w l} {
     set centre [expr {($gate_x1 + $gate_x2) / 2.0}]
     set half [expr {max($l / 2.0, 0.165)}]
     if {$nmos} {
-        set diff [list $left [expr {$y + 0.13}] [expr {$left + 0.58 + $l}] [expr {$y + 0.13 + $w}]]
-        set cy1 [expr {$y + 0.11}]
-        set cy2 [expr {$y + 0.15 + $w}]
+        set bottom [expr {$y + 0.13}]
         set gy1 [expr {$y + $w + 0.32}]
         set gy2 [expr {$y + $w + 0.49}]
-    } else {
-        set diff [list $left [expr {$y + 0.5}] [expr {$left + 0.58 + $l}] [expr {$y + 0.5 + $w}]]
-        set cy1 [expr {$y + 0.48}]
-        set cy2 [expr {$y + 0.52 + $w}]
+    } elseif {$gate_contact} {
+        set bottom [expr {$y + 0.5}]
         set gy1 [expr {$y + 0.095}]
         set gy2 [expr {$y + 0.265}]
+    } else {
+        set bottom [expr {$y + 0.31}]
+        set half [expr {$l / 2.0}]
+        set gy1 [expr {$bottom - 0.13}]
+        set gy2 [expr {$bottom + $w + 0.13}]
     }
+    set top [expr {$bottom + $w}]
+    set cy1 [expr {$bottom - 0.02}]
+    set cy2 [expr {$top + 0.02}]
     return [dict create \
-        diff $diff \
+        diff [list $left $bottom [expr {$left + 0.58 + $l}] $top] \
         left [list [expr {$left + 0.06}] $cy1 [expr {$left + 0.23}] $cy2] \
         right [list [expr {$left + 0.35 + $l}] $cy1 [expr {$left + 0.52 + $l}] $cy2] \
         gate [list [expr {$centre - $half}] $gy1 [expr {$centre + $half}] $gy2] \
@@ -210,7 +221,9 @@ proc draw::jumper {from to} {
 
 # FINISH
 
-# Flattens the placed generator cells into NAME, so that every view is one cell.
+# Flattens the placed generator cells into NAME, so that every view is one
+# cell. A generator draws its own n-well around each pfet, which reaches below
+# the frame's well where a pfet sits low, so n-well under the frame's is erased.
 proc draw::finish {scratch name} {
     magic::load $scratch
     magic::select top cell
@@ -224,4 +237,7 @@ proc draw::finish {scratch name} {
         magic::property FIXED_BBOX $bbox
     }
     magic::cellname delete $scratch
+    lassign $bbox x1 y1 x2 y2
+    magic::box values $x1 $y1 $x2 [units $::template::well_bottom]
+    magic::erase nwell
 }

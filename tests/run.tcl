@@ -34,6 +34,43 @@ foreach test [lsort [glob -directory $here *.test]] {
 
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
+
+# PYTHON TESTS
+# tests/run.py prints one line for each test and then the number it ran. A run
+# that cannot start, crashes or prints anything else fails as a whole.
+proc python_interpreter {} {
+    foreach name {PYTHON PYTHON_EXE} {
+        if {[info exists ::env($name)] && $::env($name) ne ""} {
+            return $::env($name)
+        }
+    }
+    return python3
+}
+
+set python [python_interpreter]
+set python_passed 0
+set python_failed {}
+set python_ran -1
+set status [catch {exec $python [file join $here run.py] 2>@stderr} output]
+foreach line [split $output \n] {
+    if {[regexp {^passed (\S+)$} $line -> name]} {
+        incr python_passed
+    } elseif {[regexp {^failed (\S+)$} $line -> name]} {
+        lappend python_failed $name
+    } elseif {[regexp {^ran (\d+)$} $line -> count]} {
+        set python_ran $count
+    } elseif {$line ne ""} {
+        set status 1
+    }
+}
+if {$status || $python_ran != $python_passed + [llength $python_failed]} {
+    puts "the Python tests did not run through with $python: [lindex [split $output \n] end]"
+    lappend python_failed python
+}
+incr passed $python_passed
+incr failed [llength $python_failed]
+lappend ::failures {*}$python_failed
+
 set unlisted {}
 if {$passed + $failed == 0} {
     puts "no test ran"

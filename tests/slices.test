@@ -5,7 +5,6 @@ source [file join $::root tests helpers.tcl]
 namespace eval slices {}
 source [file join $::root slices template.tcl]
 source [file join $::root slices draw.tcl]
-source [file join $::root slices assemble.tcl]
 
 # LEAST WIDTH
 
@@ -65,24 +64,6 @@ test empty-rectangle {an empty rectangle is refused} -body {
     draw::rect met1 1.0 0 1.0 0.26
 } -returnCodes error -match glob -result {draw: empty rectangle*}
 
-# ASSEMBLY GEOMETRY
-
-test merge-rails-upward {a rail and the rail above it merge into one} -body {
-    slices::merge_rows {{0.0 3.82 25.3 4.08} {0.0 4.08 25.3 4.34}}
-} -result {{0.0 3.82 25.3 4.34}}
-
-test merge-rails-downward {the same rails given the other way round merge alike} -body {
-    slices::merge_rows {{0.0 4.08 25.3 4.34} {0.0 3.82 25.3 4.08}}
-} -result {{0.0 3.82 25.3 4.34}}
-
-test merge-rails-apart {rails one grid step apart stay two} -body {
-    slices::merge_rows {{0.0 0.0 25.3 0.26} {0.0 0.265 25.3 0.5}}
-} -result {{0.0 0.0 25.3 0.26} {0.0 0.265 25.3 0.5}}
-
-test transform-flipped {a flipped pin lands mirrored in its row} -body {
-    slices::transform {3.31 0.835 3.59 1.205} 0.92 4.08 1
-} -result {4.23 6.955 4.51 7.325}
-
 # BUILD IN MAGIC
 
 test build-narrow-nfet {a slice drawn with a 0.41 um nfet stops the build and writes no cell} -body {
@@ -104,3 +85,28 @@ test build-no-list {a build with no list of cells stops and writes nothing} -bod
     lassign [build_copy no_list -] status output files
     list $status [string match "error: *DP_CELLS*" [build_error $output]] $files
 } -result {1 1 {}}
+
+test build-port-file {a slice's port file lists its ports in index order with direction and use} -body {
+    lassign [build_copy ports dp_tapend] status output files
+    set channel [open [file join $::root build tests ports out ports dp_tapend.ports]]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    list $status [lmap line $lines {
+        list [lindex $line 0] [lindex $line 1] [llength $line] {*}[lrange $line 6 7]
+    }]
+} -result {0 {{CLK met1 8 input clock} {VDD met1 8 inout power} {VSS met1 8 inout ground}}}
+
+test build-height-off-rows {an H one grid step off four met3 tracks stops the build and writes no cell} -body {
+    lassign [build_copy height_off_rows "dp_tapend dp_and2" height_off_rows.patch] status output files
+    list $status [build_error $output] $files
+} -result {1 {error: template: height = 2.725 is not a whole multiple of 0.68 um} {}}
+
+test build-clk-off-track {a CLK line one grid step off its met1 track stops the build and writes no cell} -body {
+    lassign [build_copy clk_off_track "dp_tapend dp_and2" clk_off_track.patch] status output files
+    list $status [build_error $output] $files
+} -result {1 {error: template: clk_y = 1.535 is off the met1 tracks (0.17 + k x 0.34 um)} {}}
+
+test build-pin-off-track {a pin row one grid step off its met3 track stops the build and writes no cell} -body {
+    lassign [build_copy pin_off_track "dp_tapend dp_and2" pin_off_track.patch] status output files
+    list $status [build_error $output] $files
+} -result {1 {error: template: pin_y = 1.025 is off the met3 tracks (0.34 + k x 0.68 um)} {}}

@@ -1,0 +1,250 @@
+import contextlib
+import io
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "slices" / "assemble.py"
+FRAME = CASES / "frame.tcl"
+sys.path.insert(0, str(ROOT / "slices"))
+
+import assemble  # noqa: E402
+
+# Stand-ins for the slices, drawn in the 2.72 um frame of tests/cases/frame.tcl
+SLICES = {
+    "dp_tapend": (0.92, [
+        "CLK met1 0 1.39 0.92 1.67 input clock",
+        "VDD met1 0 2.46 0.92 2.72 inout power",
+        "VSS met1 0 0 0.92 0.26 inout ground",
+    ]),
+    "dp_and2": (7.82, [
+        "A met2 3.31 0.835 3.59 1.205 input signal",
+        "B met2 1.93 0.835 2.21 1.205 input signal",
+        "CLK met1 0 1.39 7.82 1.67 input clock",
+        "Y met2 5.15 0.835 5.43 1.205 output signal",
+        "VDD met1 0 2.46 7.82 2.72 inout power",
+        "VSS met1 0 0 7.82 0.26 inout ground",
+    ]),
+}
+HEIGHT = 2.72
+NWELL = (64, 20)
+TOP_LAYERS = {(69, 20), (68, 44), (68, 5), (69, 5), (68, 16), (69, 16), (235, 4)}
+
+
+def draw_slices(build, boundary=True, leave_out=()):
+    for kind in ("gds", "ports"):
+        (build / kind).mkdir(parents=True, exist_ok=True)
+    for name, (width, ports) in SLICES.items():
+        (build / "ports" / f"{name}.ports").write_text("\n".join(ports) + "\n")
+        if name in leave_out:
+            continue
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = layout.create_cell(name)
+        if boundary:
+            cell.shapes(layout.layer(235, 4)).insert(db.DBox(0, 0, width, HEIGHT))
+        cell.shapes(layout.layer(*NWELL)).insert(db.DBox(0, HEIGHT / 2, width, HEIGHT))
+        for line in ports:
+            label, layer, *rectangle = line.split()[:6]
+            box = db.DBox(*map(float, rectangle))
+            cell.shapes(layout.layer(*assemble.METAL[layer])).insert(box)
+            cell.shapes(layout.layer(*assemble.PIN[layer])).insert(box)
+            cell.shapes(layout.layer(*assemble.LABEL[layer])).insert(
+                db.DText(label, db.DTrans(box.center().x, box.center().y)))
+        layout.write(str(build / "gds" / f"{name}.gds"))
+
+
+def run_script(*arguments):
+    return subprocess.run([sys.executable, str(SCRIPT), *arguments],
+                          capture_output=True, text=True, timeout=60)
+
+
+def written(build):
+    return sorted(path.name for path in build.rglob("*") if path.stem not in SLICES and path.is_file())
+
+
+def read_layout(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout
+
+
+# GEOMETRY, IN NM
+
+class Geometry(unittest.TestCase):
+    def test_merge_rails_upward(self):
+        rails = [(0, 2460, 25300, 2720), (0, 2720, 25300, 2980)]
+        self.assertEqual(assemble.merge_rows(rails), [(0, 2460, 25300, 2980)])
+
+    def test_merge_rails_downward(self):
+        rails = [(0, 2720, 25300, 2980), (0, 2460, 25300, 2720)]
+        self.assertEqual(assemble.merge_rows(rails), [(0, 2460, 25300, 2980)])
+
+    def test_merge_rails_apart(self):
+        rails = [(0, 0, 25300, 260), (0, 265, 25300, 500)]
+        self.assertEqual(assemble.merge_rows(rails), rails)
+
+    def test_transform_flipped(self):
+        moved = assemble.transform((3310, 835, 3590, 1205), 920, 2720, True, 2720)
+        self.assertEqual(moved, (4230, 4235, 4510, 4605))
+
+
+# TEMPLATE
+
+class Template(unittest.TestCase):
+    def test_project_template_reads(self):
+        numbers = assemble.read_template(ROOT / "slices" / "template.tcl")
+        units = assemble.template_units(numbers, 0.001)
+        self.assertEqual(set(units), set(assemble.TEMPLATE_NUMBERS))
+
+    def test_missing_number(self):
+        with self.assertRaisesRegex(assemble.AssemblyError, "template: via1_cut is missing"):
+            assemble.template_units({"grid": 0.005, "height": 2.72, "met2_offset": 0.23,
+                                     "met2_pitch": 0.46, "strap_width": 0.32}, 0.001)
+
+
+# BAD INPUT
+
+class BadInput(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.build = Path(self.folder.name)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def assert_refused(self, result, message):
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stderr.splitlines(), [result.stderr.strip()])
+        self.assertRegex(result.stderr, "^error: " + message)
+        self.assertEqual(written(self.build), [])
+
+    def test_unknown_array(self):
+        draw_slices(self.build)
+        result = run_script("--build", str(self.build), "--template", str(FRAME), "dp_and2_x3", "dp_nand9_x3")
+        self.assert_refused(result, r"assemble: unknown array dp_nand9_x3 \(known: dp_and2_tapped ")
+
+    def test_unknown_slice(self):
+        draw_slices(self.build)
+        layouts = dict(assemble.LAYOUTS, dp_nand9_x3=[(False, ["dp_tapend", "dp_nand9", "dp_tapend"])])
+        stderr = io.StringIO()
+        with contextlib.redirect_stderr(stderr):
+            status = assemble.main(["--build", str(self.build), "--template", str(FRAME),
+                                    "dp_and2_x3", "dp_nand9_x3"], layouts)
+        self.assertEqual(status, 1)
+        self.assertRegex(stderr.getvalue(), "^error: assemble: dp_nand9_x3 holds dp_nand9, which is no slice")
+        self.assertEqual(written(self.build), [])
+
+    def test_missing_slice_layout(self):
+        draw_slices(self.build, leave_out=["dp_and2"])
+        result = run_script("--build", str(self.build), "--template", str(FRAME), "dp_and2_x3")
+        self.assert_refused(result, "no slice layout .*dp_and2.gds")
+
+    def test_slice_without_boundary(self):
+        draw_slices(self.build, boundary=False)
+        result = run_script("--build", str(self.build), "--template", str(FRAME), "dp_and2_x3")
+        self.assert_refused(result, r"dp_\w+ has no boundary \(235/4\)")
+
+    def test_garbled_template(self):
+        draw_slices(self.build)
+        result = run_script("--build", str(self.build), "--template", str(CASES / "garbled_frame.tcl"),
+                            "dp_and2_x3")
+        self.assert_refused(result, "template: strap_width is not a number: 0.32x")
+
+
+# ASSEMBLED ARRAYS
+
+class Arrays(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.TemporaryDirectory()
+        cls.build = Path(cls.folder.name)
+        draw_slices(cls.build)
+        status = assemble.main(["--build", str(cls.build), "--template", str(FRAME), *assemble.LAYOUTS])
+        if status != 0:
+            raise RuntimeError("the arrays were not assembled")
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def top_cell(self, name):
+        layout = read_layout(self.build / "gds" / f"{name}.gds")
+        return layout, layout.cell(name)
+
+    def top_shapes(self, name, layer):
+        """The boxes or texts of one layer of the top cell, copied out of the layout."""
+        layout, top = self.top_cell(name)
+        index = layout.find_layer(*layer)
+        if index is None:
+            return []
+        return [shape.text if shape.is_text() else shape.box for shape in top.shapes(index).each()]
+
+    def ports(self, name):
+        return [line.split() for line in (self.build / "ports" / f"{name}.ports").read_text().splitlines()]
+
+    def test_instances_not_flattened(self):
+        layout, top = self.top_cell("dp_rows_vdd")
+        cells = sorted(cell.name for cell in layout.each_cell())
+        self.assertEqual(cells, ["dp_and2", "dp_rows_vdd", "dp_tapend"])
+        placed = sorted((layout.cell(item.cell_index).name, item.trans.is_mirror(), item.trans.disp.y)
+                        for item in top.each_inst())
+        row = [("dp_tapend", 2), ("dp_and2", 3)]
+        expected = [(cell, False, 0) for cell, count in row for _ in range(count)]
+        expected += [(cell, True, 5440) for cell, count in row for _ in range(count)]
+        self.assertEqual(placed, sorted(expected))
+        layers = {(layout.get_info(i).layer, layout.get_info(i).datatype)
+                  for i in layout.layer_indexes() if not top.shapes(i).is_empty()}
+        self.assertLessEqual(layers, TOP_LAYERS)
+        nwell = layout.find_layer(*NWELL)
+        self.assertFalse(layout.cell("dp_and2").shapes(nwell).is_empty())
+
+    def test_straps_in_top_cell(self):
+        straps = sorted(str(box) for box in self.top_shapes("dp_rows_vss", (69, 20)))
+        self.assertEqual(straps, ["(24450,0;24770,5440)", "(530,0;850,5440)", "(70,0;390,5440)"])
+        cuts = sorted((box.center().x, box.center().y, box.width())
+                      for box in self.top_shapes("dp_rows_vss", (68, 44)))
+        self.assertEqual(cuts, [(230, 130, 150), (230, 5310, 150), (690, 2720, 150),
+                                (24610, 1190, 150), (24610, 4250, 150)])
+
+    def test_one_row_has_no_strap(self):
+        self.assertEqual(self.top_shapes("dp_and2_x3", (69, 20)), [])
+        self.assertEqual(self.top_shapes("dp_and2_x3", (68, 44)), [])
+
+    def test_labels_in_top_cell(self):
+        texts = self.top_shapes("dp_rows_vss", (68, 5)) + self.top_shapes("dp_rows_vss", (69, 5))
+        signals = [f"{name}{bit}" for name in "ABY" for bit in range(6)]
+        shared = ["CLK", "CLK", "VDD", "VDD", "VSS"]
+        self.assertEqual(sorted(text.string for text in texts), sorted(signals + shared))
+        self.assertTrue(all(text.size > 0 for text in texts))
+        pins = sorted(str(box) for box in self.top_shapes("dp_rows_vss", (68, 16)))
+        self.assertEqual(pins, ["(0,0;25300,260)", "(0,1050;25300,1330)", "(0,2460;25300,2980)",
+                                "(0,4110;25300,4390)", "(0,5180;25300,5440)"])
+
+    def test_port_order_as_schematic(self):
+        for name in assemble.LAYOUTS:
+            with self.subTest(array=name):
+                order = list(dict.fromkeys(fields[0] for fields in self.ports(name)))
+                subcircuit = next(line for line in (ROOT / "cells" / f"{name}.spice").read_text().splitlines()
+                                  if line.startswith(f".subckt {name} "))
+                self.assertEqual(order, subcircuit.split()[2:])
+
+    def test_one_bit_keeps_slice_ports(self):
+        self.assertEqual([" ".join(fields) for fields in self.ports("dp_and2_tapped")], [
+            "A met2 4.23 0.835 4.51 1.205 input signal",
+            "B met2 2.85 0.835 3.13 1.205 input signal",
+            "CLK met1 0 1.39 9.66 1.67 input clock",
+            "Y met2 6.07 0.835 6.35 1.205 output signal",
+            "VDD met1 0 2.46 9.66 2.72 inout power",
+            "VSS met1 0 0 9.66 0.26 inout ground",
+        ])
+
+
+if __name__ == "__main__":
+    unittest.main()
