@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding below is a failing case worked through the plan, with its severity, its fix and the test or run that covers it. DR1 to DR9 came before any design work, R2-1 to R2-3 from a second reading of the plan, and B1 from building the first slices. Where the covering part is not built yet, the last column names the part that brings it.
+Each finding below is a failing case worked through the plan, with its severity, its fix and the test or run that covers it. DR1 to DR9 came before any design work, R2-1 to R2-3 from a second reading of the plan, B1 from building the first slices, and DR10 to DR13 from the review of the frame change to H = 2.72 um. Where the covering part is not built yet, the last column names the part that brings it.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +50,7 @@ Each finding below is a failing case worked through the plan, with its severity,
    * - DR8
      - At 7.82 x 4.08 um with a separate generator cell for every device, dp_or8 and dp_xor2 do not fit.
      - high
-     - H = 4.08 um and the keeper length 1.00 um are fixed from device plans of all ten slices, with diffusion shared between devices on a common node.
+     - H and the keeper length 1.00 um are fixed from device plans of all ten slices, with diffusion shared between devices on a common node. H was first 4.08 um and is now 2.72 um (DR10).
      - doc/template.md holds the device plan. DRC of dp_or8 and dp_xor2 comes with release 3.
    * - DR9
      - dp_tapend had no CLK line, so the first tapend after the driver cut every bit off the clock.
@@ -66,7 +66,7 @@ Each finding below is a failing case worked through the plan, with its severity,
      - A VSS rail joined to the other only through taps and the substrate passes the split-net check, because Magic's extraction puts every p-tap on the one substrate node.
      - high
      - Split nets are found from connectivity through routing metal and cuts only, leaving out diffusion, wells and substrate (doc/bola.md).
-     - The case holds. Run: ``signoff run signoff/blocks.toml --only lvs`` on a copy with the VSS strap left out of dp_rows_vdd passes LVS (42 devices and 21 ports match). The same run with the VDD strap left out fails on dp_rows_vss, whose n-wells are apart. Bola's case comes with release 2 (``bola:case:substrate_join``).
+     - The case holds. Run: ``signoff run signoff/blocks.toml --only lvs`` on a copy of this commit whose assembly leaves the VSS strap out passes LVS of dp_rows_vdd and dp_rows_vss (42 devices and 21 ports match). The same run with the VDD strap left out fails on dp_rows_vss, whose n-wells are apart. Bola's case comes with release 2 (``bola:case:substrate_join``).
    * - R2-3
      - The wells check stays clean when one tap of several is removed from a row, because the merged n-well and the substrate still hold other taps, although devices are then up to about 23 um from a tap.
      - medium
@@ -77,3 +77,23 @@ Each finding below is a failing case worked through the plan, with its severity,
      - high
      - Rail mcons sit 0.18 um from the edge, so each is 0.095 um clear of it, and the met1 rail is widened locally to 0.295 um around each one to enclose it. The rail stays 0.26 um wide elsewhere.
      - Run: ``signoff run signoff/blocks.toml`` on this commit, DRC of dp_rows_vdd and dp_rows_vss.
+   * - DR10
+     - At H = 4.08 um dp_and2 is 31.9 um², 4.25 times a21o_1, with its nfet line 4.8 of 7.22 um long and 0.87 um between the two rows of gate pads holding only the CLK line. P cannot shrink, so every later slice would carry the waste.
+     - high
+     - H = 2.72 um. The CLK line passes over the pfet gate pads, the MPP gate contact sits inside it, and the MPI gate runs down in poly into the MNI pad (doc/template.md).
+     - Run: ``signoff run signoff/slices.toml`` on this commit, where dp_and2_tapped passes drc and lvs and the goal and2_area_vs_a21o_1 reads 2.83 (doc/area.md). ``signoff run signoff/blocks.toml``, DRC and LVS of dp_and2_x3, dp_rows_vdd and dp_rows_vss.
+   * - DR11
+     - Two dp_tapend placed from their own GDS and mirrored about a shared rail put their tap implants 0.36 um apart, under the 0.38 um of nsdm.1 and psdm.1. Flattened arrays pass, and so do hierarchical ones written by Magic, because its GDS writer fills the gap in the parent cell.
+     - high
+     - nsdm, psdm and hvtp stay 0.19 um inside every edge of every slice: diffusion 0.315 um from each side edge, pfet diffusion no higher than 2.405 um, tap centres 0.52 um from the top and bottom edges. dp_tapend keeps 0.92 um with a 0.25 x 0.41 um tap. The arrays are assembled by slices/assemble.py from the slices' own GDS files as instances, with straps and labels in the array's top cell.
+     - Run: ``signoff run signoff/blocks.toml`` on this commit, DRC of dp_and2_x3, dp_rows_vdd and dp_rows_vss, each holding the slices as instances. dp_rows_vdd and dp_rows_vss are the rows mirrored about both rails. Test: the assembled array's top cell holds instances and no slice shapes.
+   * - DR12
+     - dp_clkdrv re-fingered as a generator cell of nf 10 does not fit 2.72 um. The generator contacts every finger top and bottom, its pad poly reaches 0.485 um past the diffusion and its n-well 0.50 um, and the nfet stage crosses the n-well limit.
+     - high
+     - Chains of one-finger devices with the generator's contacts off and pads drawn by the slice, nfet and pfet fingers on the same x with joined poly, or a driver two rows tall (doc/template.md).
+     - Not built yet. DRC and LVS of dp_clkdrv_tapped and the spec row clkdrv_slew come with issue 4.
+   * - DR13
+     - A two-row dp_xor2 in one-row arrays: the n-well band cuts the upper half's p-region off from every p-tap, leaving 3.74 to 4.08 um of the middle bit out of reach of LU.2, and no array puts a flipped one-row slice beside the upper half.
+     - medium
+     - dp_xor2 starts on an unflipped row. Its arrays are two rows tall with dp_tapend and a dp_tapend flipped about VDD in every tap column, and dp_pairs places flipped one-row slices beside its upper half (doc/template.md).
+     - Not built yet. DRC (LU.2) of dp_xor2_x3 and dp_pairs comes with release 3, and Bola's wells check with release 2.

@@ -1,8 +1,10 @@
 # Slice template
 
-Every slice of the dp library is drawn in the same frame. A one-bit slice is one bit pitch P = 7.82 um wide and H = 4.08 um tall. The nfet row fills the lower half, and the pfet row sits in the n-well that covers the upper half. Gate contacts in both rows face the CLK line, which runs through the middle of every slice. VSS runs along the bottom edge and VDD along the top, so rows stack upward with every second row flipped about x and neighbouring rows sharing a rail.
+Every slice of the dp library is drawn in the same frame. A one-bit slice is one bit pitch P = 7.82 um wide and H = 2.72 um tall. The nfet row sits in the lower half and the pfet row in the n-well that covers the upper half. Gate contacts in both rows face the middle, where the CLK line runs over the pfet gate pads. VSS runs along the bottom edge and VDD along the top, so rows stack upward with every second row flipped about x and neighbouring rows sharing a rail.
 
-A row is dp_clkdrv, dp_tapend, then groups of at most three bits, each closed by a dp_tapend. Every generator reads the numbers below from slices/template.tcl, which stops on any number that is off the 0.005 um manufacturing grid.
+A row is dp_clkdrv, dp_tapend, then groups of at most three bits, each closed by a dp_tapend. Every generator reads the numbers below from slices/template.tcl, which stops before anything is drawn if a number is off the 0.005 um manufacturing grid, if H is not a whole multiple of 0.68 um, if the CLK centre is off the met1 tracks or if the pin row is off the met3 tracks.
+
+The first frame was 4.08 um tall and left most of dp_and2 empty. We cut it to 2.72 um, so a one-bit slice is 21.3 um² instead of 31.9 um², and P stays 7.82 um.
 
 ## Frame
 
@@ -10,43 +12,70 @@ Tracks are those of sky130_fd_sc_hd, counted from the slice's lower left corner:
 
 | quantity | value | reason |
 |---|---|---|
-| bit pitch P | 7.82 um | 23 met1 tracks of 0.34 um and 17 met2 tracks of 0.46 um, so the met2 pins of every bit fall on the block's met2 tracks |
-| slice height H | 4.08 um | 12 x 0.34 and 6 x 0.68, so a row flipped about x keeps its met1 and met3 tracks (a pin on met3 track y = 1.02 lands on 7.14 = 0.34 + 10 x 0.68 in the flipped row above) |
-| rails | met1, 0.26 um inside each edge | the met1 landing of M1M2_PR (0.32 x 0.26) fits on a rail. Flipped rows share a 0.52 um rail |
-| rail mcon | centre 0.18 um from the edge | mirrored rows put two rail mcons face to face, and 2 x 0.095 um of clearance gives the 0.19 um mcon spacing. The rail is widened to 0.295 um over 0.29 um around each one to enclose it |
-| n-well | y = 2.04 (H/2) to the top edge, full width | wells merge across bits and across rows that share VDD |
-| CLK line | met1, 0.28 um wide, centred on y = 1.53 (met1 track 4) | abuts end to end through every slice of a row, and a via1 fits on it |
-| signal pin | met2 pad 0.28 x 0.37 um centred on a met2 and a met3 track | the pad is the met2 landing of M2M3_PR, so a via2 fits on every pin |
+| bit pitch P | 7.82 um | 23 met1 tracks and 17 met2 tracks, so the met2 pins of every bit fall on the block's met2 tracks |
+| slice height H | 2.72 um | 8 x 0.34 and 4 x 0.68, so a row flipped about a rail keeps its met1 and met3 tracks (a pin on met3 track y = 1.02 lands on 4.42 = 0.34 + 6 x 0.68 in the flipped row above) |
+| rails | met1, 0.26 um inside each edge | the met1 landing of M1M2_PR (0.32 x 0.26) fits on a rail, and flipped rows share a 0.52 um rail |
+| rail mcon | centre 0.18 um from the edge | mirrored rows put two rail mcons face to face 0.19 um apart. The rail is widened to 0.295 um over 0.29 um around each one to enclose it |
+| n-well | y = 1.36 (H/2) to the top edge, full width | wells merge across bits and across rows that share VDD |
+| CLK line | met1, 0.28 um wide, centred on y = 1.53 (met1 track 4) | runs end to end through every slice of a row and takes a via1. It lies over the pfet gate pads |
+| signal pin | met2 pad 0.28 x 0.37 um centred on a met2 track and on y = 1.02 (met3 track 1) | the pad is the met2 landing of M2M3_PR, so a via2 fits on every pin |
 | pin stack | mcon (0.17), met1 pad 0.32 x 0.26, via1 drawn 0.26 (one 0.15 cut) | carries a pin down to li1 |
-| nfet row origin | y = 0.195 | puts the gate contact of a W 0.42 nfet at y = 1.02, on met3 track 1, so an input pin stack sits right over its gate |
-| pfet row origin | y = 2.04 | the generator draws its own n-well down to the cell origin, so a lower origin would put n-well below H/2 |
+| nfet row origin | y = 0.195 | puts the gate pad of a W 0.42 nfet at y = 1.02, so an input pin stack sits right over its gate |
+| pfet row origin | y = 1.36 | puts the pfet gate pads under the CLK line. The generator's own n-well reaches below 1.36 where a pfet sits lower, and is cut back to the frame after flattening |
+| highest pfet diffusion edge | y = 2.405 | psdm then ends 0.19 um under the top edge |
+| side clearance | diffusion 0.315 um from each side edge | implants, which reach 0.125 um past diffusion, stay 0.19 um inside the edge |
+| implant inset | nsdm, psdm and hvtp 0.19 um inside every edge | any two neighbours, side by side or mirrored about a shared rail, leave the 0.38 um of the kit's rules nsdm.1, psdm.1 and hvtp.2 |
+| tap inset | tap centres at least 0.52 um from the top and bottom edges | a 0.41 um tap and its implant then end 0.19 um inside the edge |
 | least W, least L | 0.42 um, 0.15 um | slices carry no standard-cell marker. The drawing procedures refuse a narrower device, because the generator only prints a message and draws 0.42 um |
-| keeper | pfet_01v8_hvt, W 0.42, L 1.00 | fixed here because its 1.58 um diffusion sets the pfet row. Its contention margin will be measured by the margin benches |
-| side clearance | diffusion 0.30 um from each side edge | diffusion of abutting slices stays 0.60 um apart, and implant, which reaches 0.125 um past the diffusion, stays 0.175 um inside the edge |
-| dp_tapend width | 0.92 um, two met2 tracks | holds the two 0.32 um met2 supply straps of a multi-row block, 0.14 um apart |
+| keeper | pfet_01v8_hvt, W 0.42, L 1.00 | its 1.58 um diffusion sets the pfet row. Its contention margin is measured by the margin benches |
+| dp_tapend | 0.92 um (two met2 tracks), taps 0.25 x 0.41 um at y = 0.52 and 2.20 | holds the two 0.32 um met2 supply straps of a multi-row block. A 0.25 um tap encloses its licon by 0.04 um across the row and 0.12 um along it (the kit's rule licon.7), and its implant ends 0.21 um inside each side edge |
 | dp_clkdrv, dp_tie, dp_spacer widths | whole multiples of 0.46 um | the bits that follow stay on the met2 tracks |
-| taps | one dp_tapend after every 3 bits and at each row end | the farthest diffusion is 3 x 7.82 / 2 + 0.5 = 12.2 um from a tap, against 15 um in kit rules LU.2 and LU.3 |
+| taps | one dp_tapend after every 3 bits and at each row end | no diffusion is more than 12.2 um from a tap, against 15 um in the kit's rules LU.2 and LU.3 |
+
+The tap centres of a three-bit group are 0.46 + 3 x 7.82 + 0.46 = 24.38 um apart, so no diffusion is more than 12.19 um from a tap centre along the row. The worst vertical offset is a pfet diffusion edge at 1.54 um against the n-tap centre at 2.20 um, which gives sqrt(12.19² + 0.66²) = 12.21 um.
+
+## Vertical stack
+
+These are the bands of dp_and2 as drawn, in um from the bottom edge.
+
+| band | y (um) |
+|---|---|
+| VSS rail, met1 | 0 to 0.26 (0.295 at rail mcons) |
+| nfet diffusion, W 0.42 (generator origin 0.195) | 0.325 to 0.745 |
+| nfet gate pads, li1 | 0.935 to 1.105 (poly to 1.185, npc 0.835 to 1.205) |
+| signal pins on y = 1.02, met1 pad and met2 pad | 0.89 to 1.15 and 0.835 to 1.205 |
+| n-well | 1.36 to 2.72 |
+| CLK line, met1 | 1.39 to 1.67 |
+| pfet gate pads, li1 | 1.455 to 1.625 (poly from 1.375, npc 1.355 to 1.725) |
+| pfet diffusion, W 0.42 (generator origin 1.36) | 1.86 to 2.28 |
+| MPI diffusion, W 0.84 | 1.565 to 2.405 |
+| VDD rail, met1 | 2.46 to 2.72 (from 2.425 at rail mcons) |
+
+An nfet's diffusion must stay between 0.315 um and 1.02 um (0.34 um under the n-well, the kit's rule diff/tap.9), and a pfet's between 1.54 um (0.18 um inside the n-well, diff/tap.8) and 2.405 um. Poly ends 0.13 um past the diffusion, at 0.195 and 2.535 um in dp_and2, so mirrored rows keep poly 0.37 um apart across VDD and 0.39 um across VSS.
+
+The nfet and pfet pad rows are only 0.15 um apart in npc and 0.19 um apart in poly, under the 0.27 um and 0.21 um of the kit's rules npc.2 and poly.2. An nfet pad and a pfet pad therefore never share x. We keep them at least 0.27 um apart in x in npc. Both the kit's KLayout deck and Magic's full rules measure spacing at corners as a true distance. In a trial layout outside the project, which is not kept, Magic flagged two poly shapes 0.15 um and 0.14 um apart diagonally and passed two that were 0.175 um and 0.19 um apart, and dp_or8 relies on the second case.
 
 ## Devices
 
-Devices are Magic's sky130 generator cells (guard 0), placed by the drawing procedures. Width across the slice depends only on L and the number of fingers nf, not on W.
+Devices are Magic's sky130 generator cells (nf 1, guard 0), placed by the drawing procedures. Generator cells of more than one finger contact every gate, alternating top and bottom, and their pads, poly and wells do not fit 2.72 um (DR12), so every device is built from one-finger cells.
 
 | device | diffusion width |
 |---|---|
-| nfet_01v8 or pfet_01v8, L 0.15, nf 1 | 0.73 um (a 0.29 um contact column each side of the 0.15 um gate) |
-| pfet_01v8_hvt, L 1.00, nf 1 | 1.58 um |
-| L 0.15, nf of 2 or more | 0.29 + 0.48 x nf um (1.25 um at nf 2, 4.13 um at nf 8) |
-| one more device sharing a contact column | + 0.44 um at L 0.15, + 1.29 um at L 1.00 |
+| nfet_01v8 or pfet_01v8, L 0.15 | 0.73 um (a 0.29 um contact column each side of the gate) |
+| pfet_01v8_hvt, L 1.00 | 1.58 um |
+| chain of n gates with the slice's pads on one side | 0.25 + 0.48 x n um (1.21 at n = 2, 2.17 at 4, 4.09 at 8) |
+| chain of n gates without pads in the chain | 0.29 + 0.44 x n um |
 | separate diffusions | 0.27 um apart |
 
-A one-bit slice therefore has 7.82 - 2 x 0.30 = 7.22 um of width for each row. Two generator cells on a common node can overlap by one contact column, and we write such a chain as its columns and gates from left to right (for example [VSS | MNA0 | X | MNA1 | VSS]). Sharing has these rules:
+A one-bit slice has 7.82 - 2 x 0.315 = 7.19 um of width for each row. Gates are joined or padded in one of three ways:
 
-- Only devices of equal W share a column. Where a wider diffusion steps out next to a narrow gate, Magic reports poly.4 and licon.14.
-- The generator's gate pad is 0.33 um wide. At the 0.44 um gate pitch of a chain, two pads on one side are 0.11 um apart, and pads on alternate sides still put a pad corner 0.20 um from the end cap of the next gate, under the 0.21 um of poly.2. Chains are therefore drawn with the generator's contacts off (topc 0, botc 0) and pads drawn by the slice, 0.27 um wide in poly, alternating top and bottom. In a trial layout of four nfets drawn this way, which is not kept in the project, Magic's full rules found no error other than the tap rules that a lone cell cannot meet. DRC of the drawn dp_or8 and dp_xor2 settles it.
-- Rule hvtp.4 keeps a pfet_01v8_hvt gate 0.36 um from any other pfet gate, and a shared column gives 0.29 um. A keeper shares a column only with another keeper. In a trial layout outside the project, a pair of keepers sharing a column showed no error other than the tap rules, and a keeper sharing with a pfet_01v8 failed hvtp.4.
-- Every interior column of an alternating chain is boxed in by the pads of its two gates, so its li1 cannot leave the diffusion and it is reached from met1 through an mcon. We keep interior columns to stack nodes that need no connection and to one net per chain that goes to met1 anyway, and bring supply and foot columns out at chain ends.
+- Generator pads. An nfet has its pad on top (li1 0.33 um wide, centred on the gate) and a pfet at the bottom. These are used for single devices.
+- Shared pads. A pfet and an nfet that share a gate net and an x share one pad. The pfet is drawn with the generator's contacts off (diffusion from origin + 0.31, poly 0.13 um past each end), and its poly runs down into the nfet's pad. dp_and2 does this for MPI and MNI. Two pads of their own there would put the poly contacts 0.055 um apart (the kit's rule licon.2). The new plans do the same for MPP and MNF, which are both on CLK.
+- Chain pads. In a chain the generator's contacts are off and the slice draws a pad on top of every gate: licon 0.17 um, poly 0.27 x 0.33 um (the kit's rules licon.8 and licon.8a), li1 0.17 um wide and 0.33 um tall (li.5, and exactly the least area of li.6), with npc merged along the chain. Pads sit at the generator's height, 0.19 um above the diffusion (licon.14), and 0.48 um apart, so poly keeps 0.21 um between pads and every column is 0.33 um wide. At the generator's 0.44 um gate pitch two pads on one side are too close, and a pad below the diffusion does not fit (see dp_or8).
 
-Each row holds one line of devices. An nfet's diffusion must stay 0.34 um below the n-well, at or under y = 1.70. A single nfet's diffusion starts at y = 0.325, so W 0.42 ends at 0.745 and W up to 0.84 fits. Multi-finger nfets come out of the generator 0.31 um higher (nf 8 at W 0.65 spans 0.635 to 1.285). A chain with pads on both sides is 0.44 + W + 0.44 um tall in poly, so at W 0.42 its diffusion is raised to y = 0.545 to 0.965. The lower pads then end 0.105 um above the VSS edge, 0.21 um from their mirror image in a row flipped about VSS. A pfet's diffusion starts at y = 2.54, and W 1.00 ends at 3.54, 0.28 um under the VDD rail.
+Only devices of equal W share a column, because where a wider diffusion steps out next to a narrow gate, Magic reports poly.4 and licon.14. The kit's rule hvtp.4 keeps a keeper's gate 0.36 um from any other pfet gate, so a keeper never shares a column.
+
+Every interior column of a chain lies between two pads, so its li1 can only go down, or up through an mcon to met1. A slice has room for one met1 bar in the nfet row, at y = 0.445 to 0.675 (0.15 um above the widened VSS rail and 0.215 um under the pin met1 pads). Interior columns therefore carry VSS, which drops to the rail in li1, stack nodes that need no connection, or the one net on that bar. End columns and separate devices are joined in li1, and a net that must reach the pfet row climbs in li1 between two nfet pads and under the CLK line. In the pfet row, the drains of MPP and MPK are joined by met1 at y = 2.07, as in dp_and2.
 
 ## Device plans
 
@@ -60,33 +89,45 @@ All domino slices are footed unless stated. Every one contains a precharge pfet,
 | MNI | nfet_01v8 | 0.42 | 0.15 | X | Y / VSS |
 | MNF | nfet_01v8 | 0.42 | 0.15 | CLK | F / VSS |
 
-Unless a slice says otherwise, MPP, MPI and MPK are separate diffusions in the pfet row, 0.73 + 0.73 + 1.58 + 2 x 0.27 = 3.58 um of 7.22 um. Every pull-down nfet is W 0.42, L 0.15.
+MPP, MPI and MPK are separate diffusions, 0.73 + 0.73 + 1.58 + 2 x 0.27 = 3.58 um of the pfet row. Every pull-down nfet is W 0.42, L 0.15. MPI always stands over MNI and shares its pad. MPK stands beside MPI, and Y reaches MPK's pad in li1 at the pfet pad height from the jog beside MNI's drain, passing under one of MPK's contact columns. MPK is on the right in every plan but dp_or8.
+
+Only dp_and2 and dp_tapend are drawn. The other eight plans are paper plans, to be settled by DRC and LVS of each drawn slice in the issue that draws it.
 
 ### dp_and2
 
 Y = A & B. This slice is drawn, and the table gives its diffusion extents. The generator puts an nfet's diffusion at its origin and a pfet's 0.18 um to the right of it.
 
-| device | type | W | L | gate | drain / source | diffusion x (um) |
-|---|---|---|---|---|---|---|
-| MNF | nfet_01v8 | 0.42 | 0.15 | CLK | N2 / VSS | 0.40 to 1.13 |
-| MNB | nfet_01v8 | 0.42 | 0.15 | B | N1 / N2 | 1.705 to 2.435 |
-| MNA | nfet_01v8 | 0.42 | 0.15 | A | X / N1 | 3.085 to 3.815 |
-| MNI | nfet_01v8 | 0.42 | 0.15 | X | Y / VSS | 4.505 to 5.235 |
-| MPP | pfet_01v8 | 0.42 | 0.15 | CLK | X / VDD | 2.78 to 3.51 |
-| MPI | pfet_01v8 | 0.84 | 0.15 | X | Y / VDD | 4.505 to 5.235 |
-| MPK | pfet_01v8_hvt | 0.42 | 1.00 | Y | X / VDD | 5.58 to 7.16 |
+| device | type | W | L | gate | drain / source | diffusion x (um) | gate centre x (um) |
+|---|---|---|---|---|---|---|---|
+| MNF | nfet_01v8 | 0.42 | 0.15 | CLK | N2 / VSS | 0.40 to 1.13 | 0.765 |
+| MNB | nfet_01v8 | 0.42 | 0.15 | B | N1 / N2 | 1.705 to 2.435 | 2.07 |
+| MNA | nfet_01v8 | 0.42 | 0.15 | A | X / N1 | 3.085 to 3.815 | 3.45 |
+| MNI | nfet_01v8 | 0.42 | 0.15 | X | Y / VSS | 4.505 to 5.235 | 4.87 |
+| MPP | pfet_01v8 | 0.42 | 0.15 | CLK | X / VDD | 2.395 to 3.125 | 2.76 |
+| MPI | pfet_01v8 | 0.84 | 0.15 | X | Y / VDD | 4.505 to 5.235 | 4.87 |
+| MPK | pfet_01v8_hvt | 0.42 | 1.00 | Y | X / VDD | 5.58 to 7.16 | 6.37 |
 
-The devices are separate diffusions joined by li1, because P leaves room. The nfet row spans 0.40 to 5.235 um and the pfet row 2.78 to 7.16 um, both inside the 0.30 to 7.52 um band. Pins A and B sit on met2 tracks 7 and 4, right over their gates, and Y on met2 track 11, all three on met3 track 1.
+The nfet row spans 0.40 to 5.235 um (4.835 um) and the pfet row 2.395 to 7.16 um (4.765 um), both inside the 0.315 to 7.505 um band. MPP stands halfway between the A and B pads, so its npc clears both by 0.32 um. Its gate contact lies inside the CLK line. MPI has no gate contact, and its poly runs down into MNI's pad. X comes down from MNA's drain in li1 beside MPP's pad and under CLK, and met1 only joins the MPP and MPK drains. Pins A and B sit on met2 tracks 7 and 4, right over their gates, and Y on met2 track 11.
+
+This slice passes DRC (the kit's KLayout deck with FEOL on, and Magic's full rules) and LVS between taps, in three-bit rows and in rows mirrored about VDD and about VSS, all placed from the slices' own GDS as instances.
 
 ### dp_or4
 
-Y = A | B | C | D. Four parallel pull-downs stand over one foot, beside the common devices.
+Y = A | B | C | D. The four pull-downs form two pairs, each sharing F in its middle column.
 
 | device | type | W | L | gate | drain / source |
 |---|---|---|---|---|---|
 | MNA, MNB, MNC, MND | nfet_01v8 | 0.42 | 0.15 | A, B, C, D | X / F |
 
-The six nfets (four pull-downs, MNF and MNI) are separate, 6 x 0.73 + 5 x 0.27 = 5.73 um of 7.22 um. The pfet row uses 3.58 um. It fits.
+The nfet row is, from the left:
+
+- MNF, 0.73 um, with MPP above it on the same gate
+- [X | MNA | F | MNB | X], 1.21 um
+- [X | MNC | F | MND | X], 1.21 um, its left X column joined to the pair before by li1
+- MNI, 0.73 um
+- three gaps of 0.27 um, 0.81 um
+
+That is 4.69 um of 7.19 um. The two F columns and MNF's drain are joined by the met1 bar. The X end columns climb in li1 between pads to the met1 that joins MPP and MPK, and the last one also runs across at pad height into MNI's pad. Pins A to D sit on two pairs of neighbouring met2 tracks, at most 0.06 um from their pads, so the standard pin stack keeps its met1 pads 0.14 um apart. The pfet row uses 3.58 um, and MPK's pad is the only pfet pad, beyond the last nfet pad. It fits on paper, and DRC and LVS of the slice drawn in issue 4 settle it.
 
 ### dp_mux2
 
@@ -96,10 +137,10 @@ Y = S & D1 | SN & D0. Two 2-stacks stand in parallel over the foot, with the dat
 |---|---|---|---|---|---|
 | MND1 | nfet_01v8 | 0.42 | 0.15 | D1 | X / N1 |
 | MNS | nfet_01v8 | 0.42 | 0.15 | S | N1 / F |
-| MND0 | nfet_01v8 | 0.42 | 0.15 | D0 | X / N0 |
 | MNSN | nfet_01v8 | 0.42 | 0.15 | SN | N0 / F |
+| MND0 | nfet_01v8 | 0.42 | 0.15 | D0 | X / N0 |
 
-Six separate nfets use 5.73 um of 7.22 um and the pfet row 3.58 um. It fits.
+The four share one chain, [X | MND1 | N1 | MNS | F | MNSN | N0 | MND0 | X], 2.17 um. With MNF (under MPP), MNI and two gaps of 0.27 um the nfet row uses 0.73 + 2.17 + 0.73 + 0.54 = 4.17 um of 7.19 um. N1 and N0 need no connection. F goes to MNF on the met1 bar, and the X ends are wired as in dp_or4. The four pins sit on neighbouring met2 tracks, 0.03 um at most from their pads. The pfet row uses 3.58 um. It fits on paper, to be settled by DRC and LVS of the slice drawn in issue 4.
 
 ### dp_ao22
 
@@ -109,81 +150,101 @@ Y = A1 & A2 | B1 & B2, two 2-stacks over the foot.
 |---|---|---|---|---|---|
 | MNA1 | nfet_01v8 | 0.42 | 0.15 | A1 | X / N1 |
 | MNA2 | nfet_01v8 | 0.42 | 0.15 | A2 | N1 / F |
-| MNB1 | nfet_01v8 | 0.42 | 0.15 | B1 | X / N2 |
 | MNB2 | nfet_01v8 | 0.42 | 0.15 | B2 | N2 / F |
+| MNB1 | nfet_01v8 | 0.42 | 0.15 | B1 | X / N2 |
 
-As for dp_mux2, 5.73 um in the nfet row and 3.58 um in the pfet row. It fits.
+This is the dp_mux2 plan with other inputs, [X | MNA1 | N1 | MNA2 | F | MNB2 | N2 | MNB1 | X]. The nfet row uses 4.17 um and the pfet row 3.58 um. It fits on paper, to be settled when the slice is drawn in release 3.
 
 ### dp_or8
 
-Y is the OR of A0 to A7. The slice is unfooted, so the inputs must be low during precharge. It has the common devices except MNF.
+Y is the OR of A0 to A7. The slice is unfooted, so the inputs must be low during precharge. It has the common devices except MNF, so MPP keeps a pad of its own inside the CLK line, as in dp_and2. MPK stands left of MPI here, and Y leaves MNI on its left.
 
 | device | type | W | L | gate | drain / source |
 |---|---|---|---|---|---|
 | MNA0 to MNA7 | nfet_01v8 | 0.42 | 0.15 | A0 to A7 | X / VSS |
 
-Nine separate nfets would need 9 x 0.73 + 8 x 0.27 = 8.73 um, 1.51 um more than the row holds. We pair the pull-downs on a shared X column instead:
+The first plan paired the pull-downs with pads on both sides and raised the diffusion to make room below. That no longer fits. The lower pads' npc must stay 0.135 um from the VSS edge to clear the mirrored row, so the diffusion starts at 0.595 um and a W 0.42 top reaches 1.015 um, at the n-well limit. The upper pads then sit at 1.205 to 1.375 um in li1, under the CLK line, where no mcon can land, and 0.08 um from the pfet pads.
 
-- one pair, [VSS | MNA0 | X | MNA1 | VSS], is 0.73 + 0.44 = 1.17 um
-- four pairs are 4 x 1.17 = 4.68 um
-- MNI alone is 0.73 um
-- four gaps of 0.27 um add 1.08 um
-- the nfet row uses 4.68 + 0.73 + 1.08 = 6.49 um of 7.22 um, leaving 0.73 um
+The pull-downs are instead one chain with all pads on top, at the usual height:
 
-In this plan X is the only interior column and joins the four pairs in met1. The VSS columns sit at pair ends, where li1 can join neighbouring pairs across the gap. The four inputs whose pads face VSS must still reach their pins past the X bar, which is the hardest wiring in the library. One chain of all eight would be 0.73 + 7 x 0.44 = 3.81 um, but X and VSS would then both need met1 over the same columns. The pfet row uses 3.58 um. It fits.
+[X | A0 | VSS | A1 | X | A2 | VSS | A3 | X | A4 | VSS | A5 | X | A6 | VSS | A7 | X]
+
+It is 0.25 + 8 x 0.48 = 4.09 um long. The four interior VSS columns drop to the rail in li1. The five X columns take mcons to the met1 bar, which runs on to MNI's pad. The left end column climbs in li1 past the first pad to MPP's drain, which is joined to MPK's drain by met1 as in dp_and2.
+
+The tight row is the pad row, because the eight pads cover 3.73 um in npc and no pfet pad may come within 0.27 um of them. The planned positions are below.
+
+| device | diffusion x (um) | gate or pad |
+|---|---|---|
+| MPP | 0.315 to 1.045 | pad npc 0.495 to 0.865 |
+| chain | 1.155 to 5.245 | gates at 1.52 + 0.48 x i, pad npc 1.335 to 5.065 |
+| MPK | 4.90 to 6.48 | pad npc 5.335 to 6.045, 0.27 um from the chain |
+| MNI, MPI | 6.75 to 7.48 | gate 7.115 |
+
+- The riser from the left X column is 0.25 um clear of MPP's pad in li1 and 0.17 um from the first chain pad.
+- MPK's poly starts at x = 5.19 and y = 1.375, and the last pad's poly ends at 5.015 and 1.185. They are 0.175 um apart in x and 0.19 um in y, 0.26 um apart in a straight line.
+- MPI ends 0.34 um from the right edge, so the pad row has 0.025 um to spare.
+- Pins A0 to A7 sit on met2 tracks 3 to 10 over their pads, 0.09 um at most from the gate, because the pads are 0.48 um apart and the tracks 0.46 um. The via1 landings of these pins are turned (0.26 x 0.32 um), so that the met1 pads stay at least 0.145 um apart. Y sits on track 13, reached in li1 from the jog beside MNI.
+- CLK stays on met1 track 4. The input met1 pads end 0.21 um under it, and the chain's pads never reach the pfet pad row.
+
+The nfet row uses 4.09 + 0.27 + 0.73 = 5.09 um of 7.19 um and the pfet row 3.58 um. It fits on paper, with the pad row as its tightest dimension, and DRC and LVS of the slice drawn in release 3 settle it.
 
 ### dp_xor2
 
-Dual rail, Y = A ^ B and YN = !(A ^ B) from A, AN, B and BN. X pulls down through A in series with BN or AN in series with B, and XN through A with B or AN with BN. One foot serves both.
+Dual rail, Y = A ^ B and YN = !(A ^ B) from A, AN, B and BN. The slice is two rows tall (5.44 um) and starts on an unflipped row. Its upper half is flipped about the shared VDD rail. Each half is an AO22-like gate with its own foot, precharge, keeper and inverter. X pulls down through A & BN | AN & B in the lower half, and XN through A & B | AN & BN in the upper half.
 
-| device | type | W | L | gate | drain / source |
-|---|---|---|---|---|---|
-| MNA1 | nfet_01v8 | 0.42 | 0.15 | A | X / N1 |
-| MNBN1 | nfet_01v8 | 0.42 | 0.15 | BN | N1 / F |
-| MNAN1 | nfet_01v8 | 0.42 | 0.15 | AN | X / N2 |
-| MNB1 | nfet_01v8 | 0.42 | 0.15 | B | N2 / F |
-| MNA2 | nfet_01v8 | 0.42 | 0.15 | A | XN / N3 |
-| MNB2 | nfet_01v8 | 0.42 | 0.15 | B | N3 / F |
-| MNAN2 | nfet_01v8 | 0.42 | 0.15 | AN | XN / N4 |
-| MNBN2 | nfet_01v8 | 0.42 | 0.15 | BN | N4 / F |
-| MNF | nfet_01v8 | 0.42 | 0.15 | CLK | F / VSS |
-| MNI, MNIN | nfet_01v8 | 0.42 | 0.15 | X, XN | Y / VSS, YN / VSS |
-| MPP, MPPN | pfet_01v8 | 0.42 | 0.15 | CLK | X / VDD, XN / VDD |
-| MPK, MPKN | pfet_01v8_hvt | 0.42 | 1.00 | Y, YN | X / VDD, XN / VDD |
-| MPI, MPIN | pfet_01v8 | 0.84 | 0.15 | X, XN | Y / VDD, YN / VDD |
+| device | half | type | W | L | gate | drain / source |
+|---|---|---|---|---|---|---|
+| MNA1 | lower | nfet_01v8 | 0.42 | 0.15 | A | X / N1 |
+| MNBN1 | lower | nfet_01v8 | 0.42 | 0.15 | BN | N1 / F |
+| MNB1 | lower | nfet_01v8 | 0.42 | 0.15 | B | N2 / F |
+| MNAN1 | lower | nfet_01v8 | 0.42 | 0.15 | AN | X / N2 |
+| MNA2 | upper | nfet_01v8 | 0.42 | 0.15 | A | XN / N3 |
+| MNB2 | upper | nfet_01v8 | 0.42 | 0.15 | B | N3 / FN |
+| MNBN2 | upper | nfet_01v8 | 0.42 | 0.15 | BN | N4 / FN |
+| MNAN2 | upper | nfet_01v8 | 0.42 | 0.15 | AN | XN / N4 |
+| MNF, MNFN | each | nfet_01v8 | 0.42 | 0.15 | CLK | F / VSS, FN / VSS |
+| MNI, MNIN | each | nfet_01v8 | 0.42 | 0.15 | X, XN | Y / VSS, YN / VSS |
+| MPP, MPPN | each | pfet_01v8 | 0.42 | 0.15 | CLK | X / VDD, XN / VDD |
+| MPK, MPKN | each | pfet_01v8_hvt | 0.42 | 1.00 | Y, YN | X / VDD, XN / VDD |
+| MPI, MPIN | each | pfet_01v8 | 0.84 | 0.15 | X, XN | Y / VDD, YN / VDD |
 
-Eleven separate nfets would need 11 x 0.73 + 10 x 0.27 = 10.73 um, 3.51 um over. The nfet row is built from chains instead:
+Each half is the dp_ao22 plan, with a chain of four pull-downs, 4.17 um in the nfet row and 3.58 um in the pfet row. The lower chain's pads run A, BN, B, AN and the upper chain's A, B, BN, AN, because the stacks pair the inputs differently in the two halves.
 
-- [F | MNBN1 | N1 | MNA1 | X | MNAN1 | N2 | MNB1 | F] is 0.73 + 3 x 0.44 = 2.05 um
-- [F | MNB2 | N3 | MNA2 | XN | MNAN2 | N4 | MNBN2 | F] is 2.05 um
-- MNF alone is 0.73 um
-- [Y | MNI | VSS | MNIN | YN] is 0.73 + 0.44 = 1.17 um
-- three gaps of 0.27 um add 0.81 um
-- the nfet row uses 2.05 + 2.05 + 0.73 + 1.17 + 0.81 = 6.81 um of 7.22 um, leaving 0.41 um
+These nets cross the shared VDD rail between the halves:
 
-In each stack chain the dynamic node is the only interior column that needs a connection. N1 to N4 need none, and the F columns are at the ends. The VSS column between MNI and MNIN drops to the rail in met1. Two separate feet would add 0.73 + 0.27 = 1.00 um and do not fit in this arrangement.
+- A, AN, B and BN, each as one met2 line joining its pads in the lower pin row (y = 1.02) and the upper one (y = 4.42). A and AN run straight. B and BN must trade places, and there is no room in either half for a met1 crossing (about 0.94 um of height against the 0.51 um between CLK and VDD). BN therefore leaves its lower pad downward, runs in met2 under the B and AN pads, climbs on a free track beyond AN and comes back over the upper AN pad to its upper pad. B takes BN's old track with one met2 jog between the pin rows.
+- CLK. Each half has the CLK line of its own row. The two lines are joined by a met2 strap on a track of its own, because the block joins the CLK lines of its rows anyway and a net of our own cells must be joined in metal.
+- VSS, whose two rails are joined by a met2 strap for the same reason.
 
-Six separate pfets would need 4 x 0.73 + 2 x 1.58 + 5 x 0.27 = 7.43 um, 0.21 um over, and hvtp.4 forbids sharing a keeper's column with MPP or MPI. The two keepers share their VDD column instead:
+X, XN, Y and YN stay in their own halves, with Y in the lower pin row and YN in the upper. The slice uses nine met2 tracks of 17, and the two straps sit outside the tracks that BN's loop crosses.
 
-- [X | MPK | VDD | MPKN | XN] is 1.58 + 1.29 = 2.87 um
-- MPP, MPI, MPIN and MPPN alone are 4 x 0.73 = 2.92 um
-- four gaps of 0.27 um add 1.08 um
-- the pfet row uses 2.87 + 2.92 + 1.08 = 6.87 um of 7.22 um, leaving 0.35 um
-
-The keeper gates are 1.00 um wide, so both contacts face CLK side by side 0.29 um apart, and the shared VDD column goes straight up to the rail in li1. The slice fits in both rows, and this is the tightest plan of the library.
+The upper half's p-region is cut off from the lower row's p-taps by the n-well, so arrays of dp_xor2 are two rows tall, with a dp_tapend and a dp_tapend flipped about VDD in every tap column. dp_pairs places flipped one-row slices beside the upper half. Both halves fit with room to spare. This is a paper plan for release 3, and BN's loop is the part that most needs DRC and LVS of the drawn slice to confirm it.
 
 ### dp_clkdrv
 
-The precharge clock driver buffers CK onto the row's CLK line with two inverters. The final stage is inv_8-class (5.20 um of nfet and 8.00 um of pfet) to drive a 32-bit row, and the first stage is a quarter of it.
+The precharge clock driver buffers CK onto the row's CLK line with two inverters. The final stage is inv_8-class (5.20 um of nfet and 8.00 um of pfet) to drive a 32-bit row, and the first stage is a fifth of it.
 
-| device | type | W (nf x W) | L | gate | drain / source |
+| device | type | fingers x W | L | gate | drain / source |
 |---|---|---|---|---|---|
-| MN1 | nfet_01v8 | 2 x 0.65 | 0.15 | CK | CKB / VSS |
-| MP1 | pfet_01v8 | 2 x 1.00 | 0.15 | CK | CKB / VDD |
-| MN2 | nfet_01v8 | 8 x 0.65 | 0.15 | CKB | CLK / VSS |
-| MP2 | pfet_01v8 | 8 x 1.00 | 0.15 | CKB | CLK / VDD |
+| MN1 | nfet_01v8 | 2 x 0.52 | 0.15 | CK | CKB / VSS |
+| MP1 | pfet_01v8 | 2 x 0.80 | 0.15 | CK | CKB / VDD |
+| MN2 | nfet_01v8 | 10 x 0.52 | 0.15 | CKB | CLK / VSS |
+| MP2 | pfet_01v8 | 10 x 0.80 | 0.15 | CKB | CLK / VDD |
 
-Each row holds an nf 2 device, a 0.27 um gap and an nf 8 device, 1.25 + 0.27 + 4.13 = 5.65 um. With 0.30 um at each side that is 6.25 um, so the slice is 6.44 um wide (14 met2 tracks), leaving 0.19 um per row. The drain columns of MN2 and MP2 reach the CLK line in met1, over their gate contacts. It fits.
+Each finger is a one-finger nfet and a one-finger pfet on the same x with their poly joined, drawn with the generator's contacts off. The twelve fingers form one chain in each row, 0.29 + 12 x 0.44 = 5.57 um long (ten fingers alone are 4.69 um), with source columns at every second position and the shared source between the two stages. The slice is 14 met2 tracks (6.44 um) wide, so each row has 5.81 um and 0.24 um is left.
+
+The vertical fit is as follows:
+
+| band | y (um) | clearance |
+|---|---|---|
+| nfet diffusion, W 0.52 | 0.325 to 0.845 | 0.515 under the n-well (0.34 needed) |
+| gate bar, poly | 0.985 to 1.255 | 0.14 from the nfet diffusion (0.075 needed, the kit's rule poly.4) |
+| gate contacts, licon | 1.035 to 1.205 | 0.19 from the nfet diffusion (licon.14), 0.40 from the pfet diffusion (0.235 needed, licon.9) |
+| CKB, met1 | 1.005 to 1.235 | 0.155 under CLK |
+| CLK line, met1 | 1.39 to 1.67 | |
+| pfet diffusion, W 0.80 | 1.605 to 2.405 | 0.245 inside the n-well (0.18 needed) |
+
+The poly of each stage is one comb, whose bar runs between the two diffusions and holds the gate contacts above source columns. The two combs end 0.29 um apart at the shared column. Gate poly runs from 0.195 to 2.535 um, as MPI's does. Each drain column is one li1 line from the nfet diffusion to the pfet diffusion, crossing the bar. The CLK drains take an mcon where they pass under the CLK line, which is the driver's output. The CKB drains of the first stage take an mcon onto the CKB met1 line, which runs over the CLK drains to the second stage's gate contacts. CK comes in on a pin over the first stage's contact at the left end. The two-row driver of DR12 is held back in case the slew bench asks for a larger second stage. This plan is settled by DRC and LVS of dp_clkdrv_tapped and by the slew bench in issue 4.
 
 ### dp_tie
 
@@ -194,29 +255,29 @@ HI and LO are held by a cross-coupled pair. Leakage of the two off devices settl
 | MPH | pfet_01v8 | 0.42 | 0.15 | LO | HI / VDD |
 | MNL | nfet_01v8 | 0.42 | 0.15 | HI | LO / VSS |
 
-Each row holds one 0.73 um device. The two gate connections cross from one row to the other, so each runs in li1 beside its own device. Such a path needs 0.365 um between the diffusion and the side edge, so the slice is 1.84 um wide (four met2 tracks). Three tracks (1.38 um) would leave 0.325 um. It fits, and it carries the CLK line through.
+Each row holds one 0.73 um device. Their pads are in the two pad rows and carry different nets, so MPH's gate stands 0.64 um right of MNL's (0.37 um of npc and 0.27 um between them). The two devices then span 0.73 + 0.64 = 1.37 um, and with 0.315 um at each side the slice needs 2.00 um. It is five met2 tracks (2.30 um) wide, with MNL's diffusion from 0.465 um and MPH's from 1.105 um. LO climbs in li1 from MNL's drain to MPH's pad beside MNL's pad, and HI comes down from MPH's drain to MNL's pad on the left. HI and LO sit on met2 tracks 1 and 3. The slice carries the CLK line through. It is a paper plan for release 3.
 
 ### dp_tapend and dp_spacer
 
-Neither has devices. dp_tapend is 0.92 um wide and holds a p-tap and an n-tap, 0.41 um squares centred on x = 0.46 at y = 0.51 and y = 3.57, each tied to its rail. dp_spacer is 0.46 um wide (one met2 track) and holds the rails, the n-well and the CLK line. Wider gaps are filled with several.
+Neither has devices. dp_tapend is drawn. It is 0.92 um wide and holds a p-tap and an n-tap, 0.25 x 0.41 um, centred on x = 0.46 at y = 0.52 and 2.20, each tied to its rail, with their implants 0.19 um inside every edge. dp_spacer is 0.46 um wide (one met2 track) and holds the rails, the n-well and the CLK line. Wider gaps are filled with several. It is drawn in release 3.
 
 ## Fit
 
 | slice | width (um) | nfet row (um) | pfet row (um) | available (um) | fits |
 |---|---|---|---|---|---|
-| dp_and2 | 7.82 | 4.835 (drawn span) | 4.38 (drawn span) | 7.22 | yes |
-| dp_or4 | 7.82 | 5.73 | 3.58 | 7.22 | yes |
-| dp_mux2 | 7.82 | 5.73 | 3.58 | 7.22 | yes |
-| dp_clkdrv | 6.44 | 5.65 | 5.65 | 5.84 | yes |
-| dp_tapend | 0.92 | none | none | none | yes |
-| dp_or8 | 7.82 | 6.49 | 3.58 | 7.22 | yes |
-| dp_ao22 | 7.82 | 5.73 | 3.58 | 7.22 | yes |
-| dp_xor2 | 7.82 | 6.81 | 6.87 | 7.22 | yes |
-| dp_tie | 1.84 | 0.73 | 0.73 | 1.24 | yes |
+| dp_and2 | 7.82 | 4.835 (drawn span) | 4.765 (drawn span) | 7.19 | yes, drawn |
+| dp_or4 | 7.82 | 4.69 | 3.58 | 7.19 | yes |
+| dp_mux2 | 7.82 | 4.17 | 3.58 | 7.19 | yes |
+| dp_clkdrv | 6.44 | 5.57 | 5.57 | 5.81 | yes |
+| dp_tapend | 0.92 | none | none | none | yes, drawn |
+| dp_or8 | 7.82 | 5.09 | 3.58 | 7.19 (pad row 0.025 spare) | yes |
+| dp_ao22 | 7.82 | 4.17 | 3.58 | 7.19 | yes |
+| dp_xor2 | 7.82 (5.44 tall) | 4.17 each half | 3.58 each half | 7.19 | yes |
+| dp_tie | 2.30 | 0.73 | 0.73 (0.64 right of the nfet) | 1.67 | yes |
 | dp_spacer | 0.46 | none | none | none | yes |
 
-H = 4.08 um and a keeper of L 1.00 um fit every slice of the three releases in width and height. dp_or8 and dp_xor2 fit only with shared diffusion in the nfet row, and dp_xor2 also needs its two keepers on one diffusion, because separate pfets would be 0.21 um over. These numbers cover device footprints. Whether every alternating chain can also be wired in li1 and met1 within the margins above (0.73 um in dp_or8, 0.41 and 0.35 um in dp_xor2) is left open here, and is answered by DRC and LVS of the drawn slices.
+At H = 2.72 um, with a keeper of L 1.00 um, every slice of the three releases fits its footprint. The widths are no longer the limit. What limits the plans is the pad row, where nfet and pfet pads must stand apart in x, and the one met1 bar of the nfet row. dp_or8 is the tightest, with 0.025 um to spare in the pad row. These numbers cover device footprints, pads and the main wiring. Whether every slice also wires up in li1 and met1 as planned is settled by DRC and LVS of the drawn slice.
 
 ## Status
 
-Only dp_tapend and dp_and2 are drawn. Both pass DRC and LVS in sign-off, dp_and2 between taps and in its arrays of three bits and of two flipped rows. The other eight plans are paper plans. Each is drawn and proved by DRC in the issue for its slice, dp_or8 and dp_xor2 in release 3.
+dp_and2 and dp_tapend are drawn in this frame, and both pass DRC and LVS as stated above. The other eight are paper plans. dp_or4, dp_mux2 and dp_clkdrv are drawn and checked in issue 4, and dp_or8, dp_ao22, dp_xor2, dp_tie and dp_spacer in release 3.
