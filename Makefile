@@ -20,9 +20,9 @@ define timed
 	exit $$status
 endef
 
-.PHONY: all cells lef signoff pending unit test clean
+.PHONY: all cells lef bola kit kit-ci signoff pending unit test clean
 
-all: cells
+all: cells bola
 
 cells: $(ARRAY_STAMP)
 
@@ -43,6 +43,38 @@ $(ARRAY_STAMP): $(SLICE_STAMP) slices/assemble.py slices/array_lef.tcl
 lef: cells
 	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) lef/
 
+# BOLA
+# Bola exits 1 on a finding and 2 when it cannot judge a cell. Our own cells
+# must give neither. On the kit's cells findings are expected and reported,
+# and only a cell that cannot be judged stops the run.
+KIT = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+KIT_LEF = $(KIT)/lef/sky130_fd_sc_hd.lef
+KIT_CELLS = $(sort $(basename $(notdir $(wildcard $(KIT)/mag/sky130_fd_sc_hd__*.mag))))
+KIT_CI_CELLS = $(shell grep -v '^\#' tests/cases/kit_cells.txt)
+
+bola: cells
+	@mkdir -p $(BUILD)/bola
+	@printf '%s\n' $(foreach cell,$(SLICES),"$(BUILD)/mag/$(cell).mag lef/$(cell).lef") \
+		$(foreach cell,$(CELLS),"$(BUILD)/gds/$(cell).gds lef/$(cell).lef") > $(BUILD)/bola/cells.list
+	$(call timed,bola,bin/bola --list $(BUILD)/bola/cells.list --json $(BUILD)/bola/findings.json > $(BUILD)/bola/report.txt; found=$$?; cat $(BUILD)/bola/report.txt; [ $$found -eq 0 ])
+
+define kit_run
+	@mkdir -p $(BUILD)/$(1)
+	@printf '%s\n' $(foreach cell,$(2),"$(KIT)/mag/$(cell).mag $(KIT_LEF) $(cell)") > $(BUILD)/$(1)/cells.list
+	@start=$$(date +%s); bin/bola --list $(BUILD)/$(1)/cells.list --json $(BUILD)/$(1)/findings.json > $(BUILD)/$(1)/report.txt; status=$$?; \
+	echo $$(( $$(date +%s) - start )) > $(BUILD)/$(1)/seconds; tail -1 $(BUILD)/$(1)/report.txt; \
+	if [ $$status -gt 1 ]; then grep '^bola: error' $(BUILD)/$(1)/report.txt; exit 1; fi
+endef
+
+# Every cell of the kit, and the summary in doc/kit_findings.md
+kit:
+	$(call kit_run,kit,$(KIT_CELLS))
+	tclsh bola/kit_report.tcl $(BUILD)/kit > doc/kit_findings.md
+
+# The twenty kit cells that CI runs
+kit-ci:
+	$(call kit_run,kit-ci,$(KIT_CI_CELLS))
+
 signoff: cells
 	$(call timed,signoff-slices,signoff run signoff/slices.toml)
 	$(call timed,signoff-blocks,signoff run signoff/blocks.toml)
@@ -55,7 +87,7 @@ pending:
 unit:
 	@PYTHON="$(PYTHON)" tclsh tests/run.tcl
 
-test: cells signoff pending unit
+test: cells bola kit-ci signoff pending unit
 
 clean:
 	rm -rf $(BUILD)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding below is a failing case worked through the plan, with its severity, its fix and the test or run that covers it. DR1 to DR9 came before any design work, R2-1 to R2-3 from a second reading of the plan, B1 from building the first slices, and DR10 to DR13 from the review of the frame change to H = 2.72 um. Where the covering part is not built yet, the last column names the part that brings it.
+Each finding below is a failing case worked through the plan, with its severity, its fix and the test or run that covers it. DR1 to DR9 came before any design work, R2-1 to R2-3 from a second reading of the plan, B1 from building the first slices, B2 and B3 from building Bola's first checks, and DR10 to DR13 from the review of the frame change to H = 2.72 um. Where the covering part is not built yet, the last column names the part that brings it.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ Each finding below is a failing case worked through the plan, with its severity,
      - Magic and the kit print antenna areas with six decimals (``0.063000``), so a LEF reader that refuses more than four decimals stops on every slice LEF.
      - high
      - Bola reads lengths exactly in 0.1 nm units and areas in 1e-6 um² units.
-     - Not built yet. Bola's reader and its tcltest cases come with issue 3 (``bola:pins`` and the other check rows in signoff/pending).
+     - Built in bola/lef.tcl. Tests in tests/lef.test: ``0.063000`` and ``0.437250`` parse to 63000 and 437250, a seven-decimal area and a five-decimal length fail, and the kit's library LEF (all 437 cells, or4_1 among them), its technology LEF and lef/dp_and2.lef parse whole.
    * - DR2
      - Plain ``lef write`` makes a pin of the whole net (met2 pad, via, met1, li1), so the pin-width rule reports every correct slice.
      - high
      - Every port label is a rectangle over exactly its pin shape, and LEFs are written with ``lef write -pinonly``, so the rest of each net becomes OBS.
-     - Built. The lef check of ``signoff run`` passes on dp_tapend, dp_and2_tapped, dp_and2_x3, dp_rows_vdd and dp_rows_vss (every pin on its own net, no metal outside PIN or OBS). Bola's own case (a default-mode LEF is flagged) comes with issue 3.
+     - Built. The lef check of ``signoff run`` passes on dp_tapend, dp_and2_tapped, dp_and2_x3, dp_rows_vdd and dp_rows_vss (every pin on its own net, no metal outside PIN or OBS). Test ``bola-dr2-default``: a default-mode ``lef write`` of dp_and2 is reported by Bola's pins check, and ``bola-dr2-pinonly``: the ``-pinonly`` one is clean. ``make`` runs Bola on every slice and array, with no finding.
    * - DR3
      - ``lef write -pinonly`` might sum antenna area over the labelled metal only and drop ANTENNAGATEAREA.
      - medium
@@ -61,7 +61,7 @@ Each finding below is a failing case worked through the plan, with its severity,
      - The pins check passes a pin grown past its label. With plain ``lef write`` pin A of dp_and2 becomes its met2 pad and all the met1 and li1 below, and a pad stretched along its own wire keeps its width. Every shape lies on metal of its own net, so nothing is reported.
      - high
      - The pins check also reports any PORT area that lies outside the pin's port-label rectangles on the same layer (doc/bola.md).
-     - Not built yet. Cases for a plain ``lef write`` LEF and a stretched pad come with issue 3 (``bola:case:grown_pin``).
+     - Built in bola/checks.tcl. Tests ``bola-dr2-default`` (plain ``lef write`` of dp_and2, met1 and li1 of pin A reported), ``checks-pins-grown`` and ``checks-pins-stretched``.
    * - R2-2
      - A VSS rail joined to the other only through taps and the substrate passes the split-net check, because Magic's extraction puts every p-tap on the one substrate node.
      - high
@@ -77,6 +77,16 @@ Each finding below is a failing case worked through the plan, with its severity,
      - high
      - Rail mcons sit 0.18 um from the edge, so each is 0.095 um clear of it, and the met1 rail is widened locally to 0.295 um around each one to enclose it. The rail stays 0.26 um wide elsewhere.
      - Run: ``signoff run signoff/blocks.toml`` on this commit, DRC of dp_rows_vdd and dp_rows_vss.
+   * - B2
+     - Magic's GDS input turns a pin shape (purpose 16) into metal of its layer. A label moved off its metal still has its own pin shape under it in the GDS that Magic writes, so Bola reading that GDS finds the label on metal and reports nothing.
+     - medium
+     - None yet. The label fault reads the slice's .mag, which keeps labels and paint apart, and ``make`` reads every slice from both its .mag and its GDS. Reading pin shapes apart from drawn metal needs a GDS reader of Bola's own or a technology style that Magic does not have.
+     - Test ``bola-mag-pin-only`` passes. Test ``bola-gds-pin-only`` fails and is a listed miss (tests/misses, ``bola:case:gds_pin_only`` in signoff/pending).
+   * - B3
+     - Measured through the label's centre alone, the VDD rail of dp_tapend is 0.295 um wide, because the met1 landing of the tap's mcon hangs under the rail there. The pins check reported a correct 0.26 um pin.
+     - medium
+     - The width across the wire is that of the widest rectangle of drawn metal that runs the whole length of the label and holds its centre line. A landing under part of the label does not widen the wire.
+     - Tests ``checks-pins-landing`` (no finding) and ``checks-pins-widened`` (a wire wider over the whole label is reported). Run: ``make`` on this commit, Bola on dp_tapend with no finding.
    * - DR10
      - At H = 4.08 um dp_and2 is 31.9 um², 4.25 times a21o_1, with its nfet line 4.8 of 7.22 um long and 0.87 um between the two rows of gate pads holding only the CLK line. P cannot shrink, so every later slice would carry the waste.
      - high

@@ -1,0 +1,415 @@
+namespace eval bola::checks {
+    variable names {pins boundary class grid area}
+    variable later {obs access mustjoin antenna abutment wells}
+}
+
+proc bola::checks::finding {check cell object message {point {}}} {
+    return [dict create check $check cell $cell object $object message $message point $point]
+}
+
+proc bola::checks::um {value} {
+    return [bola::rects::to_microns $value]
+}
+
+proc bola::checks::um2 {value} {
+    return [bola::rects::area_to_microns $value]
+}
+
+proc bola::checks::point_text {point} {
+    lassign $point x y
+    return "([um $x], [um $y])"
+}
+
+proc bola::checks::rect_text {kind points} {
+    return "[string toupper $kind] [join [lmap value $points {um $value}]]"
+}
+
+# Shapes of a pin, with every via placed from the technology LEF, as a list
+# of {layer rects shape} entries. A shape that cannot be judged is returned
+# in the second list.
+proc bola::checks::pin_shapes {pin tech} {
+    set judged {}
+    set unjudged {}
+    foreach port [dict get $pin ports] {
+        foreach shape [dict get $port shapes] {
+            switch -- [dict get $shape kind] {
+                via {
+                    set name [dict get $shape via]
+                    if {![dict exists $tech vias $name]} {
+                        lappend unjudged [list $shape "VIA $name is not defined in the technology LEF"]
+                        continue
+                    }
+                    lassign [dict get $shape points] dx dy
+                    foreach part [dict get $tech vias $name shapes] {
+                        set rects [lmap rect [dict get $part rects] {
+                            lassign $rect x1 y1 x2 y2
+                            list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+                        }]
+                        lappend judged [list [dict get $part layer] $rects $shape]
+                    }
+                }
+                default {
+                    if {[dict get $shape slanted]} {
+                        lappend unjudged [list $shape "POLYGON has a slanted edge"]
+                        continue
+                    }
+                    lappend judged [list [dict get $shape layer] [dict get $shape rects] $shape]
+                }
+            }
+        }
+    }
+    return [list $judged $unjudged]
+}
+
+proc bola::checks::union_by_layer {entries} {
+    set result {}
+    foreach entry $entries {
+        lassign $entry layer rects
+        dict lappend result $layer {*}$rects
+    }
+    dict for {layer rects} $result {
+        dict set result $layer [bola::rects::normalize $rects]
+    }
+    return $result
+}
+
+proc bola::checks::centre {rect} {
+    lassign $rect x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+}
+
+proc bola::checks::length {run} {
+    return [expr {[lindex $run 1] - [lindex $run 0]}]
+}
+
+# PINS
+
+proc bola::checks::pins {cell macro tech layout} {
+    set findings {}
+    set pins [dict get $macro pins]
+
+    set ported {}
+    foreach label [dict get $layout labels] {
+        if {[dict get $label port]} {
+            dict lappend ported [dict get $label text] $label
+        }
+    }
+
+    dict for {name labels} $ported {
+        if {![dict exists $pins $name]} {
+            set label [lindex $labels 0]
+            lappend findings [finding pins $cell $name \
+                "labelled port on [dict get $label type] has no PIN in the LEF" \
+                [centre [dict get $label rect]]]
+        }
+    }
+    dict for {name pin} $pins {
+        if {![dict exists $ported $name]} {
+            lappend findings [finding pins $cell $name \
+                "PIN has no labelled port in the layout" [pin_point $pin]]
+        }
+    }
+
+    dict for {name pin} $pins {
+        if {![dict exists $ported $name]} continue
+        lassign [pin_shapes $pin $tech] judged unjudged
+        foreach entry $unjudged {
+            lassign $entry shape reason
+            lappend findings [finding pins $cell $name/[dict get $shape layer] \
+                "$reason, so the shape is not judged" [lrange [dict get $shape points] 0 1]]
+        }
+
+        set label_rects {}
+        foreach label [dict get $ported $name] {
+            lassign [dict get $label rect] x1 y1 x2 y2
+            if {$x1 < $x2 && $y1 < $y2} {
+                dict lappend label_rects [dict get $label layer] [dict get $label rect]
+            }
+        }
+
+        # Every shape on the net's own metal and inside the pin's labels
+        set pin_layers {}
+        foreach entry $judged {
+            lassign $entry layer rects shape
+            if {![dict exists $tech layers $layer]} {
+                lappend findings [finding pins $cell $name/$layer \
+                    "layer $layer is not defined in the technology LEF" [lrange [dict get $shape points] 0 1]]
+                continue
+            }
+            dict lappend pin_layers $layer {*}$rects
+        }
+        dict for {layer rects} $pin_layers {
+            set rects [bola::rects::normalize $rects]
+            dict set pin_layers $layer $rects
+            set metal {}
+            if {[dict exists $layout nets $name $layer]} {
+                set metal [dict get $layout nets $name $layer]
+            }
+            set off [bola::rects::subtract $rects $metal]
+            if {[llength $off]} {
+                lappend findings [finding pins $cell $name/$layer \
+                    "PIN has [um2 [bola::rects::area $off]] um² off the drawn $layer of net $name" \
+                    [bola::rects::point_of $off]]
+            }
+            set labelled {}
+            if {[dict exists $label_rects $layer]} {
+                set labelled [dict get $label_rects $layer]
+            }
+            set past [bola::rects::subtract $rects $labelled]
+            if {[llength $past]} {
+                lappend findings [finding pins $cell $name/$layer \
+                    "PIN reaches [um2 [bola::rects::area $past]] um² past the port labels of $name on $layer" \
+                    [bola::rects::point_of $past]]
+            }
+        }
+
+        # Width across the wire at every label
+        foreach label [dict get $ported $name] {
+            set layer [dict get $label layer]
+            set object $name/$layer
+            set point [centre [dict get $label rect]]
+            lassign $point x y
+            if {$layer eq ""} {
+                lappend findings [finding pins $cell $name \
+                    "port label on [dict get $label type], which is no LEF layer" $point]
+                continue
+            }
+            set metal {}
+            if {[dict exists $layout nets $name $layer]} {
+                set metal [dict get $layout nets $name $layer]
+            }
+            if {![bola::rects::contains $metal $x $y]} {
+                lappend findings [finding pins $cell $object "label is not on drawn $layer" $point]
+                continue
+            }
+            set along_x [length [bola::rects::run $metal $x $y x]]
+            set along_y [length [bola::rects::run $metal $x $y y]]
+            set across [expr {$along_x >= $along_y ? "y" : "x"}]
+            set drawn [span $metal [dict get $label rect] $across]
+            if {[llength $drawn] == 0} {
+                lappend findings [finding pins $cell $object "label reaches past its drawn $layer" $point]
+                continue
+            }
+            set shapes {}
+            if {[dict exists $pin_layers $layer]} {
+                set shapes [dict get $pin_layers $layer]
+            }
+            if {![bola::rects::contains $shapes $x $y]} {
+                lappend findings [finding pins $cell $object "no PIN shape on $layer covers the label" $point]
+                continue
+            }
+            set width [span $shapes [dict get $label rect] $across]
+            if {[llength $width] == 0} {
+                lappend findings [finding pins $cell $object "PIN covers only part of the label" $point]
+            } elseif {[length $width] != [length $drawn]} {
+                lappend findings [finding pins $cell $object \
+                    "PIN is [um [length $width]] um across the wire at the label, the drawn wire [um [length $drawn]] um" $point]
+            }
+        }
+    }
+    return $findings
+}
+
+# The extent across the wire of the widest rectangle in SET that runs the
+# whole length of the label along the wire and holds the label's centre line.
+# A pad or a contact landing that meets the wire over part of the label does
+# not widen it.
+proc bola::checks::span {set rect across} {
+    lassign $rect x1 y1 x2 y2
+    lassign [centre $rect] x y
+    if {$across eq "y"} {
+        set low $x1
+        set high $x2
+        set middle $y
+    } else {
+        set low $y1
+        set high $y2
+        set middle $x
+    }
+    if {$low == $high} {
+        return [bola::rects::run $set $x $y $across]
+    }
+    set bounds [bola::rects::bbox $set]
+    if {[llength $bounds] == 0} {
+        return {}
+    }
+    lassign $bounds bx1 by1 bx2 by2
+    if {$across eq "y"} {
+        set start $by1
+        set end $by2
+        set strip [list $low $by1 $high $by2]
+    } else {
+        set start $bx1
+        set end $bx2
+        set strip [list $bx1 $low $bx2 $high]
+    }
+    if {$middle < $start || $middle > $end} {
+        return {}
+    }
+    foreach hole [bola::rects::subtract [list $strip] $set] {
+        lassign $hole hx1 hy1 hx2 hy2
+        if {$across eq "y"} {
+            set from $hy1
+            set to $hy2
+        } else {
+            set from $hx1
+            set to $hx2
+        }
+        if {$to <= $middle} {
+            set start [expr {max($start, $to)}]
+        } elseif {$from >= $middle} {
+            set end [expr {min($end, $from)}]
+        } else {
+            return {}
+        }
+    }
+    return [list $start $end]
+}
+
+proc bola::checks::pin_point {pin} {
+    foreach port [dict get $pin ports] {
+        foreach shape [dict get $port shapes] {
+            return [lrange [dict get $shape points] 0 1]
+        }
+    }
+    return {}
+}
+
+# BOUNDARY
+
+proc bola::checks::boundary {cell macro tech layout} {
+    set drawn [dict get $layout boundary]
+    if {[llength $drawn] != 4} {
+        return [list [finding boundary $cell boundary \
+            "the layout has no drawn boundary (neither prBoundary nor FIXED_BBOX)"]]
+    }
+    lassign $drawn x1 y1 x2 y2
+    set findings {}
+    if {![dict exists $macro size]} {
+        lappend findings [finding boundary $cell SIZE "the LEF has no SIZE" [list $x1 $y1]]
+    } else {
+        lassign [dict get $macro size] width height
+        if {$width != $x2 - $x1 || $height != $y2 - $y1} {
+            lappend findings [finding boundary $cell SIZE \
+                "SIZE [um $width] BY [um $height] differs from the drawn boundary, [um [expr {$x2 - $x1}]] by [um [expr {$y2 - $y1}]]" \
+                [list $x1 $y1]]
+        }
+    }
+    set origin {0 0}
+    if {[dict exists $macro origin]} {
+        set origin [dict get $macro origin]
+    }
+    lassign $origin ox oy
+    if {$ox + $x1 != 0 || $oy + $y1 != 0} {
+        lappend findings [finding boundary $cell ORIGIN \
+            "ORIGIN [um $ox] [um $oy] puts the boundary's lower-left corner at [point_text [list [expr {$ox + $x1}] [expr {$oy + $y1}]]], not (0, 0)" \
+            [list $x1 $y1]]
+    }
+    return $findings
+}
+
+# CLASS
+
+proc bola::checks::class {cell macro tech layout} {
+    if {![dict exists $macro class]} {
+        return [list [finding class $cell CLASS "the LEF has no CLASS"]]
+    }
+    set class [dict get $macro class]
+    set sites [dict get $macro sites]
+    set findings {}
+    switch -- [lindex $class 0] {
+        BLOCK {
+            foreach site $sites {
+                lappend findings [finding class $cell SITE \
+                    "CLASS [join $class] carries SITE [lindex $site 0]"]
+            }
+        }
+        CORE {
+            if {[llength $sites] == 0} {
+                lappend findings [finding class $cell SITE "CLASS [join $class] carries no SITE"]
+            }
+            foreach site $sites {
+                if {![dict exists $tech sites [lindex $site 0]]} {
+                    lappend findings [finding class $cell SITE \
+                        "SITE [lindex $site 0] is not defined in the technology LEF"]
+                }
+            }
+        }
+    }
+    return $findings
+}
+
+# GRID
+
+proc bola::checks::grid {cell macro tech layout} {
+    set step [dict get $tech grid]
+    set findings {}
+    foreach key {size origin} word {SIZE ORIGIN} {
+        if {![dict exists $macro $key]} continue
+        set off [off_grid [dict get $macro $key] $step]
+        if {[llength $off]} {
+            lappend findings [finding grid $cell $word \
+                "$word [join [lmap value [dict get $macro $key] {um $value}]] has [join [lmap value $off {um $value}]] off the [um $step] um grid"]
+        }
+    }
+    set shapes {}
+    dict for {name pin} [dict get $macro pins] {
+        foreach port [dict get $pin ports] {
+            foreach shape [dict get $port shapes] {
+                lappend shapes $name $shape
+            }
+        }
+    }
+    foreach shape [dict get $macro obs] {
+        lappend shapes OBS $shape
+    }
+    foreach {owner shape} $shapes {
+        set points [dict get $shape points]
+        set off [off_grid $points $step]
+        if {[llength $off]} {
+            lappend findings [finding grid $cell $owner/[dict get $shape layer] \
+                "[rect_text [dict get $shape kind] $points] has [join [lmap value $off {um $value}]] off the [um $step] um grid" \
+                [lrange $points 0 1]]
+        }
+    }
+    return $findings
+}
+
+proc bola::checks::off_grid {values step} {
+    set off {}
+    foreach value $values {
+        if {$value % $step != 0 && $value ni $off} {
+            lappend off $value
+        }
+    }
+    return $off
+}
+
+# AREA
+
+proc bola::checks::area {cell macro tech layout} {
+    set findings {}
+    dict for {name pin} [dict get $macro pins] {
+        lassign [pin_shapes $pin $tech] judged
+        dict for {layer rects} [union_by_layer $judged] {
+            if {![dict exists $tech layers $layer type]
+                    || [dict get $tech layers $layer type] ne "ROUTING"} continue
+            if {![dict exists $tech layers $layer area]} {
+                lappend findings [finding area $cell $name/$layer \
+                    "the technology LEF gives $layer no AREA, so the pin is not judged"]
+                continue
+            }
+            # AREA is in 1e-6 um², and one of those is 100 units of (0.1 nm)².
+            set least [expr {[dict get $tech layers $layer area] * 100}]
+            foreach piece [bola::rects::pieces $rects] {
+                set size [bola::rects::area $piece]
+                if {$size < $least} {
+                    lappend findings [finding area $cell $name/$layer \
+                        "pin piece of [um2 $size] um² is under the $layer AREA of [um2 $least] um²" \
+                        [bola::rects::point_of $piece]]
+                }
+            }
+        }
+    }
+    return $findings
+}

@@ -1,0 +1,828 @@
+namespace eval bola::lef {
+    variable path ""
+    variable tokens {}
+    variable lines {}
+    variable count 0
+    variable at 0
+    variable line 0                 ;# line of the token last taken
+    variable broken 0               ;# line of an unclosed string, or 0
+    variable blocks {}              ;# open blocks, outermost first
+    variable statement ""           ;# top-level statement being read
+    variable known                  ;# numbers already converted, by places and token
+    array set known {}
+
+    variable classes {
+        COVER {BUMP}
+        RING {}
+        BLOCK {BLACKBOX SOFT}
+        PAD {INPUT OUTPUT INOUT POWER SPACER AREAIO}
+        CORE {FEEDTHRU TIEHIGH TIELOW SPACER ANTENNACELL WELLTAP}
+        ENDCAP {PRE POST TOPLEFT TOPRIGHT BOTTOMLEFT BOTTOMRIGHT}
+    }
+    variable orientations {N S E W FN FS FE FW}
+
+    # A skipped statement that runs into one of these has lost its ;
+    variable top_stops {MACRO LAYER VIA VIARULE SITE NONDEFAULTRULE UNITS
+        PROPERTYDEFINITIONS MANUFACTURINGGRID BEGINEXT END}
+    variable macro_stops {CLASS FOREIGN ORIGIN SIZE SYMMETRY SITE PROPERTY PIN OBS END}
+    variable pin_stops {DIRECTION USE SHAPE MUSTJOIN PROPERTY PORT END}
+}
+
+# ERRORS
+
+proc bola::lef::fail {where message} {
+    variable path
+    return -code error -errorcode {BOLA INPUT} "lef: $path:$where: $message"
+}
+
+proc bola::lef::where {} {
+    variable blocks
+    return [join [lreverse $blocks] " of "]
+}
+
+proc bola::lef::ended {} {
+    variable broken
+    variable blocks
+    variable statement
+    variable lines
+    if {$broken} {
+        fail $broken "string has no closing quote"
+    }
+    set last [lindex $lines end]
+    if {[llength $blocks]} {
+        fail $last "ends inside [where]"
+    }
+    fail $last "ends inside the $statement statement"
+}
+
+# TOKENS
+
+proc bola::lef::tokenize {data} {
+    variable tokens {}
+    variable lines {}
+    variable broken 0
+    variable count
+    variable at 0
+
+    set number 0
+    foreach text [split $data \n] {
+        incr number
+        if {[string first # $text] < 0 && [string first \" $text] < 0} {
+            set words [regexp -all -inline {;|[^\s;]+} $text]
+        } else {
+            set words {}
+            foreach word [regexp -all -inline {"[^"]*"|"|#|;|[^\s;"#]+} $text] {
+                if {$word eq "#"} {
+                    break
+                }
+                if {$word eq "\""} {
+                    set broken $number
+                    break
+                }
+                lappend words $word
+            }
+        }
+        if {[llength $words]} {
+            lappend tokens {*}$words
+            lappend lines {*}[lrepeat [llength $words] $number]
+        }
+        # Nothing after an unclosed string can be split reliably.
+        if {$broken} {
+            break
+        }
+    }
+    set count [llength $tokens]
+}
+
+proc bola::lef::take {} {
+    variable tokens
+    variable lines
+    variable count
+    variable at
+    variable line
+    if {$at >= $count} {
+        ended
+    }
+    set line [lindex $lines $at]
+    set token [lindex $tokens $at]
+    incr at
+    return $token
+}
+
+proc bola::lef::peek {} {
+    variable tokens
+    variable at
+    return [lindex $tokens $at]
+}
+
+proc bola::lef::expect {keyword {wanted ;}} {
+    variable line
+    set token [take]
+    if {$token ne $wanted} {
+        fail $line "$keyword: found $token where $wanted was expected"
+    }
+}
+
+proc bola::lef::skip {keyword stops} {
+    variable line
+    while {[set token [take]] ne ";"} {
+        if {$token in $stops} {
+            fail $line "$keyword: found $token where ; was expected"
+        }
+    }
+}
+
+proc bola::lef::words {keyword stops} {
+    variable line
+    set words {}
+    while {[set token [take]] ne ";"} {
+        if {$token in $stops} {
+            fail $line "$keyword: found $token where ; was expected"
+        }
+        lappend words $token
+    }
+    return $words
+}
+
+proc bola::lef::skip_block {name} {
+    while 1 {
+        if {[take] eq "END" && [peek] eq $name} {
+            take
+            return
+        }
+    }
+}
+
+proc bola::lef::push {block} {
+    variable blocks
+    lappend blocks $block
+}
+
+proc bola::lef::pop {} {
+    variable blocks
+    set blocks [lrange $blocks 0 end-1]
+}
+
+proc bola::lef::close_block {name} {
+    variable line
+    set got [take]
+    if {$got ne $name} {
+        fail $line "END $got does not close [where]"
+    }
+    pop
+}
+
+# NUMBERS
+# Coordinates are kept as integers in 0.1 nm and areas in 1e-6 um2. Neither
+# is ever rounded, so a half-grid shift survives the reading.
+
+proc bola::lef::number {keyword token places} {
+    variable known
+    variable line
+    if {[info exists known($places,$token)]} {
+        return $known($places,$token)
+    }
+    if {![regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)$} $token]} {
+        fail $line "$keyword: $token is not a number"
+    }
+    set sign [string index $token 0]
+    set digits [string trimleft $token +-]
+    set dot [string first . $digits]
+    if {$dot < 0} {
+        set fraction ""
+    } else {
+        set fraction [string range $digits $dot+1 end]
+        set digits [string range $digits 0 $dot-1]
+    }
+    if {[string length $fraction] > $places} {
+        set kind [expr {$places == 4 ? "length" : "area"}]
+        set most [expr {$places == 4 ? "four" : "six"}]
+        fail $line "$keyword: $kind $token has more than $most decimals"
+    }
+    append digits $fraction [string repeat 0 [expr {$places - [string length $fraction]}]]
+    set digits [string trimleft $digits 0]
+    if {$digits eq ""} {
+        set digits 0
+    } elseif {$sign eq "-"} {
+        set digits -$digits
+    }
+    return [set known($places,$token) $digits]
+}
+
+proc bola::lef::length {keyword} {
+    return [number $keyword [take] 4]
+}
+
+proc bola::lef::area {keyword} {
+    return [number $keyword [take] 6]
+}
+
+proc bola::lef::whole {keyword} {
+    variable line
+    set token [take]
+    if {![string is digit -strict $token]} {
+        fail $line "$keyword: $token is not a whole number"
+    }
+    return $token
+}
+
+# SHARED STATEMENTS
+
+proc bola::lef::size {} {
+    set width [length SIZE]
+    expect SIZE BY
+    set height [length SIZE]
+    expect SIZE
+    return [list $width $height]
+}
+
+proc bola::lef::symmetry {} {
+    variable line
+    set axes {}
+    while {[set token [take]] ne ";"} {
+        if {$token ni {X Y R90}} {
+            fail $line "SYMMETRY: $token is not X, Y or R90"
+        }
+        lappend axes $token
+    }
+    return $axes
+}
+
+proc bola::lef::orientation {keyword} {
+    variable orientations
+    variable line
+    set token [take]
+    if {$token ni $orientations} {
+        fail $line "$keyword: $token is not an orientation"
+    }
+    return $token
+}
+
+# GEOMETRY
+
+# Cuts a rectilinear polygon into slabs between its distinct y values and
+# pairs the vertical edges of each slab by the even-odd rule. Slabs with the
+# same spans are joined. Returns {slanted rects}.
+proc bola::lef::cut {points} {
+    set total [llength $points]
+    set verticals {}
+    set ys {}
+    for {set i 0} {$i < $total} {incr i 2} {
+        lassign [lrange $points $i $i+1] x1 y1
+        set j [expr {($i + 2) % $total}]
+        lassign [lrange $points $j $j+1] x2 y2
+        lappend ys $y1
+        if {$x1 == $x2} {
+            if {$y1 != $y2} {
+                lappend verticals [list $x1 [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
+            }
+        } elseif {$y1 != $y2} {
+            return {1 {}}
+        }
+    }
+
+    set ys [lsort -integer -unique $ys]
+    set rects {}
+    set open {}
+    set below [lindex $ys 0]
+    foreach y [lrange $ys 1 end] {
+        set xs {}
+        foreach edge $verticals {
+            lassign $edge x low high
+            if {$low <= $below && $high >= $y} {
+                lappend xs $x
+            }
+        }
+        set spans {}
+        foreach {left right} [lsort -integer $xs] {
+            if {$left == $right} {
+                continue
+            }
+            if {[llength $spans] && [lindex $spans end 1] == $left} {
+                lset spans end 1 $right
+            } else {
+                lappend spans [list $left $right]
+            }
+        }
+
+        set next {}
+        foreach span $spans {
+            if {[dict exists $open $span]} {
+                dict set next $span [dict get $open $span]
+            } else {
+                dict set next $span $below
+            }
+        }
+        dict for {span start} $open {
+            if {![dict exists $next $span]} {
+                lappend rects [list [lindex $span 0] $start [lindex $span 1] $below]
+            }
+        }
+        set open $next
+        set below $y
+    }
+    dict for {span start} $open {
+        lappend rects [list [lindex $span 0] $start [lindex $span 1] $below]
+    }
+    return [list 0 [lsort -integer -index 1 [lsort -integer -index 0 $rects]]]
+}
+
+# RECT, POLYGON or VIA after its keyword. EXTRAS holds what the last LAYER
+# and WIDTH statements set. A VIA belongs to no layer of the cell, so it
+# takes neither.
+proc bola::lef::shape {word layer extras} {
+    variable line
+    set start $line
+    if {$word eq "VIA"} {
+        set layer ""
+        set extras {}
+    } elseif {$layer eq ""} {
+        fail $start "$word before any LAYER in [where]"
+    }
+    set shape [dict create layer $layer kind [string tolower $word] line $start]
+
+    # ITERATE comes before MASK in a VIA and after it in a RECT or POLYGON.
+    if {[peek] eq "ITERATE"} {
+        fail $start "$word ITERATE is not supported"
+    }
+    if {[peek] eq "MASK"} {
+        take
+        dict set shape mask [whole MASK]
+    }
+    if {[peek] eq "ITERATE"} {
+        fail $start "$word ITERATE is not supported"
+    }
+
+    switch -- $word {
+        RECT {
+            set points {}
+            foreach corner {1 2 3 4} {
+                lappend points [length RECT]
+            }
+            expect RECT
+            lassign $points x1 y1 x2 y2
+            set rects {}
+            if {$x1 != $x2 && $y1 != $y2} {
+                set rects [list [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+                    [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]]
+            }
+            set slanted 0
+        }
+        POLYGON {
+            set points {}
+            while {[peek] ne ";"} {
+                lappend points [length POLYGON]
+            }
+            take
+            if {[llength $points] % 2} {
+                fail $start "POLYGON has an odd number of coordinates"
+            }
+            if {[llength $points] < 8} {
+                fail $start "POLYGON has [expr {[llength $points] / 2}] points, at least 4 are needed"
+            }
+            lassign [cut $points] slanted rects
+        }
+        VIA {
+            set points [list [length VIA] [length VIA]]
+            set via [take]
+            if {$via eq ";"} {
+                fail $line "VIA: via name missing"
+            }
+            expect VIA
+            set rects {}
+            set slanted 0
+        }
+    }
+
+    dict set shape points $points
+    dict set shape rects $rects
+    dict set shape slanted $slanted
+    if {$word eq "VIA"} {
+        dict set shape via $via
+    }
+    return [dict merge $shape $extras]
+}
+
+# Statements of a PORT or OBS up to its END. Returns {class shapes}.
+proc bola::lef::geometry {kind} {
+    variable line
+    set class ""
+    set layer ""
+    set extras {}
+    set shapes {}
+    while 1 {
+        set word [take]
+        switch -- $word {
+            LAYER {
+                set layer [take]
+                set extras {}
+                if {[peek] eq "EXCEPTPGNET"} {
+                    take
+                    dict set extras exceptpgnet 1
+                }
+                if {[peek] in {SPACING DESIGNRULEWIDTH}} {
+                    set rule [take]
+                    dict set extras [string tolower $rule] [length $rule]
+                }
+                expect LAYER
+            }
+            RECT - POLYGON - VIA {
+                lappend shapes [shape $word $layer $extras]
+            }
+            WIDTH {
+                dict set extras width [length WIDTH]
+                expect WIDTH
+            }
+            CLASS {
+                if {$kind ne "PORT"} {
+                    fail $line "unknown statement CLASS in [where]"
+                }
+                set class [take]
+                expect CLASS
+            }
+            PATH {
+                fail $line "PATH is not supported in [where]"
+            }
+            END {
+                return [list $class $shapes]
+            }
+            default {
+                fail $line "unknown statement $word in [where]"
+            }
+        }
+    }
+}
+
+# TECHNOLOGY BLOCKS
+
+proc bola::lef::layer {name start} {
+    push "LAYER $name"
+    set layer [dict create line $start]
+    while 1 {
+        set word [take]
+        switch -- $word {
+            TYPE - DIRECTION {
+                dict set layer [string tolower $word] [take]
+                expect $word
+            }
+            PITCH - OFFSET {
+                set x [length $word]
+                set y $x
+                if {[peek] ne ";"} {
+                    set y [length $word]
+                }
+                expect $word
+                dict set layer [string tolower $word] [list $x $y]
+            }
+            WIDTH {
+                dict set layer width [length WIDTH]
+                expect WIDTH
+            }
+            AREA {
+                dict set layer area [area AREA]
+                expect AREA
+            }
+            END {
+                close_block $name
+                return $layer
+            }
+            default {
+                skip $word {END TYPE DIRECTION PITCH OFFSET}
+            }
+        }
+    }
+}
+
+proc bola::lef::site {name start} {
+    push "SITE $name"
+    set site [dict create line $start symmetry {}]
+    while 1 {
+        set word [take]
+        switch -- $word {
+            CLASS {
+                dict set site class [take]
+                expect CLASS
+            }
+            SYMMETRY {
+                dict set site symmetry [symmetry]
+            }
+            SIZE {
+                dict set site size [size]
+            }
+            END {
+                close_block $name
+                return $site
+            }
+            default {
+                skip $word {END CLASS SYMMETRY SIZE}
+            }
+        }
+    }
+}
+
+# Only the shapes of a fixed via are kept. The parameters of a generated via
+# and its other statements are skipped.
+proc bola::lef::via {name start} {
+    push "VIA $name"
+    while {[peek] in {DEFAULT GENERATED TOPOFSTACKONLY}} {
+        take
+    }
+    set layer ""
+    set shapes {}
+    while 1 {
+        set word [take]
+        switch -- $word {
+            LAYER {
+                set layer [take]
+                expect LAYER
+            }
+            RECT - POLYGON {
+                lappend shapes [shape $word $layer {}]
+            }
+            END {
+                close_block $name
+                return [dict create shapes $shapes line $start]
+            }
+            default {
+                skip $word {END LAYER RECT POLYGON}
+            }
+        }
+    }
+}
+
+# MACROS
+
+proc bola::lef::class {} {
+    variable classes
+    variable line
+    set words {}
+    while {[set token [take]] ne ";"} {
+        lappend words $token
+        if {[llength $words] > 2} {
+            break
+        }
+    }
+    lassign $words main sub
+    if {![dict exists $classes $main] || [llength $words] > 2
+            || ([llength $words] == 2 && $sub ni [dict get $classes $main])} {
+        fail $line "CLASS: [join $words] is not a macro class"
+    }
+    return $words
+}
+
+proc bola::lef::pin {name start} {
+    variable line
+    variable pin_stops
+    push "PIN $name"
+    set pin [dict create name $name line $start direction "" use "" shape ""]
+    set antenna {}
+    set ports {}
+    set properties {}
+    while 1 {
+        set word [take]
+        set here $line
+        switch -glob -- $word {
+            DIRECTION {
+                set direction [take]
+                if {$direction eq "OUTPUT" && [peek] eq "TRISTATE"} {
+                    lappend direction [take]
+                }
+                expect DIRECTION
+                dict set pin direction $direction
+            }
+            USE - SHAPE - MUSTJOIN - TAPERRULE - NETEXPR - SUPPLYSENSITIVITY - GROUNDSENSITIVITY {
+                dict set pin [string tolower $word] [take]
+                expect $word
+            }
+            ANTENNA* {
+                if {[string match *AREA $word]} {
+                    set value [area $word]
+                } else {
+                    set value [take]
+                }
+                set layer ""
+                if {[peek] eq "LAYER"} {
+                    take
+                    set layer [take]
+                }
+                expect $word
+                lappend antenna [list $word $value $layer]
+            }
+            PROPERTY {
+                lappend properties [words PROPERTY $pin_stops]
+            }
+            PORT {
+                push PORT
+                lassign [geometry PORT] class shapes
+                lappend ports [dict create class $class shapes $shapes line $here]
+                pop
+            }
+            END {
+                close_block $name
+                break
+            }
+            default {
+                fail $here "unknown statement $word in [where]"
+            }
+        }
+    }
+    dict set pin antenna $antenna
+    dict set pin ports $ports
+    dict set pin properties $properties
+    return $pin
+}
+
+proc bola::lef::macro {name start} {
+    variable line
+    variable macro_stops
+    push "MACRO $name"
+    set macro [dict create name $name line $start]
+    set symmetry {}
+    set sites {}
+    set properties {}
+    set pins {}
+    set obs {}
+    while 1 {
+        set word [take]
+        set here $line
+        switch -- $word {
+            CLASS {
+                dict set macro class [class]
+            }
+            FOREIGN {
+                set foreign [list [take]]
+                if {[peek] ne ";"} {
+                    lappend foreign [length FOREIGN] [length FOREIGN]
+                    if {[peek] ne ";"} {
+                        lappend foreign [orientation FOREIGN]
+                    }
+                }
+                expect FOREIGN
+                dict set macro foreign $foreign
+            }
+            ORIGIN {
+                set origin [list [length ORIGIN] [length ORIGIN]]
+                expect ORIGIN
+                dict set macro origin $origin
+                dict set macro origin_line $here
+            }
+            SIZE {
+                dict set macro size [size]
+                dict set macro size_line $here
+            }
+            SYMMETRY {
+                set symmetry [symmetry]
+            }
+            SITE {
+                set site [take]
+                if {[peek] ne ";"} {
+                    length SITE
+                    length SITE
+                    orientation SITE
+                    if {[peek] eq "DO"} {
+                        take
+                        whole DO
+                        expect DO BY
+                        whole DO
+                        if {[peek] eq "STEP"} {
+                            take
+                            length STEP
+                            length STEP
+                        }
+                    }
+                }
+                expect SITE
+                lappend sites [list $site $here]
+            }
+            PROPERTY {
+                lappend properties [words PROPERTY $macro_stops]
+            }
+            PIN {
+                set pin_name [take]
+                if {[dict exists $pins $pin_name]} {
+                    set first [dict get $pins $pin_name line]
+                    fail $here "PIN $pin_name is defined again in MACRO $name (first at line $first)"
+                }
+                dict set pins $pin_name [pin $pin_name $here]
+            }
+            OBS {
+                push OBS
+                lappend obs {*}[lindex [geometry OBS] 1]
+                pop
+            }
+            END {
+                close_block $name
+                break
+            }
+            default {
+                fail $here "unknown statement $word in [where]"
+            }
+        }
+    }
+    dict set macro symmetry $symmetry
+    dict set macro sites $sites
+    dict set macro properties $properties
+    dict set macro pins $pins
+    dict set macro obs $obs
+    return $macro
+}
+
+# FILE
+
+proc bola::lef::parse {} {
+    variable statement
+    variable line
+    variable at
+    variable count
+    variable broken
+    variable top_stops
+
+    set grid ""
+    set layers {}
+    set sites {}
+    set vias {}
+    set macros {}
+    set library 0
+    while {$at < $count} {
+        set word [take]
+        set here $line
+        set statement $word
+        switch -- $word {
+            MANUFACTURINGGRID {
+                set grid [length $word]
+                expect $word
+            }
+            UNITS - PROPERTYDEFINITIONS - SPACING {
+                push $word
+                skip_block $word
+                pop
+            }
+            VIARULE - NONDEFAULTRULE {
+                set name [take]
+                push "$word $name"
+                skip_block $name
+                pop
+            }
+            BEGINEXT {
+                push $word
+                while {[take] ne "ENDEXT"} {}
+                pop
+            }
+            LAYER - SITE - VIA - MACRO {
+                set name [take]
+                set kind [string tolower $word]
+                if {[dict exists [set ${kind}s] $name]} {
+                    set first [dict get [set ${kind}s] $name line]
+                    fail $here "$word $name is defined again (first at line $first)"
+                }
+                dict set ${kind}s $name [$kind $name $here]
+            }
+            END {
+                set name [take]
+                if {$name eq "LIBRARY"} {
+                    set library 1
+                    break
+                }
+                fail $here "END $name outside any block"
+            }
+            default {
+                skip $word $top_stops
+            }
+        }
+    }
+    if {!$library && $broken} {
+        fail $broken "string has no closing quote"
+    }
+    return [dict create grid $grid layers $layers sites $sites vias $vias macros $macros]
+}
+
+proc bola::lef::read {file} {
+    variable path $file
+    variable blocks {}
+    variable statement ""
+
+    if {![file exists $file]} {
+        return -code error -errorcode {BOLA INPUT} "lef: $file: no such file"
+    }
+    if {![file isfile $file] || [catch {::open $file r} channel]} {
+        return -code error -errorcode {BOLA INPUT} "lef: $file: cannot be read"
+    }
+    try {
+        fconfigure $channel -encoding utf-8
+        set data [::read $channel]
+    } on error {} {
+        return -code error -errorcode {BOLA INPUT} "lef: $file: cannot be read"
+    } finally {
+        ::close $channel
+    }
+
+    # The token lists of a library LEF are large, so they are freed on every way out.
+    try {
+        tokenize $data
+        set contents [parse]
+    } finally {
+        variable tokens {}
+        variable lines {}
+    }
+    return [dict merge [dict create file $file] $contents]
+}

@@ -1,0 +1,418 @@
+namespace eval bola::rects {
+
+    # INPUT
+
+    proc fail {message} {
+        return -code error -errorcode {BOLA INPUT} "rects: $message"
+    }
+
+    # Returns the value as a canonical integer, or "" when it is not a decimal
+    # integer. Leading zeros are stripped first because expr in Tcl 8.6 reads
+    # 010 as octal.
+    proc decimal {value} {
+        if {![regexp {^([-+]?)0*([0-9]+)$} $value -> sign digits]} {
+            return ""
+        }
+        if {$sign eq "-"} {
+            return [expr {-$digits}]
+        }
+        return [expr {$digits + 0}]
+    }
+
+    proc check {set} {
+        if {[catch {llength $set}]} {
+            fail "bad rectangle set"
+        }
+        set rects {}
+        foreach rect $set {
+            if {[catch {llength $rect} count] || $count != 4} {
+                fail "bad rectangle {$rect}"
+            }
+            set values {}
+            foreach value $rect {
+                set number [decimal $value]
+                if {$number eq ""} {
+                    fail "bad rectangle {$rect}"
+                }
+                lappend values $number
+            }
+            lassign $values xlo ylo xhi yhi
+            if {$xlo >= $xhi || $ylo >= $yhi} {
+                fail "bad rectangle {$rect}"
+            }
+            lappend rects $values
+        }
+        return $rects
+    }
+
+    proc point {x y} {
+        set px [decimal $x]
+        set py [decimal $y]
+        if {$px eq "" || $py eq ""} {
+            fail "bad point {$x $y}"
+        }
+        return [list $px $py]
+    }
+
+    # ORDER
+    # lsort -integer stops at 64 bits, so wider values fall back to a compare
+    # through expr.
+
+    proc compare {a b} {
+        expr {$a < $b ? -1 : ($a > $b ? 1 : 0)}
+    }
+
+    # Sorts a list of lists on the given indices, the first one most significant
+    proc sorted {list args} {
+        foreach index [lreverse $args] {
+            if {[catch {lsort -integer -index $index $list} result]} {
+                set result [lsort -index $index -command ::bola::rects::compare $list]
+            }
+            set list $result
+        }
+        return $list
+    }
+
+    proc unique {values} {
+        if {[catch {lsort -integer -unique $values} result]} {
+            set result [lsort -unique -command ::bola::rects::compare $values]
+        }
+        return $result
+    }
+
+    # INTERVALS
+    # Every list of intervals below is sorted, and its members neither overlap
+    # nor touch.
+
+    proc merge {intervals} {
+        set result {}
+        set started 0
+        foreach interval [sorted $intervals 0] {
+            lassign $interval xlo xhi
+            if {$started && $xlo <= $hi} {
+                if {$xhi > $hi} {
+                    set hi $xhi
+                }
+                continue
+            }
+            if {$started} {
+                lappend result [list $lo $hi]
+            }
+            set lo $xlo
+            set hi $xhi
+            set started 1
+        }
+        if {$started} {
+            lappend result [list $lo $hi]
+        }
+        return $result
+    }
+
+    proc union {a b} {
+        if {![llength $b]} {
+            return $a
+        }
+        return [merge [concat $a $b]]
+    }
+
+    proc minus {a b} {
+        set result {}
+        set count [llength $b]
+        set j 0
+        foreach interval $a {
+            lassign $interval lo hi
+            while {$j < $count && [lindex $b $j 1] <= $lo} {
+                incr j
+            }
+            for {set k $j} {$k < $count && $lo < $hi} {incr k} {
+                lassign [lindex $b $k] blo bhi
+                if {$blo >= $hi} {
+                    break
+                }
+                if {$blo > $lo} {
+                    lappend result [list $lo $blo]
+                }
+                if {$bhi > $lo} {
+                    set lo $bhi
+                }
+            }
+            if {$lo < $hi} {
+                lappend result [list $lo $hi]
+            }
+        }
+        return $result
+    }
+
+    proc both {a b} {
+        set result {}
+        set i 0
+        set j 0
+        while {$i < [llength $a] && $j < [llength $b]} {
+            lassign [lindex $a $i] alo ahi
+            lassign [lindex $b $j] blo bhi
+            set lo [expr {$alo > $blo ? $alo : $blo}]
+            set hi [expr {$ahi < $bhi ? $ahi : $bhi}]
+            if {$lo < $hi} {
+                lappend result [list $lo $hi]
+            }
+            if {$ahi <= $bhi} {
+                incr i
+            }
+            if {$bhi <= $ahi} {
+                incr j
+            }
+        }
+        return $result
+    }
+
+    # SWEEP
+    # Both sets are cut at every y edge. In each slab the operation combines
+    # the merged x intervals of A and of B, and a result interval that equals
+    # one of the slab below grows that rect instead of starting a new one.
+
+    proc sweep {a b operation} {
+        set edges {}
+        set opening {}
+        set closing {}
+        set id 0
+        foreach side {a b} {
+            foreach rect [set $side] {
+                lassign $rect xlo ylo xhi yhi
+                lappend edges $ylo $yhi
+                dict lappend opening $ylo [list $side $id [list $xlo $xhi]]
+                dict lappend closing $yhi [list $side $id]
+                incr id
+            }
+        }
+
+        set live(a) {}
+        set live(b) {}
+        set merged(a) {}
+        set merged(b) {}
+        set growing {}
+        set result {}
+        foreach y [unique $edges] {
+            set changed {}
+            if {[dict exists $closing $y]} {
+                foreach item [dict get $closing $y] {
+                    lassign $item side id
+                    dict unset live($side) $id
+                    lappend changed $side
+                }
+            }
+            if {[dict exists $opening $y]} {
+                foreach item [dict get $opening $y] {
+                    lassign $item side id interval
+                    dict set live($side) $id $interval
+                    lappend changed $side
+                }
+            }
+            foreach side [lsort -unique $changed] {
+                set merged($side) [merge [dict values $live($side)]]
+            }
+
+            set next {}
+            foreach interval [$operation $merged(a) $merged(b)] {
+                if {[dict exists $growing $interval]} {
+                    dict set next $interval [dict get $growing $interval]
+                    dict unset growing $interval
+                } else {
+                    dict set next $interval $y
+                }
+            }
+            dict for {interval bottom} $growing {
+                lassign $interval xlo xhi
+                lappend result [list $xlo $bottom $xhi $y]
+            }
+            set growing $next
+        }
+        return [sorted $result 1 0]
+    }
+
+    # SETS
+
+    proc normalize {set} {
+        sweep [check $set] {} union
+    }
+
+    proc area {set} {
+        set total 0
+        foreach rect [normalize $set] {
+            lassign $rect xlo ylo xhi yhi
+            set total [expr {$total + ($xhi - $xlo) * ($yhi - $ylo)}]
+        }
+        return $total
+    }
+
+    proc subtract {a b} {
+        sweep [check $a] [check $b] minus
+    }
+
+    proc intersect {a b} {
+        sweep [check $a] [check $b] both
+    }
+
+    proc covers {a b} {
+        expr {[llength [subtract $b $a]] == 0}
+    }
+
+    proc bbox {set} {
+        set rects [check $set]
+        if {![llength $rects]} {
+            return {}
+        }
+        lassign [lindex $rects 0] xlo ylo xhi yhi
+        foreach rect $rects {
+            lassign $rect left bottom right top
+            if {$left < $xlo} {set xlo $left}
+            if {$bottom < $ylo} {set ylo $bottom}
+            if {$right > $xhi} {set xhi $right}
+            if {$top > $yhi} {set yhi $top}
+        }
+        return [list $xlo $ylo $xhi $yhi]
+    }
+
+    proc point_of {set} {
+        set rects [normalize $set]
+        if {![llength $rects]} {
+            return {}
+        }
+        lrange [lindex $rects 0] 0 1
+    }
+
+    # PIECES
+    # Only rects stacked on a shared horizontal edge are joined. Two normalized
+    # rects never share a vertical edge of positive length, because they would
+    # have been merged in the slab they have in common.
+
+    proc root {parentsName i} {
+        upvar 1 $parentsName parents
+        while {[set parent [lindex $parents $i]] != $i} {
+            set grand [lindex $parents $parent]
+            lset parents $i $grand
+            set i $grand
+        }
+        return $i
+    }
+
+    proc pieces {set} {
+        set rects [normalize $set]
+        set parents {}
+        set tops {}
+        set bottoms {}
+        set i 0
+        foreach rect $rects {
+            lassign $rect xlo ylo xhi yhi
+            lappend parents $i
+            dict lappend tops $yhi [list $xlo $xhi $i]
+            dict lappend bottoms $ylo [list $xlo $xhi $i]
+            incr i
+        }
+
+        dict for {y below} $tops {
+            if {![dict exists $bottoms $y]} {
+                continue
+            }
+            set below [sorted $below 0]
+            set above [sorted [dict get $bottoms $y] 0]
+            set i 0
+            set j 0
+            while {$i < [llength $below] && $j < [llength $above]} {
+                lassign [lindex $below $i] blo bhi lower
+                lassign [lindex $above $j] alo ahi upper
+                if {($alo > $blo ? $alo : $blo) < ($ahi < $bhi ? $ahi : $bhi)} {
+                    lset parents [root parents $lower] [root parents $upper]
+                }
+                if {$bhi <= $ahi} {
+                    incr i
+                }
+                if {$ahi <= $bhi} {
+                    incr j
+                }
+            }
+        }
+
+        # Rects come lowest-leftmost first, so each group starts with its own
+        # lowest-leftmost rect and the groups appear in that order.
+        set groups {}
+        set i 0
+        foreach rect $rects {
+            dict lappend groups [root parents $i] $rect
+            incr i
+        }
+        dict values $groups
+    }
+
+    # POINTS AND RUNS
+
+    proc contains {set x y} {
+        set rects [check $set]
+        lassign [point $x $y] x y
+        foreach rect $rects {
+            lassign $rect xlo ylo xhi yhi
+            if {$xlo <= $x && $x <= $xhi && $ylo <= $y && $y <= $yhi} {
+                return 1
+            }
+        }
+        return 0
+    }
+
+    proc run {set x y axis} {
+        set rects [check $set]
+        lassign [point $x $y] x y
+        switch -- $axis {
+            x {
+                lassign {0 2 1 3} along_lo along_hi across_lo across_hi
+                set position $x
+                set line $y
+            }
+            y {
+                lassign {1 3 0 2} along_lo along_hi across_lo across_hi
+                set position $y
+                set line $x
+            }
+            default {
+                fail "bad axis {$axis}"
+            }
+        }
+
+        set intervals {}
+        foreach rect $rects {
+            if {[lindex $rect $across_lo] <= $line && $line <= [lindex $rect $across_hi]} {
+                lappend intervals [list [lindex $rect $along_lo] [lindex $rect $along_hi]]
+            }
+        }
+        foreach interval [merge $intervals] {
+            lassign $interval lo hi
+            if {$lo <= $position && $position <= $hi} {
+                return $interval
+            }
+        }
+        return {}
+    }
+
+    # REPORTS
+
+    proc scaled {value places} {
+        set number [decimal $value]
+        if {$number eq ""} {
+            fail "bad number {$value}"
+        }
+        set sign [expr {$number < 0 ? "-" : ""}]
+        set digits [format %0*s [expr {$places + 1}] [string trimleft $number -]]
+        set whole [string range $digits 0 end-$places]
+        set fraction [string trimright [string range $digits end-[expr {$places - 1}] end] 0]
+        if {$fraction eq ""} {
+            return $sign$whole
+        }
+        return $sign$whole.$fraction
+    }
+
+    proc to_microns {value} {
+        scaled $value 4
+    }
+
+    proc area_to_microns {value} {
+        scaled $value 8
+    }
+}

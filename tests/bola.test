@@ -1,0 +1,240 @@
+package require tcltest
+namespace import tcltest::*
+
+namespace eval bola_case {
+    variable work [file join $::root build tests bola]
+    variable cases [file join $::root tests cases bola]
+    variable summary "run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)"
+    file delete -force $work
+    file mkdir $work
+}
+
+# Runs bin/bola from the project's root and returns {status output}.
+proc bola_case::run {args} {
+    set status 0
+    set here [pwd]
+    cd $::root
+    try {
+        if {[catch {exec {*}$args 2>@1} output options]} {
+            set code [dict get $options -errorcode]
+            set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+            regsub {\nchild process exited abnormally$} $output {} output
+        }
+    } finally {
+        cd $here
+    }
+    return [list $status $output]
+}
+
+# Run folders go under build/, so that a failed run left for inspection
+# stays out of /tmp.
+proc bola_case::bola {args} {
+    variable work
+    return [run env TMPDIR=$work [file join $::root bin bola] {*}$args]
+}
+
+proc bola_case::last {result} {
+    return [list [lindex $result 0] [lindex [split [lindex $result 1] \n] end]]
+}
+
+proc bola_case::magic {script} {
+    variable work
+    set path [file join $work script.tcl]
+    set channel [open $path w]
+    puts $channel $script
+    puts $channel "quit -noprompt"
+    close $channel
+    exec magic -dnull -noconsole \
+        -rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] \
+        $path < /dev/null 2>@1
+}
+
+proc bola_case::copy_without {source pattern target} {
+    set channel [open $source]
+    set lines [split [read $channel] \n]
+    close $channel
+    set channel [open $target w]
+    puts -nonewline $channel [join [lsearch -all -inline -not -glob $lines $pattern] \n]
+    close $channel
+    return $target
+}
+
+# OUR OWN CELLS
+
+test bola-own-gds {dp_and2 read from its GDS agrees with its LEF} -body {
+    bola_case::bola build/gds/dp_and2.gds lef/dp_and2.lef
+} -result [list 0 "bola: 0 findings in 1 cell; $bola_case::summary"]
+
+test bola-own-mag {dp_and2 read from its .mag agrees with its LEF} -body {
+    bola_case::bola build/mag/dp_and2.mag lef/dp_and2.lef
+} -result [list 0 "bola: 0 findings in 1 cell; $bola_case::summary"]
+
+# Plain lef write makes the whole net of each port its pin, down to li1.
+test bola-dr2-default {a default-mode lef write of dp_and2 is reported by the pins check} -body {
+    bola_case::magic "load [file join $::root build mag dp_and2.mag]\nlef write [file join $bola_case::work dp_and2]"
+    set result [bola_case::bola build/gds/dp_and2.gds [file join $bola_case::work dp_and2.lef]]
+    list [lindex $result 0] \
+        [regexp -line {^pins dp_and2 A/met1: PIN reaches 0.0832 um² past the port labels of A on met1} [lindex $result 1]] \
+        [regexp -line {^pins dp_and2 A/li1: PIN reaches} [lindex $result 1]]
+} -result {1 1 1}
+
+test bola-dr2-pinonly {the -pinonly lef write of dp_and2 is clean} -body {
+    bola_case::last [bola_case::bola build/gds/dp_and2.gds build/lef/dp_and2.lef]
+} -result [list 0 "bola: 0 findings in 1 cell; $bola_case::summary"]
+
+test bola-no-boundary {a layout without a drawn boundary is a boundary finding} -body {
+    bola_case::copy_without [file join $::root build mag dp_and2.mag] "string FIXED_BBOX*" \
+        [file join $bola_case::work dp_and2.mag]
+    bola_case::bola [file join $bola_case::work dp_and2.mag] lef/dp_and2.lef
+} -result [list 1 "boundary dp_and2 boundary: the layout has no drawn boundary (neither prBoundary nor FIXED_BBOX)\nbola: 1 finding in 1 cell; $bola_case::summary"]
+
+test bola-json {--json writes one line for each finding} -body {
+    package require json
+    set json [file join $bola_case::work findings.json]
+    set result [bola_case::bola build/gds/dp_and2.gds [file join $bola_case::work dp_and2.lef] --json $json]
+    set channel [open $json]
+    set lines [lsearch -all -inline -not [split [read $channel] \n] {}]
+    close $channel
+    set first [json::json2dict [lindex $lines 0]]
+    set count [llength [lsearch -all -regexp [split [lindex $result 1] \n] {^pins }]]
+    list [expr {[llength $lines] == $count && $count > 0}] [lsort [dict keys $first]] \
+        [expr {[lindex [split [lindex $result 1] \n] 0] eq "pins dp_and2 [dict get $first object]: [dict get $first message] at ([dict get $first x], [dict get $first y])"}]
+} -result {1 {cell check message object x y} 1}
+
+test bola-checks-subset {--checks names the checks not asked in the last line} -body {
+    bola_case::bola build/gds/dp_and2.gds lef/dp_and2.lef --checks boundary,grid
+} -result {0 {bola: 0 findings in 1 cell; run: boundary, grid; not run: pins, class, area (not asked), obs, access, mustjoin, antenna, abutment, wells (release 2)}}
+
+test bola-kit-or4 {the kit's or4_1 is judged from its .mag and the library LEF} -body {
+    set kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]
+    set result [bola_case::bola [file join $kit mag sky130_fd_sc_hd__or4_1.mag] \
+        [file join $kit lef sky130_fd_sc_hd.lef]]
+    list [lindex $result 0] [regexp {bola: error} [lindex $result 1]] \
+        [regexp {bola: \d+ findings? in 1 cell;} [lindex $result 1]]
+} -match glob -result {[01] 0 1}
+
+# BAD INPUT
+
+test bola-missing-layout {a missing layout exits 2} -body {
+    bola_case::bola build/gds/dp_nothing.gds lef/dp_and2.lef
+} -result [list 2 "bola: error: dp_nothing: no layout file build/gds/dp_nothing.gds\nbola: 0 findings in 1 cell, 1 cell not judged (input error); $bola_case::summary"]
+
+test bola-missing-lef {a missing LEF exits 2} -body {
+    bola_case::last [bola_case::bola build/gds/dp_and2.gds lef/dp_nothing.lef]
+} -result [list 2 "bola: 0 findings in 1 cell, 1 cell not judged (input error); $bola_case::summary"]
+
+test bola-cut-lef {a LEF cut off inside a MACRO exits 2 and names it} -body {
+    set result [bola_case::bola build/gds/dp_and2.gds tests/cases/bola/dp_and2_cut.lef]
+    list [lindex $result 0] [regexp {bola: error: dp_and2: lef: \S+dp_and2_cut.lef:\d+: .*ends inside .*MACRO dp_and2} [lindex $result 1]]
+} -result {2 1}
+
+test bola-cell-not-in-lef {a cell that the LEF does not hold exits 2} -body {
+    lindex [split [lindex [bola_case::bola build/gds/dp_tapend.gds lef/dp_and2.lef] 1] \n] 0
+} -result {bola: error: dp_tapend: the LEF lef/dp_and2.lef has no MACRO dp_tapend}
+
+test bola-cell-not-in-gds {a --cell that the GDS does not hold exits 2} -body {
+    set result [bola_case::bola build/gds/dp_tapend.gds lef/dp_and2.lef --cell dp_and2]
+    list [lindex $result 0] [lindex [split [lindex $result 1] \n] 0]
+} -result {2 {bola: error: dp_and2: layout: build/gds/dp_tapend.gds holds no cell dp_and2}}
+
+test bola-garbled-mag {a .mag that Magic cannot read as a cell exits 2} -body {
+    set path [file join $bola_case::work dp_and2.mag]
+    set channel [open $path w]
+    puts $channel "this is not a layout"
+    close $channel
+    lindex [bola_case::bola $path lef/dp_and2.lef] 0
+} -result 2
+
+test bola-no-arguments {no arguments exit 2 with the usage} -body {
+    set result [bola_case::bola]
+    list [lindex $result 0] [regexp {usage: bola LAYOUT LEF} [lindex $result 1]]
+} -result {2 1}
+
+test bola-unknown-option {an unknown option exits 2} -body {
+    set result [bola_case::bola build/gds/dp_and2.gds lef/dp_and2.lef --cells dp_and2]
+    list [lindex $result 0] [lindex [split [lindex $result 1] \n] end]
+} -result {2 {bola: error: unknown option --cells}}
+
+test bola-later-check {a check of release 2 cannot be asked for} -body {
+    lindex [split [lindex [bola_case::bola build/gds/dp_and2.gds lef/dp_and2.lef --checks pins,obs] 1] \n] end
+} -result {bola: error: the obs check comes with release 2 and cannot be run yet}
+
+test bola-unknown-check {an unknown check exits 2} -body {
+    set result [bola_case::bola build/gds/dp_and2.gds lef/dp_and2.lef --checks nokit]
+    list [lindex $result 0] [lindex [split [lindex $result 1] \n] end]
+} -result {2 {bola: error: unknown check nokit (known: pins, boundary, class, grid, area)}}
+
+test bola-missing-tech {a missing technology LEF exits 2} -body {
+    bola_case::last [bola_case::bola build/gds/dp_and2.gds lef/dp_and2.lef --tech-lef /nokit/nokit.tlef]
+} -result [list 2 "bola: 0 findings in 0 cells; $bola_case::summary"]
+
+test bola-wrong-kit {a PDK_ROOT without sky130A exits 2} -body {
+    bola_case::run env PDK_ROOT=/nokit TMPDIR=$bola_case::work [file join $::root bin bola] build/gds/dp_and2.gds lef/dp_and2.lef
+} -result {2 {bola: error: PDK_ROOT holds no sky130A Magic setup (/nokit/sky130A/libs.tech/magic/sky130A.magicrc)}}
+
+test bola-magic-stops {a Magic that stops before the report is complete exits 2} -body {
+    set result [bola_case::run env PATH=[file join $bola_case::cases fake_magic]:$::env(PATH) \
+        TMPDIR=$bola_case::work [file join $::root bin bola] build/gds/dp_and2.gds lef/dp_and2.lef]
+    list [lindex $result 0] [regexp {Magic stopped \(status 0\) before the report was complete} [lindex $result 1]]
+} -result {2 1}
+
+test bola-list {a list goes on past a cell it cannot read and exits 2} -body {
+    set list [file join $bola_case::work cells.list]
+    set channel [open $list w]
+    puts $channel "# two cells"
+    puts $channel "build/gds/dp_nothing.gds lef/dp_and2.lef dp_and2"
+    puts $channel "build/gds/dp_tapend.gds lef/dp_tapend.lef"
+    close $channel
+    bola_case::bola --list $list
+} -result [list 2 "bola: error: dp_and2: no layout file build/gds/dp_nothing.gds\nbola: 0 findings in 2 cells, 1 cell not judged (input error); $bola_case::summary"]
+
+test bola-list-garbled {a list line with one word exits 2} -body {
+    set list [file join $bola_case::work cells.list]
+    set channel [open $list w]
+    puts $channel "build/gds/dp_and2.gds"
+    close $channel
+    set result [bola_case::bola --list $list]
+    list [lindex $result 0] [regexp {cells.list:1: a line needs LAYOUT LEF} [lindex $result 1]]
+} -result {2 1}
+
+# KNOWN WEAKNESS
+# Magic reads a GDS pin shape (purpose 16) as metal, so a label whose only
+# metal is its own pin shape is found on metal when the layout is a GDS file.
+# The same layout read from .mag is reported (test bola-mag-pin-only).
+proc bola_case::moved_label {format} {
+    variable work
+    set path [file join $work moved]
+    file mkdir $path
+    set write [expr {$format eq "gds" ? "gds write [file join $path dp_and2.gds]" : "save [file join $path dp_and2]"}]
+    bola_case::magic [join [list \
+        "load [file join $::root build mag dp_and2.mag]" \
+        "box values 3.31um 0.835um 3.59um 1.205um" \
+        "select area label" \
+        "delete" \
+        "box values 3.91um 0.835um 4.19um 1.205um" \
+        "label A FreeSans 20 0 0 0 c metal2" \
+        "select area label" \
+        "port make 1" \
+        "select clear" \
+        $write] \n]
+    return [file join $path dp_and2.$format]
+}
+
+test bola-mag-pin-only {a label moved off its metal is reported from the .mag} -body {
+    set result [bola_case::bola [bola_case::moved_label mag] lef/dp_and2.lef]
+    list [lindex $result 0] [regexp -line {^pins dp_and2 A/met2: label is not on drawn met2 at \(4.05, 1.02\)$} [lindex $result 1]]
+} -result {1 1}
+
+test bola-gds-pin-only {a label moved off its metal is reported from the GDS} -body {
+    set result [bola_case::bola [bola_case::moved_label gds] lef/dp_and2.lef]
+    list [lindex $result 0] [regexp -line {^pins dp_and2 A/met2: label is not on drawn met2 at \(4.05, 1.02\)$} [lindex $result 1]]
+} -result {1 1}
+
+test bola-interactive {the procedures load into a Magic session and give the same report} -body {
+    set work [file join $bola_case::work interactive]
+    set result [bola_case::magic [join [list \
+        "cd $::root" \
+        "source [file join $::root bola bola.tcl]" \
+        "puts \"status \[bola::main {build/gds/dp_and2.gds lef/dp_and2.lef} stdout $work\]\""] \n]]
+    lrange [split $result \n] end-1 end
+} -result [list "bola: 0 findings in 1 cell; $bola_case::summary" "status 0"]

@@ -1,0 +1,361 @@
+package require tcltest
+namespace import tcltest::*
+
+source [file join $::root bola lef.tcl]
+
+proc lef_case {name} {
+    return [file join $::root tests cases lef $name.lef]
+}
+
+# Writes TEXT to a scratch file and returns its path.
+proc lef_write {name text} {
+    set folder [file join $::root build tests lef]
+    file mkdir $folder
+    set path [file join $folder $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc lef_text {name text} {
+    return [lef_write $name.lef $text]
+}
+
+# A one-pin macro with STATEMENT in its pin, written under NAME.
+proc lef_pin_with {name statement} {
+    lef_text $name [string map [list @ $statement] {MACRO dp_one
+  CLASS BLOCK ;
+  SIZE 7.820 BY 2.720 ;
+  PIN A
+    DIRECTION INPUT ;
+    @
+    PORT
+      LAYER met2 ;
+        RECT 3.310 0.835 3.590 1.205 ;
+    END
+  END A
+END dp_one
+}]
+}
+
+# A macro with one met1 OBS rectangle whose corners are written as COORDINATES.
+proc lef_rect {name coordinates} {
+    lef_text $name [string map [list @ $coordinates] {MACRO dp_one
+  CLASS BLOCK ;
+  SIZE 7.820 BY 2.720 ;
+  OBS
+    LAYER met1 ;
+      RECT @ ;
+  END
+END dp_one
+}]
+}
+
+proc lef_kit_file {kind name} {
+    return [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd $kind $name]
+}
+
+# The kit's library LEF is read once for all the tests that use it.
+proc lef_library {} {
+    global lef_library
+    if {![info exists lef_library]} {
+        set lef_library [bola::lef::read [lef_kit_file lef sky130_fd_sc_hd.lef]]
+    }
+    return $lef_library
+}
+
+proc lef_area {rects} {
+    set total 0
+    foreach rect $rects {
+        lassign $rect xlo ylo xhi yhi
+        incr total [expr {($xhi - $xlo) * ($yhi - $ylo)}]
+    }
+    return $total
+}
+
+proc lef_shoelace {points} {
+    set count [llength $points]
+    set twice 0
+    for {set i 0} {$i < $count} {incr i 2} {
+        set j [expr {($i + 2) % $count}]
+        incr twice [expr {[lindex $points $i] * [lindex $points $j+1]
+            - [lindex $points $j] * [lindex $points $i+1]}]
+    }
+    return [expr {abs($twice) / 2}]
+}
+
+proc lef_obs {path macro} {
+    return [dict get [bola::lef::read $path] macros $macro obs]
+}
+
+# ANTENNA AREAS OF DR1
+
+test lef-dr1-gate-area {ANTENNAGATEAREA 0.063000 of dp_and2 pin A reads as 63000} -body {
+    dict get [bola::lef::read [file join $::root lef dp_and2.lef]] macros dp_and2 pins A antenna
+} -result {{ANTENNAGATEAREA 63000 {}}}
+
+test lef-dr1-diff-area {ANTENNADIFFAREA 0.437250 reads as 437250} -body {
+    set path [lef_pin_with dr1_diff "ANTENNADIFFAREA 0.437250 ;"]
+    dict get [bola::lef::read $path] macros dp_one pins A antenna
+} -result {{ANTENNADIFFAREA 437250 {}}}
+
+test lef-dr1-area-seven {an antenna area with seven decimals is refused} -body {
+    set path [lef_pin_with dr1_seven "ANTENNAGATEAREA 0.0630001 ;"]
+    bola::lef::read $path
+} -returnCodes error -match glob -result {lef: */dr1_seven.lef:6: ANTENNAGATEAREA: area 0.0630001 has more than six decimals}
+
+test lef-dr1-length-five {a RECT corner with five decimals is refused} -body {
+    bola::lef::read [lef_rect dr1_five "3.31005 0.835 3.59 1.205"]
+} -returnCodes error -match glob -result {lef: */dr1_five.lef:6: RECT: length 3.31005 has more than four decimals}
+
+# UNITS
+
+test lef-units-lengths {lengths convert exactly to 0.1 nm} -body {
+    dict get [lindex [lef_obs [lef_rect units "0.005 -0.0025 3.31 7"] dp_one] 0] points
+} -result {50 -25 33100 70000}
+
+test lef-units-leading-dot {a length written as .5 converts} -body {
+    dict get [lindex [lef_obs [lef_rect leading_dot ".5 0 1 1"] dp_one] 0] points
+} -result {5000 0 10000 10000}
+
+test lef-units-half-grid {a half-grid corner of four decimals is kept as written} -body {
+    dict get [lindex [lef_obs [lef_rect half_grid "3.3125 0.835 3.59 1.205"] dp_one] 0] points
+} -result {33125 8350 35900 12050}
+
+test lef-units-trailing-zero {a fifth decimal is refused even when it is a zero} -body {
+    bola::lef::read [lef_rect trailing_zero "1.23450 0.835 3.59 1.205"]
+} -returnCodes error -match glob -result {lef: */trailing_zero.lef:6: RECT: length 1.23450 has more than four decimals}
+
+test lef-units-area-six {an area of six decimals converts to 1e-6 um2} -body {
+    set path [lef_pin_with area_six "ANTENNAGATEAREA 0.000001 ;\n    ANTENNADIFFAREA 0.0561 ;"]
+    dict get [bola::lef::read $path] macros dp_one pins A antenna
+} -result {{ANTENNAGATEAREA 1 {}} {ANTENNADIFFAREA 56100 {}}}
+
+test lef-units-layer-area-seven {a layer AREA with seven decimals is refused} -body {
+    bola::lef::read [lef_text layer_area "LAYER met1\n  TYPE ROUTING ;\n  AREA 0.0830001 ;\nEND met1\n"]
+} -returnCodes error -match glob -result {lef: */layer_area.lef:3: AREA: area 0.0830001 has more than six decimals}
+
+test lef-units-exponent {a length with an exponent is no number} -body {
+    bola::lef::read [lef_rect exponent "1e-3 0 1 1"]
+} -returnCodes error -match glob -result {lef: */exponent.lef:6: RECT: 1e-3 is not a number}
+
+test lef-units-two-points {a length with two decimal points is no number} -body {
+    bola::lef::read [lef_rect two_points "0 0.1.2 1 1"]
+} -returnCodes error -match glob -result {lef: */two_points.lef:6: RECT: 0.1.2 is not a number}
+
+# KIT FILES
+
+test lef-kit-library-or4 {or4_1 of the kit's library LEF has its size, site and li1 pins} -body {
+    set macro [dict get [lef_library] macros sky130_fd_sc_hd__or4_1]
+    set layers {}
+    foreach name {A B C D X} {
+        foreach port [dict get $macro pins $name ports] {
+            foreach shape [dict get $port shapes] {
+                lappend layers [dict get $shape layer]
+            }
+        }
+    }
+    list [dict get $macro class] [dict get $macro size] [lindex [dict get $macro sites] 0 0] \
+        [dict keys [dict get $macro pins]] [lsort -unique $layers]
+} -result {CORE {27600 27200} unithd {A B C D VGND VNB VPB VPWR X} li1}
+
+test lef-kit-library-abutment {the or4_1 rails carry SHAPE ABUTMENT and the wells do not} -body {
+    set pins [dict get [lef_library] macros sky130_fd_sc_hd__or4_1 pins]
+    lmap name {VGND VPWR VNB VPB} {dict get $pins $name shape}
+} -result {ABUTMENT ABUTMENT {} {}}
+
+test lef-kit-library-count {every macro of the kit's library LEF is read} -body {
+    dict size [dict get [lef_library] macros]
+} -result 437
+
+test lef-kit-tech {the kit's technology LEF gives grid, area, pitch, site and vias} -body {
+    set tech [bola::lef::read [lef_kit_file techlef sky130_fd_sc_hd__nom.tlef]]
+    set via [dict get $tech vias M1M2_PR shapes]
+    list [dict get $tech grid] [dict get $tech layers met2 area] [dict get $tech layers li1 pitch] \
+        [dict get $tech sites unithd size] [lmap shape $via {dict get $shape layer}] \
+        [dict get [lindex $via 0] rects]
+} -result {50 67600 {4600 3400} {4600 27200} {via met1 met2} {{-750 -750 750 750}}}
+
+# OUR LEFS
+
+test lef-slice-dp-and2 {the committed dp_and2 LEF reads with its six-decimal areas} -body {
+    set macro [dict get [bola::lef::read [file join $::root lef dp_and2.lef]] macros dp_and2]
+    list [dict get $macro class] [dict get $macro origin] [dict get $macro size] \
+        [dict keys [dict get $macro pins]] [dict get $macro pins Y antenna] \
+        [llength [dict get $macro obs]]
+} -result {BLOCK {0 0} {78200 27200} {A B CLK Y VDD VSS} {{ANTENNAGATEAREA 420000 {}} {ANTENNADIFFAREA 365400 {}}} 40}
+
+test lef-committed-all {every committed LEF reads and holds its own macro} -body {
+    set wrong {}
+    foreach path [lsort [glob -directory [file join $::root lef] *.lef]] {
+        set macros [dict keys [dict get [bola::lef::read $path] macros]]
+        if {$macros ne [file rootname [file tail $path]]} {
+            lappend wrong [file tail $path]
+        }
+    }
+    set wrong
+} -result {}
+
+# GARBLED AND MISSING INPUT
+
+test lef-cut-macro {a file cut off inside a MACRO names it} -body {
+    bola::lef::read [lef_case cut_macro]
+} -returnCodes error -result "lef: [lef_case cut_macro]:6: ends inside MACRO dp_cut"
+
+test lef-cut-pin {a file cut off inside a PIN names it} -body {
+    bola::lef::read [lef_case cut_pin]
+} -returnCodes error -result "lef: [lef_case cut_pin]:7: ends inside PIN A of MACRO dp_cut"
+
+test lef-cut-port {a file cut off inside a RECT of a PORT names the PORT} -body {
+    bola::lef::read [lef_case cut_port]
+} -returnCodes error -result "lef: [lef_case cut_port]:10: ends inside PORT of PIN A of MACRO dp_cut"
+
+test lef-rect-word {a word among the corners of a RECT is refused} -body {
+    bola::lef::read [lef_case rect_word]
+} -returnCodes error -result "lef: [lef_case rect_word]:6: RECT: abc is not a number"
+
+test lef-unknown-statement {an unknown statement inside a MACRO is refused} -body {
+    bola::lef::read [lef_case unknown_statement]
+} -returnCodes error -result "lef: [lef_case unknown_statement]:3: unknown statement SOURCE in MACRO dp_bad"
+
+test lef-wrong-end {END with another macro name is refused} -body {
+    bola::lef::read [lef_case wrong_end]
+} -returnCodes error -result "lef: [lef_case wrong_end]:4: END dp_and3 does not close MACRO dp_and2"
+
+test lef-wrong-pin-end {END with another pin name is refused} -body {
+    bola::lef::read [lef_case wrong_pin_end]
+} -returnCodes error -result "lef: [lef_case wrong_pin_end]:10: END B does not close PIN A of MACRO dp_bad"
+
+test lef-rect-before-layer {a RECT before any LAYER is refused} -body {
+    bola::lef::read [lef_case rect_before_layer]
+} -returnCodes error -result "lef: [lef_case rect_before_layer]:5: RECT before any LAYER in OBS of MACRO dp_bad"
+
+test lef-missing-file {a missing file is named} -body {
+    bola::lef::read [lef_case nokit]
+} -returnCodes error -result "lef: [lef_case nokit]: no such file"
+
+test lef-folder {a folder in place of a file cannot be read} -body {
+    bola::lef::read [file join $::root tests cases lef]
+} -returnCodes error -result "lef: [file join $::root tests cases lef]: cannot be read"
+
+test lef-duplicate-pin {a PIN written twice in one MACRO is refused} -body {
+    bola::lef::read [lef_case duplicate_pin]
+} -returnCodes error -result "lef: [lef_case duplicate_pin]:11: PIN A is defined again in MACRO dp_bad (first at line 4)"
+
+test lef-duplicate-macro {a MACRO written twice is refused} -body {
+    bola::lef::read [lef_case duplicate_macro]
+} -returnCodes error -result "lef: [lef_case duplicate_macro]:5: MACRO dp_bad is defined again (first at line 1)"
+
+test lef-missing-semicolon {a pin statement without its ; is refused} -body {
+    bola::lef::read [lef_case missing_semicolon]
+} -returnCodes error -result "lef: [lef_case missing_semicolon]:7: USE: found ANTENNAGATEAREA where ; was expected"
+
+test lef-skipped-semicolon {a skipped layer statement without its ; is refused at the END} -body {
+    bola::lef::read [lef_text skipped "LAYER li1\n  TYPE ROUTING ;\n  THICKNESS 0.1\nEND li1\n"]
+} -returnCodes error -match glob -result {lef: */skipped.lef:4: THICKNESS: found END where ; was expected}
+
+test lef-path-in-obs {a PATH in OBS is refused by name} -body {
+    bola::lef::read [lef_case path_in_obs]
+} -returnCodes error -result "lef: [lef_case path_in_obs]:7: PATH is not supported in OBS of MACRO dp_bad"
+
+test lef-open-string {a string without its closing quote is refused} -body {
+    bola::lef::read [lef_text open_string "VERSION 5.7 ;\nBUSBITCHARS \"\[\] ;\n"]
+} -returnCodes error -match glob -result {lef: */open_string.lef:2: string has no closing quote}
+
+test lef-error-code {an input error carries the code BOLA INPUT} -body {
+    catch {bola::lef::read [lef_case rect_word]} message options
+    dict get $options -errorcode
+} -result {BOLA INPUT}
+
+test lef-empty {an empty file and one of comments only give empty dicts} -body {
+    list [bola::lef::read [lef_text empty ""]] [bola::lef::read [lef_text comments "# nothing\n\n  # here\n"]]
+} -match glob -result {{file */empty.lef grid {} layers {} sites {} vias {} macros {}} {file */comments.lef grid {} layers {} sites {} vias {} macros {}}}
+
+# POLYGONS
+
+test lef-polygon-l {an L is cut into two rectangles of its own area} -body {
+    set shape [lindex [lef_obs [lef_case polygons] dp_polygons] 0]
+    set rects [dict get $shape rects]
+    list $rects [expr {[lef_area $rects] == [lef_shoelace [dict get $shape points]]}] [dict get $shape slanted]
+} -result {{{0 0 4000 2000} {0 2000 2000 4000}} 1 0}
+
+test lef-polygon-clockwise {the L written clockwise gives the same rectangles} -body {
+    set obs [lef_obs [lef_case polygons] dp_polygons]
+    expr {[dict get [lindex $obs 0] rects] eq [dict get [lindex $obs 1] rects]}
+} -result 1
+
+test lef-polygon-u {a U is cut into three rectangles of its own area} -body {
+    set shape [lindex [lef_obs [lef_case polygons] dp_polygons] 2]
+    set rects [dict get $shape rects]
+    list $rects [expr {[lef_area $rects] == [lef_shoelace [dict get $shape points]]}]
+} -result {{{0 0 6000 2000} {0 2000 2000 4000} {4000 2000 6000 4000}} 1}
+
+test lef-polygon-slanted {a polygon with a slanted edge is kept but not cut} -body {
+    set shape [lindex [lef_obs [lef_case polygons] dp_polygons] 3]
+    list [dict get $shape slanted] [dict get $shape rects] [dict get $shape points]
+} -result {1 {} {0 0 4000 0 4000 2000 2000 4000}}
+
+test lef-polygon-mask {a POLYGON MASK keeps its mask and negative corners} -body {
+    set shape [lindex [lef_obs [lef_case polygons] dp_polygons] 4]
+    set rects [dict get $shape rects]
+    list [dict get $shape layer] [dict get $shape mask] $rects \
+        [expr {[lef_area $rects] == [lef_shoelace [dict get $shape points]]}]
+} -result {met2 2 {{1000 -1000 3000 1000} {2000 1000 3000 3000}} 1}
+
+test lef-polygon-three {a polygon of three points is refused} -body {
+    bola::lef::read [lef_case polygon_three]
+} -returnCodes error -result "lef: [lef_case polygon_three]:6: POLYGON has 3 points, at least 4 are needed"
+
+# TOKENS AND STATEMENTS
+
+test lef-syntax-negative {negative and glued numbers read in ORIGIN and SIZE} -body {
+    set macro [dict get [bola::lef::read [lef_case syntax]] macros dp_syntax]
+    list [dict get $macro origin] [dict get $macro size] [dict get $macro size_line]
+} -result {{-4600 -25} {9200 27200} 18}
+
+test lef-syntax-comment {a comment after a MACRO name and after a ; is dropped} -body {
+    set macro [dict get [bola::lef::read [lef_case syntax]] macros dp_syntax]
+    list [dict get $macro name] [dict get $macro line] [dict get $macro symmetry]
+} -result {dp_syntax 14 {X Y R90}}
+
+test lef-syntax-quoted {a quoted string holding ; and # is one token} -body {
+    set lef [bola::lef::read [lef_case syntax]]
+    list [dict get $lef macros dp_syntax properties] [dict get $lef layers met1]
+} -result {{{note {"a ; inside # quotes"}}} {line 7 type ROUTING pitch {3400 3400}}}
+
+test lef-syntax-macro {FOREIGN, CLASS and both forms of SITE are kept} -body {
+    set macro [dict get [bola::lef::read [lef_case syntax]] macros dp_syntax]
+    list [dict get $macro foreign] [dict get $macro class] [dict get $macro sites]
+} -result {{dp_syntax 0 0 N} CORE {{unithd 20} {unithd 21}}}
+
+test lef-syntax-pin {a pin keeps its direction list, antenna layer and port shapes} -body {
+    set pin [dict get [bola::lef::read [lef_case syntax]] macros dp_syntax pins A]
+    set port [lindex [dict get $pin ports] 0]
+    list [dict get $pin direction] [dict get $pin antenna] [dict get $port class] \
+        [lmap shape [dict get $port shapes] {dict get $shape kind}] \
+        [dict get [lindex [dict get $port shapes] 1] via] [dict get [lindex [dict get $port shapes] 1] points]
+} -result {{OUTPUT TRISTATE} {{ANTENNAPARTIALMETALAREA 500000 met1} {ANTENNAMODEL OXIDE1 {}}} CORE {rect via} M1M2_PR {1000 2000}}
+
+test lef-syntax-rect {a RECT keeps its corners as written and its normal form} -body {
+    set shape [lindex [dict get [bola::lef::read [lef_case syntax]] macros dp_syntax obs] 0]
+    list [dict get $shape points] [dict get $shape rects] [dict get $shape spacing]
+} -result {{4000 3000 2000 1000} {{2000 1000 4000 3000}} 1400}
+
+test lef-syntax-library-end {nothing after END LIBRARY is read} -body {
+    dict keys [dict get [bola::lef::read [lef_case syntax]] macros]
+} -result dp_syntax
+
+# MAGIC
+
+test lef-magic-loads {the reader loads and reads dp_and2 inside Magic} -body {
+    set script [lef_write magic_load.tcl [format {
+source %s
+set macro [dict get [bola::lef::read %s] macros dp_and2]
+puts "size [dict get $macro size]"
+quit -noprompt
+} [file join $::root bola lef.tcl] [file join $::root lef dp_and2.lef]]]
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set output [exec magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1]
+    regexp -line -inline {^size .*$} $output
+} -result {{size 78200 27200}}
