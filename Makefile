@@ -69,7 +69,8 @@ endef
 # Every cell of the kit, and the summary in doc/kit_findings.md
 kit:
 	$(call kit_run,kit,$(KIT_CELLS))
-	tclsh bola/kit_report.tcl $(BUILD)/kit > doc/kit_findings.md
+	tclsh bola/kit_report.tcl $(BUILD)/kit > $(BUILD)/kit/kit_findings.md
+	cp $(BUILD)/kit/kit_findings.md doc/kit_findings.md
 
 # The twenty kit cells that CI runs
 kit-ci:
