@@ -63,6 +63,7 @@ define kit_run
 	@printf '%s\n' $(foreach cell,$(2),"$(KIT)/mag/$(cell).mag $(KIT_LEF) $(cell)") > $(BUILD)/$(1)/cells.list
 	@start=$$(date +%s); bin/bola --list $(BUILD)/$(1)/cells.list --json $(BUILD)/$(1)/findings.json > $(BUILD)/$(1)/report.txt; status=$$?; \
 	echo $$(( $$(date +%s) - start )) > $(BUILD)/$(1)/seconds; tail -1 $(BUILD)/$(1)/report.txt; \
+	awk -v s=$$(cat $(BUILD)/$(1)/seconds) 'BEGIN { printf "stage $(1): %.1f min\n", s / 60 }'; \
 	if [ $$status -gt 1 ]; then grep '^bola: error' $(BUILD)/$(1)/report.txt; exit 1; fi
 endef
 
