@@ -5,6 +5,7 @@ namespace eval bola {
 
 source [file join $::bola::here rects.tcl]
 source [file join $::bola::here lef.tcl]
+source [file join $::bola::here gds.tcl]
 source [file join $::bola::here layout.tcl]
 source [file join $::bola::here checks.tcl]
 

@@ -50,7 +50,7 @@ proc bola::checks::pin_shapes {pin tech} {
                 }
                 default {
                     if {[dict get $shape slanted]} {
-                        lappend unjudged [list $shape "POLYGON has a slanted edge"]
+                        lappend unjudged [list $shape "[dict get $shape problem]"]
                         continue
                     }
                     lappend judged [list [dict get $shape layer] [dict get $shape rects] $shape]
@@ -87,6 +87,15 @@ proc bola::checks::length {run} {
 proc bola::checks::pins {cell macro tech layout} {
     set findings {}
     set pins [dict get $macro pins]
+
+    # A GDS shape that cannot be read as rectangles leaves the drawn metal
+    # unknown, so the pins are judged on Magic's metal, pin shapes included.
+    if {[dict exists $layout unjudged]} {
+        foreach text [dict get $layout unjudged] {
+            lappend findings [finding pins $cell GDS \
+                "$text is not judged, so pin shapes count as drawn metal"]
+        }
+    }
 
     set ported {}
     foreach label [dict get $layout labels] {

@@ -6,6 +6,13 @@ namespace eval bola::layout {
     }
     variable material {}
     variable label_layer {}
+
+    # Drawn purpose of each layer in the kit's GDS map. Magic reads the pin
+    # purpose (16) as the same metal, so the drawn shapes are read again.
+    variable drawn_purpose {
+        li1 {67 20} met1 {68 20} met2 {69 20} met3 {70 20} met4 {71 20}
+        met5 {72 20} nwell {64 20}
+    }
 }
 
 proc bola::layout::input_error {message} {
@@ -360,6 +367,23 @@ proc bola::layout::read_cell {path cell work} {
     }
     magic::load bola__empty
 
+    # Metal of a GDS that is only a pin shape is no drawn metal.
+    set unjudged {}
+    if {[string tolower [file extension $path]] ne ".mag"} {
+        variable drawn_purpose
+        set drawn [bola::gds::drawn $path $cell $drawn_purpose]
+        set unjudged [dict get $drawn unjudged]
+        if {[llength $unjudged] == 0} {
+            dict for {text layers} $nets {
+                dict for {layer rects} $layers {
+                    if {[dict exists $drawn shapes $layer]} {
+                        dict set nets $text $layer [bola::rects::intersect $rects [dict get $drawn shapes $layer]]
+                    }
+                }
+            }
+        }
+    }
+
     return [dict create cell $cell file $path boundary $boundary \
-        labels [dict get $flat labels] nets $nets]
+        labels [dict get $flat labels] nets $nets unjudged $unjudged]
 }

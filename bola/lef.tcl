@@ -260,73 +260,6 @@ proc bola::lef::orientation {keyword} {
 
 # GEOMETRY
 
-# Cuts a rectilinear polygon into slabs between its distinct y values and
-# pairs the vertical edges of each slab by the even-odd rule. Slabs with the
-# same spans are joined. Returns {slanted rects}.
-proc bola::lef::cut {points} {
-    set total [llength $points]
-    set verticals {}
-    set ys {}
-    for {set i 0} {$i < $total} {incr i 2} {
-        lassign [lrange $points $i $i+1] x1 y1
-        set j [expr {($i + 2) % $total}]
-        lassign [lrange $points $j $j+1] x2 y2
-        lappend ys $y1
-        if {$x1 == $x2} {
-            if {$y1 != $y2} {
-                lappend verticals [list $x1 [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
-            }
-        } elseif {$y1 != $y2} {
-            return {1 {}}
-        }
-    }
-
-    set ys [lsort -integer -unique $ys]
-    set rects {}
-    set open {}
-    set below [lindex $ys 0]
-    foreach y [lrange $ys 1 end] {
-        set xs {}
-        foreach edge $verticals {
-            lassign $edge x low high
-            if {$low <= $below && $high >= $y} {
-                lappend xs $x
-            }
-        }
-        set spans {}
-        foreach {left right} [lsort -integer $xs] {
-            if {$left == $right} {
-                continue
-            }
-            if {[llength $spans] && [lindex $spans end 1] == $left} {
-                lset spans end 1 $right
-            } else {
-                lappend spans [list $left $right]
-            }
-        }
-
-        set next {}
-        foreach span $spans {
-            if {[dict exists $open $span]} {
-                dict set next $span [dict get $open $span]
-            } else {
-                dict set next $span $below
-            }
-        }
-        dict for {span start} $open {
-            if {![dict exists $next $span]} {
-                lappend rects [list [lindex $span 0] $start [lindex $span 1] $below]
-            }
-        }
-        set open $next
-        set below $y
-    }
-    dict for {span start} $open {
-        lappend rects [list [lindex $span 0] $start [lindex $span 1] $below]
-    }
-    return [list 0 [lsort -integer -index 1 [lsort -integer -index 0 $rects]]]
-}
-
 # RECT, POLYGON or VIA after its keyword. EXTRAS holds what the last LAYER
 # and WIDTH statements set. A VIA belongs to no layer of the cell, so it
 # takes neither.
@@ -380,7 +313,8 @@ proc bola::lef::shape {word layer extras} {
             if {[llength $points] < 8} {
                 fail $start "POLYGON has [expr {[llength $points] / 2}] points, at least 4 are needed"
             }
-            lassign [cut $points] slanted rects
+            lassign [bola::rects::polygon $points] rects problem
+            set slanted [expr {$problem ne ""}]
         }
         VIA {
             set points [list [length VIA] [length VIA]]
@@ -397,6 +331,9 @@ proc bola::lef::shape {word layer extras} {
     dict set shape points $points
     dict set shape rects $rects
     dict set shape slanted $slanted
+    if {$word eq "POLYGON"} {
+        dict set shape problem $problem
+    }
     if {$word eq "VIA"} {
         dict set shape via $via
     }

@@ -416,3 +416,103 @@ namespace eval bola::rects {
         scaled $value 8
     }
 }
+
+# POLYGONS
+
+# Cuts a rectilinear polygon into slabs between the y values of its vertical
+# edges and pairs the edges that span each slab by the even-odd rule. Slabs
+# with the same spans are joined. A polygon that crosses itself gives an area
+# other than its shoelace area and is returned as not judged. Returns
+# {rects problem}.
+proc bola::rects::polygon {points} {
+    if {[lrange $points 0 1] eq [lrange $points end-1 end]} {
+        set points [lrange $points 0 end-2]
+    }
+    if {[llength $points] < 6} {
+        return {{} {}}
+    }
+
+    # Rectangles
+    if {[llength $points] == 8} {
+        lassign $points x0 y0 x1 y1 x2 y2 x3 y3
+        if {($x0 == $x1 && $y1 == $y2 && $x2 == $x3 && $y3 == $y0)
+                || ($y0 == $y1 && $x1 == $x2 && $y2 == $y3 && $x3 == $x0)} {
+            if {$x0 == $x2 || $y0 == $y2} {
+                return {{} {}}
+            }
+            return [list [list [list [expr {$x0 < $x2 ? $x0 : $x2}] [expr {$y0 < $y2 ? $y0 : $y2}] \
+                [expr {$x0 < $x2 ? $x2 : $x0}] [expr {$y0 < $y2 ? $y2 : $y0}]]] {}]
+        }
+    }
+
+    set starts {}
+    set stops {}
+    set twice 0
+    set id 0
+    lassign [lrange $points end-1 end] px py
+    foreach {x y} $points {
+        if {$x == $px} {
+            if {$y != $py} {
+                dict lappend starts [expr {$y < $py ? $y : $py}] $id $x
+                dict lappend stops [expr {$y < $py ? $py : $y}] $id
+                incr id
+            }
+        } elseif {$y != $py} {
+            return {{} {polygon with a slanted edge}}
+        }
+        incr twice [expr {$px * $y - $x * $py}]
+        set px $x
+        set py $y
+    }
+
+    set active {}
+    set open {}
+    set rects {}
+    set area 0
+    foreach y [lsort -integer -unique [concat [dict keys $starts] [dict keys $stops]]] {
+        if {[dict exists $stops $y]} {
+            foreach edge [dict get $stops $y] {
+                dict unset active $edge
+            }
+        }
+        if {[dict exists $starts $y]} {
+            dict for {edge x} [dict get $starts $y] {
+                dict set active $edge $x
+            }
+        }
+
+        set spans {}
+        foreach {left right} [lsort -integer [dict values $active]] {
+            if {$left == $right} {
+                continue
+            }
+            if {[llength $spans] && [lindex $spans end 1] == $left} {
+                lset spans end 1 $right
+            } else {
+                lappend spans [list $left $right]
+            }
+        }
+
+        set next {}
+        foreach span $spans {
+            if {[dict exists $open $span]} {
+                dict set next $span [dict get $open $span]
+            } else {
+                dict set next $span $y
+            }
+        }
+        dict for {span bottom} $open {
+            if {![dict exists $next $span]} {
+                lassign $span left right
+                lappend rects [list $left $bottom $right $y]
+                incr area [expr {($right - $left) * ($y - $bottom)}]
+            }
+        }
+        set open $next
+    }
+
+    if {2 * $area != abs($twice)} {
+        return {{} {self-overlapping polygon}}
+    }
+    return [list $rects {}]
+}

@@ -80,8 +80,8 @@ Each finding below is a failing case worked through the plan, with its severity,
    * - B2
      - Magic's GDS input turns a pin shape (purpose 16) into metal of its layer. A label moved off its metal still has its own pin shape under it in the GDS that Magic writes, so Bola reading that GDS finds the label on metal and reports nothing.
      - medium
-     - None yet. The label fault reads the slice's .mag, which keeps labels and paint apart, and ``make`` reads every slice from both its .mag and its GDS. Reading pin shapes apart from drawn metal needs a GDS reader of Bola's own or a technology style that Magic does not have.
-     - Test ``bola-mag-pin-only`` passes. Test ``bola-gds-pin-only`` fails and is a listed miss (tests/misses, ``bola:case:gds_pin_only`` in signoff/pending).
+     - For a GDS layout, Bola reads the drawn shapes (purpose 20) again with a GDS reader of its own (bola/gds.tcl), flattened through every reference, and keeps only the drawn part of each net's metal.
+     - Tests ``bola-gds-pin-only`` and ``bola-mag-pin-only`` (the moved label is reported from either format), and the tests of tests/gds.test, which compare the flattened shapes of dp_and2_x3 and dp_rows_vdd with KLayout's. The label_off_metal fault reads dp_and2's GDS.
    * - B3
      - Measured through the label's centre alone, the VDD rail of dp_tapend is 0.295 um wide, because the met1 landing of the tap's mcon hangs under the rail there. The pins check reported a correct 0.26 um pin.
      - medium

@@ -197,10 +197,10 @@ test bola-list-garbled {a list line with one word exits 2} -body {
     list [lindex $result 0] [regexp {cells.list:1: a line needs LAYOUT LEF} [lindex $result 1]]
 } -result {2 1}
 
-# KNOWN WEAKNESS
-# Magic reads a GDS pin shape (purpose 16) as metal, so a label whose only
-# metal is its own pin shape is found on metal when the layout is a GDS file.
-# The same layout read from .mag is reported (test bola-mag-pin-only).
+# LABEL ON ITS PIN SHAPE ONLY
+# Magic reads a GDS pin shape (purpose 16) as metal, so a label moved off its
+# metal still has metal under it in Magic. Bola reads the drawn shapes of the
+# GDS again and must report the label from either format.
 proc bola_case::moved_label {format} {
     variable work
     set path [file join $work moved]

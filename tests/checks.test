@@ -135,11 +135,11 @@ test checks-pins-across-y {a wire along y is measured across x} -body {
 } -result {{pins CLK/met1 {PIN is 0.27 um across the wire at the label, the drawn wire 0.28 um}}}
 
 test checks-pins-slanted {a slanted polygon is named as not judged} -body {
-    set slanted [dict create layer met2 kind polygon line 0 points [checks_case::box 3.31 0.835 3.59 0.835 3.59 1.205] rects {} slanted 1]
+    set slanted [dict create layer met2 kind polygon line 0 points [checks_case::box 3.31 0.835 3.59 0.835 3.59 1.205] rects {} slanted 1 problem {polygon with a slanted edge}]
     checks_case::run pins \
         [checks_case::macro pins [dict create A [checks_case::pin A [checks_case::shape met2 3.31 0.835 3.59 1.205] $slanted]]] \
         [checks_case::pad_layout]
-} -result {{pins A/met2 {POLYGON has a slanted edge, so the shape is not judged}}}
+} -result {{pins A/met2 {polygon with a slanted edge, so the shape is not judged}}}
 
 # BOUNDARY
 
@@ -336,3 +336,11 @@ test checks-pins-overhang {a label that reaches past the end of its wire} -body 
         [checks_case::macro pins [dict create A [checks_case::pin A [checks_case::shape met2 3.31 0.835 3.59 1.205]]]] \
         $layout
 } -result {{pins A/met2 {label reaches past its drawn met2}}}
+
+test checks-pins-gds-unjudged {a GDS shape that could not be read is a pins finding} -body {
+    set layout [checks_case::pad_layout]
+    dict set layout unjudged [list "top 69/20: polygon with a slanted edge at (1, 1)"]
+    checks_case::run pins \
+        [checks_case::macro pins [dict create A [checks_case::pin A [checks_case::shape met2 3.31 0.835 3.59 1.205]]]] \
+        $layout
+} -result {{pins GDS {top 69/20: polygon with a slanted edge at (1, 1) is not judged, so pin shapes count as drawn metal}}}

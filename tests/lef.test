@@ -1,6 +1,7 @@
 package require tcltest
 namespace import tcltest::*
 
+source [file join $::root bola rects.tcl]
 source [file join $::root bola lef.tcl]
 
 proc lef_case {name} {
@@ -351,10 +352,11 @@ test lef-syntax-library-end {nothing after END LIBRARY is read} -body {
 test lef-magic-loads {the reader loads and reads dp_and2 inside Magic} -body {
     set script [lef_write magic_load.tcl [format {
 source %s
+source %s
 set macro [dict get [bola::lef::read %s] macros dp_and2]
 puts "size [dict get $macro size]"
 quit -noprompt
-} [file join $::root bola lef.tcl] [file join $::root lef dp_and2.lef]]]
+} [file join $::root bola rects.tcl] [file join $::root bola lef.tcl] [file join $::root lef dp_and2.lef]]]
     set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set output [exec magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1]
     regexp -line -inline {^size .*$} $output

@@ -410,3 +410,18 @@ foreach seed {3 17 41} {
         expr {$found eq $expected}
     } -result 1
 }
+
+# POLYGONS
+
+test rects-polygon-l {an L cut into rectangles, given either way round} -body {
+    list [bola::rects::polygon {0 0 20 0 20 10 10 10 10 30 0 30}] \
+        [bola::rects::polygon {0 0 0 30 10 30 10 10 20 10 20 0}]
+} -result {{{{0 0 20 10} {0 10 10 30}} {}} {{{0 0 20 10} {0 10 10 30}} {}}}
+
+test rects-polygon-slanted {a polygon with a slanted edge is not cut} -body {
+    bola::rects::polygon {0 0 10 0 10 10}
+} -result {{} {polygon with a slanted edge}}
+
+test rects-polygon-crossing {a polygon that crosses itself is not cut} -body {
+    bola::rects::polygon {0 0 20 0 20 10 10 10 10 -10 0 -10 0 0}
+} -result {{} {self-overlapping polygon}}

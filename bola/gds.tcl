@@ -1,0 +1,481 @@
+namespace eval bola::gds {
+    variable path ""                ;# file being read
+    variable numerator 1            ;# 0.1 nm per database unit, as a fraction
+    variable denominator 1
+    variable structures {}          ;# name -> shapes, unjudged and refs of its own
+    variable flat                   ;# name -> the same, flattened
+    array set flat {}
+
+    # Record names by type number
+    variable records {
+        HEADER BGNLIB LIBNAME UNITS ENDLIB BGNSTR STRNAME ENDSTR
+        BOUNDARY PATH SREF AREF TEXT LAYER DATATYPE WIDTH
+        XY ENDEL SNAME COLROW TEXTNODE NODE TEXTTYPE PRESENTATION
+        SPACER STRING STRANS MAG ANGLE UINTEGER USTRING REFLIBS
+        FONTS PATHTYPE GENERATIONS ATTRTABLE STYPTABLE STRTYPE ELFLAGS ELKEY
+        LINKTYPE LINKKEYS NODETYPE PROPATTR PROPVALUE BOX BOXTYPE PLEX
+        BGNEXTN ENDEXTN
+    }
+
+    # Rotations by 0, 90, 180 and 270 degrees as {a b c d}, for
+    # x' = a x + b y and y' = c x + d y
+    variable rotations {{1 0 0 1} {0 -1 1 0} {-1 0 0 -1} {0 1 -1 0}}
+}
+
+# ERRORS
+
+proc bola::gds::fail {message} {
+    variable path
+    return -code error -errorcode {BOLA INPUT} "gds: $path: $message"
+}
+
+# Lengths in 0.1 nm as microns, exactly
+proc bola::gds::microns {value} {
+    set sign [expr {$value < 0 ? "-" : ""}]
+    set value [expr {abs($value)}]
+    set text [format %s%s.%04d $sign [expr {$value / 10000}] [expr {$value % 10000}]]
+    return [regsub {\.?0+$} $text ""]
+}
+
+proc bola::gds::position {points} {
+    return "([microns [lindex $points 0]], [microns [lindex $points 1]])"
+}
+
+# NUMBERS
+
+# Excess-64 base-16 real: sign bit, 7-bit exponent, 56-bit mantissa
+proc bola::gds::real8 {data at} {
+    binary scan $data @${at}Wu word
+    set exponent [expr {($word >> 56) & 0x7f}]
+    set mantissa [expr {$word & 0xffffffffffffff}]
+    set value [expr {$mantissa * pow(16.0, $exponent - 64) / 72057594037927936.0}]
+    return [expr {$word >> 63 ? -$value : $value}]
+}
+
+# The database unit over 0.1 nm, as the fraction with the smallest
+# denominator up to 1000 that lies within 1e-9 relative of it. Real8 cannot
+# hold 1e-9 exactly, so the ratio read is never quite 10, and snapping it here
+# keeps every later step in integers.
+proc bola::gds::units {unit} {
+    variable numerator
+    variable denominator
+    set ratio [expr {$unit / 1e-10}]
+    if {$ratio > 0} {
+        for {set below 1} {$below <= 1000} {incr below} {
+            set exact [expr {$ratio * $below}]
+            set above [expr {round($exact)}]
+            if {$above > 0 && abs($above - $exact) <= 1e-9 * $exact} {
+                set numerator $above
+                set denominator $below
+                return
+            }
+        }
+    }
+    fail "database unit of [format %g $unit] m is no simple fraction of 0.1 nm"
+}
+
+# Database units in 0.1 nm
+proc bola::gds::scaled {value cell} {
+    variable numerator
+    variable denominator
+    if {$value * $numerator % $denominator} {
+        fail "$cell: length $value is not a whole number of 0.1 nm"
+    }
+    return [expr {$value * $numerator / $denominator}]
+}
+
+proc bola::gds::coordinates {data at count cell} {
+    variable numerator
+    variable denominator
+    binary scan $data @${at}I$count values
+    if {$denominator == 1} {
+        return [lmap value $values {expr {$value * $numerator}}]
+    }
+    return [lmap value $values {
+        if {$value * $numerator % $denominator} {
+            fail "$cell: coordinate $value is not a whole number of 0.1 nm"
+        }
+        expr {$value * $numerator / $denominator}
+    }]
+}
+
+# PATHS
+
+# Each Manhattan segment becomes a rect of the path's width. A segment is
+# extended by half the width at every bend, which fills the outer corner,
+# and at the two ends only for PATHTYPE 2.
+proc bola::gds::path {points width type cell pair} {
+    switch -- $type {
+        0 - 2 {}
+        1 {return {{} {path with round ends (PATHTYPE 1)}}}
+        4 {return {{} {path with custom ends (PATHTYPE 4)}}}
+        default {return [list {} "path of PATHTYPE $type"]}
+    }
+    set width [expr {abs($width)}]
+    if {$width == 0} {
+        return {{} {}}
+    }
+    if {$width % 2} {
+        fail "$cell $pair: path width of [microns $width] um is an odd number of 0.1 nm"
+    }
+    set half [expr {$width / 2}]
+    set end [expr {$type == 2 ? $half : 0}]
+
+    set corners {}
+    foreach {x y} $points {
+        if {[llength $corners] && [lrange $corners end-1 end] eq [list $x $y]} {
+            continue
+        }
+        lappend corners $x $y
+    }
+    if {[llength $corners] < 4} {
+        return {{} {path of a single point}}
+    }
+
+    set rects {}
+    set last [expr {[llength $corners] - 4}]
+    for {set i 0} {$i <= $last} {incr i 2} {
+        lassign [lrange $corners $i $i+3] x1 y1 x2 y2
+        set before [expr {$i == 0 ? $end : $half}]
+        set after [expr {$i == $last ? $end : $half}]
+        if {$y1 == $y2} {
+            if {$x1 < $x2} {
+                lappend rects [list [expr {$x1 - $before}] [expr {$y1 - $half}] \
+                    [expr {$x2 + $after}] [expr {$y1 + $half}]]
+            } else {
+                lappend rects [list [expr {$x2 - $after}] [expr {$y1 - $half}] \
+                    [expr {$x1 + $before}] [expr {$y1 + $half}]]
+            }
+        } elseif {$x1 == $x2} {
+            if {$y1 < $y2} {
+                lappend rects [list [expr {$x1 - $half}] [expr {$y1 - $before}] \
+                    [expr {$x1 + $half}] [expr {$y2 + $after}]]
+            } else {
+                lappend rects [list [expr {$x1 - $half}] [expr {$y2 - $after}] \
+                    [expr {$x1 + $half}] [expr {$y1 + $before}]]
+            }
+        } else {
+            return {{} {path with a slanted segment}}
+        }
+    }
+    return [list $rects {}]
+}
+
+# REFERENCES
+
+# Returns {child matrix origins problem}. The matrix reflects about x and
+# then rotates. PROBLEM names a placement that is not converted.
+proc bola::gds::reference {kind child points strans angle magnification columns rows cell} {
+    variable rotations
+
+    set problem ""
+    set turns [expr {round($angle / 90.0)}]
+    if {$strans & 0x0002} {
+        set problem "with absolute ANGLE"
+    } elseif {$strans & 0x0004} {
+        set problem "with absolute MAG"
+    } elseif {abs($angle - 90.0 * $turns) > 1e-9} {
+        set problem "with ANGLE [format %g $angle]"
+    } elseif {abs($magnification - 1.0) > 1e-9} {
+        set problem "with MAG [format %g $magnification]"
+    }
+    lassign [lindex $rotations [expr {$turns % 4}]] a b c d
+    if {$strans & 0x8000} {
+        set b [expr {-$b}]
+        set d [expr {-$d}]
+    }
+
+    if {$kind eq "SREF"} {
+        if {[llength $points] != 2} {
+            fail "$cell: SREF of $child has [expr {[llength $points] / 2}] points"
+        }
+        return [list $child [list $a $b $c $d] [list $points] $problem]
+    }
+
+    if {[llength $points] != 6} {
+        fail "$cell: AREF of $child has [expr {[llength $points] / 2}] points"
+    }
+    if {$columns < 1 || $rows < 1} {
+        fail "$cell: AREF of $child has $columns columns and $rows rows"
+    }
+    lassign $points x0 y0 x1 y1 x2 y2
+    set steps [list [expr {$x1 - $x0}] [expr {$y1 - $y0}] [expr {$x2 - $x0}] [expr {$y2 - $y0}]]
+    lassign $steps cx cy rx ry
+    if {$cx % $columns || $cy % $columns || $rx % $rows || $ry % $rows} {
+        fail "$cell: AREF of $child has a pitch that is not a whole number of 0.1 nm"
+    }
+    set cx [expr {$cx / $columns}]
+    set cy [expr {$cy / $columns}]
+    set rx [expr {$rx / $rows}]
+    set ry [expr {$ry / $rows}]
+    set origins {}
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            lappend origins [list [expr {$x0 + $column * $cx + $row * $rx}] \
+                [expr {$y0 + $column * $cy + $row * $ry}]]
+        }
+    }
+    return [list $child [list $a $b $c $d] $origins $problem]
+}
+
+# RECORDS
+
+# Reads every structure into STRUCTURES, keeping only shapes on the pairs of
+# WANTED (layer/datatype -> names).
+proc bola::gds::parse {data wanted} {
+    variable records
+    variable structures {}
+    variable numerator
+    variable denominator
+
+    set size [string length $data]
+    if {$size < 6 || [binary scan $data SuSu length head] != 2 || $length != 6 || $head != 2} {
+        fail "not a GDS file (no HEADER record)"
+    }
+
+    set units 0
+    set cell ""
+    set shapes {}
+    set unjudged {}
+    set refs {}
+    set kind ""
+    set ended 0
+    set at 0
+    while {$at < $size} {
+        if {$at + 4 > $size} {
+            fail "record at byte $at is cut short"
+        }
+        binary scan $data @${at}Sucu length type
+        if {$length < 4} {
+            fail "record at byte $at has a length of $length"
+        }
+        set next [expr {$at + $length}]
+        if {$next > $size} {
+            fail "record at byte $at is cut short"
+        }
+        set body [expr {$at + 4}]
+        set count [expr {$length - 4}]
+
+        switch -- [lindex $records $type] {
+            UNITS {
+                if {$count != 16} {
+                    fail "UNITS record at byte $at has $count bytes"
+                }
+                units [real8 $data [expr {$body + 8}]]
+                set units 1
+            }
+            BGNSTR {
+                if {!$units} {
+                    fail "no UNITS record before the first structure"
+                }
+                set cell ""
+                set shapes {}
+                set unjudged {}
+                set refs {}
+            }
+            STRNAME {
+                binary scan $data @${body}a$count cell
+                set cell [string trimright $cell \0]
+                if {[dict exists $structures $cell]} {
+                    fail "structure $cell is defined twice"
+                }
+            }
+            ENDSTR {
+                dict set structures $cell [dict create shapes $shapes unjudged $unjudged refs $refs]
+                set cell ""
+            }
+            BOUNDARY - BOX - PATH - SREF - AREF - TEXT - NODE {
+                set kind [lindex $records $type]
+                array set element {layer 0 datatype 0 pathtype 0 width 0 strans 0
+                    angle 0.0 magnification 1.0 columns 1 rows 1 child "" xy 0 values 0}
+            }
+            LAYER {
+                binary scan $data @${body}Su element(layer)
+            }
+            DATATYPE - BOXTYPE {
+                binary scan $data @${body}Su element(datatype)
+            }
+            PATHTYPE {
+                binary scan $data @${body}S element(pathtype)
+            }
+            WIDTH {
+                binary scan $data @${body}I element(width)
+            }
+            STRANS {
+                binary scan $data @${body}Su element(strans)
+            }
+            MAG {
+                set element(magnification) [real8 $data $body]
+            }
+            ANGLE {
+                set element(angle) [real8 $data $body]
+            }
+            COLROW {
+                binary scan $data @${body}SuSu element(columns) element(rows)
+            }
+            SNAME {
+                binary scan $data @${body}a$count element(child)
+                set element(child) [string trimright $element(child) \0]
+            }
+            XY {
+                if {$count % 8} {
+                    fail "XY record at byte $at has $count bytes"
+                }
+                set element(xy) $body
+                set element(values) [expr {$count / 4}]
+            }
+            ENDEL {
+                switch -- $kind {
+                    BOUNDARY - BOX - PATH {
+                        set pair $element(layer)/$element(datatype)
+                        if {[dict exists $wanted $pair]} {
+                            set points [coordinates $data $element(xy) $element(values) $cell]
+                            if {$kind eq "PATH"} {
+                                set width [scaled $element(width) $cell]
+                                lassign [path $points $width $element(pathtype) $cell $pair] rects problem
+                            } else {
+                                lassign [bola::rects::polygon $points] rects problem
+                            }
+                            if {$problem ne ""} {
+                                dict set unjudged "$cell $pair: $problem at [position $points]" $pair
+                            } else {
+                                dict lappend shapes $pair {*}$rects
+                            }
+                        }
+                    }
+                    SREF - AREF {
+                        set points [coordinates $data $element(xy) $element(values) $cell]
+                        lappend refs [reference $kind $element(child) $points $element(strans) \
+                            $element(angle) $element(magnification) $element(columns) $element(rows) $cell]
+                    }
+                }
+                set kind ""
+            }
+            ENDLIB {
+                set ended 1
+                break
+            }
+        }
+        set at $next
+    }
+    if {!$ended} {
+        fail "ends before ENDLIB"
+    }
+}
+
+# FLATTENING
+
+# Returns the structure NAME with everything that it places, in its own
+# coordinates, as {shapes unjudged}. TRAIL holds the structures above it.
+proc bola::gds::flatten {name trail} {
+    variable structures
+    variable flat
+
+    if {[info exists flat($name)]} {
+        return $flat($name)
+    }
+    if {$name in $trail} {
+        set loop [lrange $trail [lsearch -exact $trail $name] end]
+        fail "reference cycle [join [linsert $loop end $name] { -> }]"
+    }
+    set structure [dict get $structures $name]
+    set shapes [dict get $structure shapes]
+    set unjudged [dict get $structure unjudged]
+
+    foreach ref [dict get $structure refs] {
+        lassign $ref child matrix origins problem
+        if {![dict exists $structures $child]} {
+            fail "$name places $child, which is not in the file"
+        }
+        lassign [flatten $child [linsert $trail end $name]] placed below
+        set unjudged [dict merge $unjudged $below]
+
+        if {$problem ne ""} {
+            set pairs [lsort -unique [concat [dict keys $placed] [dict values $below]]]
+            foreach pair $pairs {
+                dict set unjudged "$name $pair: $child placed at [position [lindex $origins 0]] $problem" $pair
+            }
+            continue
+        }
+
+        lassign $matrix a b c d
+        dict for {pair rects} $placed {
+            if {$matrix ne {1 0 0 1}} {
+                set rects [lmap rect $rects {
+                    lassign $rect x1 y1 x2 y2
+                    set u1 [expr {$a * $x1 + $b * $y1}]
+                    set v1 [expr {$c * $x1 + $d * $y1}]
+                    set u2 [expr {$a * $x2 + $b * $y2}]
+                    set v2 [expr {$c * $x2 + $d * $y2}]
+                    list [expr {$u1 < $u2 ? $u1 : $u2}] [expr {$v1 < $v2 ? $v1 : $v2}] \
+                        [expr {$u1 < $u2 ? $u2 : $u1}] [expr {$v1 < $v2 ? $v2 : $v1}]
+                }]
+            }
+            foreach origin $origins {
+                lassign $origin dx dy
+                dict lappend shapes $pair {*}[lmap rect $rects {
+                    lassign $rect x1 y1 x2 y2
+                    list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+                }]
+            }
+        }
+    }
+
+    set flat($name) [list $shapes $unjudged]
+    return $flat($name)
+}
+
+# ENTRY
+
+# Drawn shapes of LAYERS (name -> {layer datatype}) in CELL and below, in
+# 0.1 nm. Returns a dict with shapes (name -> rects) and unjudged (texts).
+proc bola::gds::drawn {file cell layers} {
+    variable path $file
+    variable structures
+    variable flat
+
+    set wanted {}
+    dict for {name pair} $layers {
+        dict lappend wanted [format %d/%d {*}$pair] $name
+    }
+
+    if {![file exists $file]} {
+        fail "no such file"
+    }
+    if {![file isfile $file] || [catch {::open $file r} channel]} {
+        fail "cannot be read"
+    }
+    try {
+        fconfigure $channel -translation binary
+        set data [::read $channel]
+    } on error {} {
+        fail "cannot be read"
+    } finally {
+        ::close $channel
+    }
+
+    # Structures are freed on every way out, because a large library holds
+    # many copies of its rects once flattened.
+    try {
+        parse $data $wanted
+        if {![dict exists $structures $cell]} {
+            fail "cell $cell is not in the file"
+        }
+        lassign [flatten $cell {}] placed unjudged
+    } finally {
+        set structures {}
+        array unset flat
+        array set flat {}
+    }
+
+    set shapes {}
+    dict for {name pair} $layers {
+        set pair [format %d/%d {*}$pair]
+        if {[dict exists $placed $pair]} {
+            dict set shapes $name [dict get $placed $pair]
+        } else {
+            dict set shapes $name {}
+        }
+    }
+    return [dict create shapes $shapes unjudged [dict keys $unjudged]]
+}

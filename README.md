@@ -32,7 +32,7 @@ The project needs these on the machine, with the sky130A PDK under `$PDK_ROOT`:
 
 | path | contents |
 |---|---|
-| bin/bola, bola/ | Bola: the LEF reader, the layout reader in Magic, rectangle sets, the checks, the report, and the writer of doc/kit_findings.md |
+| bin/bola, bola/ | Bola: the LEF reader, the layout reader in Magic, a reader of drawn GDS shapes, rectangle sets, the checks, the report, and the writer of doc/kit_findings.md |
 | slices/ | template numbers, drawing procedures, one generator for each slice, the Magic build script, the assembly of arrays (assemble.py) and their LEF script |
 | cells/ | schematics, one subcircuit for each slice and array, written from the circuit |
 | verilog/ | behavioural models |

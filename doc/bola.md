@@ -43,6 +43,8 @@ bola/layout.tcl loads the cell in Magic, reads its FIXED_BBOX property (Magic tu
 
 For every port label, the net is selected through Magic's own connectivity: the box is put on the label's centre, `select net` starts from the type found there (on li1 this can be a contact rather than li1 itself), and the selection is saved and read back. Each Magic type is turned into the LEF layers that it carries, as the contact section of the technology file gives them (met1 is metal1 with every mcon and via1 on it). The material of the net on each layer is the union of all its labels' selections. A selection that does not hold the label's centre is dropped, because Magic also selects paint next to the box when none lies under it.
 
+Magic's GDS input turns a pin shape (GDS purpose 16) into metal of its layer, so a label moved off its metal would still sit on metal, its own pin shape (design review B2). For a GDS layout, bola/gds.tcl therefore reads the drawn shapes (purpose 20) of li1, met1 to met5 and nwell again, flattened through every SREF and AREF, and each net keeps only the metal that is drawn. A GDS shape that cannot be cut into rectangles (a slanted polygon, a round-ended path, a rotation other than a multiple of 90 degrees) is reported by the pins check as not judged, and the nets then keep Magic's metal.
+
 ## Checks
 
 | check | what must hold |
@@ -72,7 +74,7 @@ Each fault is a patch in tests/cases/faults/ and a `[[fault]]` of signoff/slices
 
 | fault | patch | finding |
 |---|---|---|
-| label_off_metal | label A drawn 0.6 um right of its pad (slices/draw.tcl), read from the .mag | `pins dp_and2 A/met2: label is not on drawn met2` |
+| label_off_metal | label A drawn 0.6 um right of its pad (slices/draw.tcl) | `pins dp_and2 A/met2: label is not on drawn met2` |
 | site_added | `SITE unithd` in the CLASS BLOCK LEF | `class dp_and2 SITE: CLASS BLOCK carries SITE unithd` |
 | pin_half_grid | pin A moved 0.0025 um in the LEF | `grid dp_and2 A/met2: RECT 3.3125 0.835 3.5925 1.205 has 3.3125 3.5925 off the 0.005 um grid` |
 | pin_under_area | pin A cut to 0.28 x 0.24 um in the LEF | `area dp_and2 A/met2: pin piece of 0.0672 um² is under the met2 AREA of 0.0676 um²` |
@@ -84,10 +86,6 @@ Each fault is a patch in tests/cases/faults/ and a `[[fault]]` of signoff/slices
 - `make kit-ci`, part of `make test`, runs the twenty kit cells of tests/cases/kit_cells.txt in the same way.
 
 On the kit, most findings come from the kit's labelling, which differs from ours. Most kit cells mark a pin with 0.17 um square labels on li1, and their PINs cover the whole li1 of the net, so the pins check reports PIN area past the labels. Some cells carry li1 labels for a pin that the LEF gives on met1 only, The probe cells (probe_p_8, probec_p_8) label pins on vias and hold met5 pin pieces under the met5 AREA, and tapvgnd_1 and tapvgnd2_1 have a met1 piece of VPB under the met1 AREA.
-
-## Known weakness
-
-Magic's GDS input turns a pin shape (GDS purpose 16) into metal of its layer. A label moved off its metal still has its own pin shape under it in a GDS written by Magic, so Bola reading that GDS finds the label on metal and reports nothing (design review B2). Read from the .mag, the same layout is reported. The case is the test `bola-gds-pin-only`, a listed miss, and the row `bola:case:gds_pin_only` in signoff/pending.
 
 ## Rules added by the second reading of the plan
 
