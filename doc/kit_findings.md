@@ -7,9 +7,9 @@ It comes from one run of Bola over every cell of sky130_fd_sc_hd, each read in p
 
 | | |
 |---|---|
-| run | `make kit` on 43f6303, 2026-12-19 |
+| run | `make kit` on 0322705, 2026-12-19 |
 | cells | 437 |
-| time | 74 s in one Magic session |
+| time | 71 s in one Magic session |
 | cells with a finding | 437 |
 | cells not judged (input error) | 0 |
 
