@@ -7,7 +7,7 @@ bin/bola LAYOUT LEF [--cell NAME] [--tech-lef FILE] [--checks LIST] [--json FILE
 bin/bola --list FILE [--tech-lef FILE] [--checks LIST] [--json FILE]
 ```
 
-LAYOUT is a .mag file or a GDS file. The cell is LAYOUT's file name without its extension unless `--cell` names it, and the LEF must hold a MACRO of that name. The technology LEF defaults to the kit's sky130_fd_sc_hd__nom.tlef, which gives the manufacturing grid, each layer's type and AREA, and the sites. `--checks` takes a comma-separated subset of the five checks. A list file names one cell a line (`LAYOUT LEF [CELL]`, `#` for comments), and every cell of the list is judged in one Magic session, because starting Magic costs about 0.7 s.
+LAYOUT is a .mag file or a GDS file. The cell is LAYOUT's file name without its extension unless `--cell` names it, and the LEF must hold a MACRO of that name. The technology LEF defaults to the kit's sky130_fd_sc_hd__nom.tlef, which gives the manufacturing grid, each layer's type and AREA, and the sites. `--checks` takes a comma-separated subset of the five checks. A list file names one cell a line (`LAYOUT LEF [CELL]`, `#` for comments), and every cell of the list is judged in one Magic session, because starting Magic takes most of the time of a one-cell run.
 
 bin/bola starts Magic 8.3 in batch mode with the kit's sky130A setup, in a run folder of its own under `$TMPDIR` (or /tmp), and prints the report that Magic leaves there. The same procedures load into an interactive Magic session with `source bola/bola.tcl`, and `bola::main {LAYOUT LEF ...}` prints the report and returns the exit status.
 

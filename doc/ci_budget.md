@@ -1,6 +1,6 @@
 # CI budget
 
-CI must end within 60 minutes on a 2-core machine. Every stage prints its own minutes, and the table keeps the figures from the last run we recorded: `.ci/run` on a clean clone of bf9fb25, the commit that precedes this table (its build and tests are unchanged since), held to two cores with `taskset -c 0,1`, with no environment but PATH, PDK_ROOT, CI and an empty HOME. The slices run includes Bola's four planted faults, one of which rebuilds a copy of the project, and the blocks run includes the planted implant gap, which rebuilds another.
+CI must end within 60 minutes on a 2-core machine. Every stage prints its own minutes, and the table keeps the figures from the last run we recorded: `.ci/run` on a clean clone of ae20d9d, the commit that precedes this table (its build and tests are unchanged since), held to two cores with `taskset -c 0,1`, with no environment but PATH, PDK_ROOT, CI and an empty HOME. The slices run includes Bola's four planted faults, one of which rebuilds a copy of the project, and the blocks run includes the planted implant gap, which rebuilds another.
 
 | stage | minutes |
 |---|---|
@@ -9,11 +9,11 @@ CI must end within 60 minutes on a 2-core machine. Every stage prints its own mi
 | assemble | 0.0 |
 | bola | 0.1 |
 | kit-ci | 0.1 |
-| signoff-slices | 0.2 |
-| signoff-blocks | 0.7 |
-| unit | 0.5 |
-| whole run | 1.7 |
+| signoff-slices | 0.3 |
+| signoff-blocks | 0.8 |
+| unit | 0.6 |
+| whole run | 1.9 |
 
-The unit stage grew from 0.1 to 0.5 min with Bola's tests, most of which start Magic once (about 1 s each). The whole kit, which CI does not run, takes 74 s (doc/kit_findings.md).
+The unit stage grew from 0.1 to 0.6 min with Bola's tests, most of which start Magic once. The whole kit, which CI does not run, is timed in doc/kit_findings.md.
 
 The stages grow with the cells that are not built yet. The release 3 Liberty runs (5 x 5 tables on the tapped one-bit cells at two corners, about 2,500 ngspice runs) are the largest item still to come.
