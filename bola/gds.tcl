@@ -29,16 +29,8 @@ proc bola::gds::fail {message} {
     return -code error -errorcode {BOLA INPUT} "gds: $path: $message"
 }
 
-# Lengths in 0.1 nm as microns, exactly
-proc bola::gds::microns {value} {
-    set sign [expr {$value < 0 ? "-" : ""}]
-    set value [expr {abs($value)}]
-    set text [format %s%s.%04d $sign [expr {$value / 10000}] [expr {$value % 10000}]]
-    return [regsub {\.?0+$} $text ""]
-}
-
 proc bola::gds::position {points} {
-    return "([microns [lindex $points 0]], [microns [lindex $points 1]])"
+    return "([bola::rects::to_microns [lindex $points 0]], [bola::rects::to_microns [lindex $points 1]])"
 }
 
 # NUMBERS
@@ -116,7 +108,7 @@ proc bola::gds::path {points width type cell pair} {
         return {{} {}}
     }
     if {$width % 2} {
-        fail "$cell $pair: path width of [microns $width] um is an odd number of 0.1 nm"
+        fail "$cell $pair: path width of [bola::rects::to_microns $width] um is an odd number of 0.1 nm"
     }
     set half [expr {$width / 2}]
     set end [expr {$type == 2 ? $half : 0}]
