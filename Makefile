@@ -5,8 +5,9 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 BUILD = build
 
-SLICES = dp_tapend dp_and2
-ARRAYS = dp_and2_tapped dp_and2_x3 dp_rows_vdd dp_rows_vss
+SLICES = dp_tapend dp_and2 dp_or4 dp_mux2 dp_clkdrv
+ARRAYS = dp_and2_tapped dp_or4_tapped dp_mux2_tapped dp_clkdrv_tapped \
+	dp_and2_x3 dp_or4_x3 dp_mux2_x3 dp_pairs dp_rows_vdd dp_rows_vss
 CELLS = $(SLICES) $(ARRAYS)
 
 SLICE_SOURCES = $(filter-out slices/array_lef.tcl,$(wildcard slices/*.tcl))
@@ -20,7 +21,7 @@ define timed
 	exit $$status
 endef
 
-.PHONY: all cells lef bola kit kit-ci signoff pending unit test clean
+.PHONY: all cells lef views bola kit kit-ci signoff pending unit test clean
 
 all: cells bola
 
@@ -42,6 +43,11 @@ $(ARRAY_STAMP): $(SLICE_STAMP) slices/assemble.py slices/array_lef.tcl
 # Copies the LEFs just written, of the slices and the arrays, over the committed ones.
 lef: cells
 	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) lef/
+
+# Writes the schematics (cells/) and Verilog models (verilog/) of the arrays
+# from those of their slices, over the committed ones.
+views:
+	$(PYTHON) slices/views.py
 
 # BOLA
 # Bola exits 1 on a finding and 2 when it cannot judge a cell. Our own cells

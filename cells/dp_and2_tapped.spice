@@ -1,3 +1,4 @@
+* One dp_and2 between two dp_tapend slices, written by slices/views.py.
 .include dp_tapend.spice
 .include dp_and2.spice
 

@@ -1,3 +1,4 @@
+* Three dp_and2 bits between two dp_tapend slices, written by slices/views.py.
 .include dp_tapend.spice
 .include dp_and2.spice
 

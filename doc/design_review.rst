@@ -26,7 +26,7 @@ Each finding below is a failing case worked through the plan, with its severity,
      - ``lef write -pinonly`` might sum antenna area over the labelled metal only and drop ANTENNAGATEAREA.
      - medium
      - Measured on dp_and2. No change to the write options is needed.
-     - Run: ``make`` on this commit, lef/dp_and2.lef. A and B each carry ANTENNAGATEAREA 0.063000, which equals one gate of W 0.42 x L 0.15 = 0.063 um². CLK carries 0.126000, the foot nfet and the precharge pfet (2 x 0.063). Y carries 0.420000, the keeper gate of W 0.42 x L 1.00.
+     - Run: ``make`` on this commit, lef/dp_and2.lef. A and B each carry ANTENNAGATEAREA 0.063000, which equals one gate of W 0.42 x L 0.15 = 0.063 um². CLK carries 0.126000, the foot nfet and the precharge pfet (2 x 0.063). Y carries 0.420000, the keeper gate of W 0.42 x L 1.00. The slices drawn later give the same hand values: D0 and D1 of dp_mux2 carry 0.063000 and S and SN 0.096000 (W 0.64 x L 0.15), A to D of dp_or4 carry 0.063000, and CK of dp_clkdrv carries 0.396000 (two fingers of W 0.52 and two of W 0.80, all L 0.15).
    * - DR4
      - A via2 does not fit a 0.14 um met2 pin, and a via1 landing (0.32 x 0.26) does not fit a 0.24 um rail, so the access check reports every slice.
      - high
@@ -36,7 +36,7 @@ Each finding below is a failing case worked through the plan, with its severity,
      - Seen only between two taps, no two slices ever touch, so poly near both side edges passes every signed-off cell and fails where two slices meet.
      - high
      - signoff/blocks.toml judges three bits between taps for every slice, a row of every ordered pair, and two rows flipped about VDD and about VSS.
-     - Run: ``signoff run signoff/blocks.toml`` on this commit. DRC and LVS pass on dp_and2_x3, dp_rows_vdd and dp_rows_vss. dp_pairs comes with issue 4, with the other release 1 slices.
+     - Run: ``signoff run signoff/blocks.toml`` in ``make test`` on this commit. DRC, LVS and the lef check pass on dp_and2_x3, dp_or4_x3, dp_mux2_x3, dp_pairs (fourteen bits in which every ordered pair of dp_and2, dp_or4 and dp_mux2 stands side by side) and dp_rows_vdd and dp_rows_vss, which now hold all three one-bit slices. dp_clkdrv is judged beside a dp_tapend only, and its place in mirrored rows is a row of signoff/pending.
    * - DR6
      - The leakage bench held every input low, which in dp_and2 leaves two off devices in series and in dp_mux2 is not a legal state.
      - medium
@@ -101,7 +101,7 @@ Each finding below is a failing case worked through the plan, with its severity,
      - dp_clkdrv re-fingered as a generator cell of nf 10 does not fit 2.72 um. The generator contacts every finger top and bottom, its pad poly reaches 0.485 um past the diffusion and its n-well 0.50 um, and the nfet stage crosses the n-well limit.
      - high
      - Chains of one-finger devices with the generator's contacts off and pads drawn by the slice, nfet and pfet fingers on the same x with joined poly, or a driver two rows tall (doc/template.md).
-     - Not built yet. DRC and LVS of dp_clkdrv_tapped and the spec row clkdrv_slew come with issue 4.
+     - Built as chains of one-finger devices, 6.44 um wide (doc/template.md). Run: ``signoff run signoff/slices.toml`` in ``make test`` on this commit, where dp_clkdrv_tapped passes drc, lvs (24 fingers merged into the schematic's four devices), pex, lef, original and logic at tt and ss. The spec row clkdrv_slew waits for the slew bench of issue 5.
    * - DR13
      - A two-row dp_xor2 in one-row arrays: the n-well band cuts the upper half's p-region off from every p-tap, leaving 3.74 to 4.08 um of the middle bit out of reach of LU.2, and no array puts a flipped one-row slice beside the upper half.
      - medium

@@ -10,16 +10,46 @@ HERE = Path(__file__).resolve().parent
 
 # ARRAYS
 
-SLICES = ("dp_tapend", "dp_and2")
-ROW = ["dp_tapend", "dp_and2", "dp_and2", "dp_and2", "dp_tapend"]
+SLICES = ("dp_tapend", "dp_and2", "dp_or4", "dp_mux2", "dp_clkdrv")
+BITS = ("dp_and2", "dp_or4", "dp_mux2")
+TAP = "dp_tapend"
+DRIVER = "dp_clkdrv"
+ORIENTATIONS = ("N", "FS")
+ROW = ["dp_tapend", "dp_and2", "dp_or4", "dp_mux2", "dp_tapend"]
 
-# Rows are stacked upward from y = 0. A flipped row is mirrored about the x
-# axis, so that neighbouring rows share a rail.
+
+def tapped(cell):
+    return [("N", ["dp_tapend", cell, "dp_tapend"])]
+
+
+def three(cell):
+    return [("N", ["dp_tapend", cell, cell, cell, "dp_tapend"])]
+
+
+# Every ordered pair of one-bit slices, each also beside itself, stands side
+# by side inside one of these groups of three bits.
+PAIRS = [
+    ["dp_and2", "dp_and2", "dp_or4"],
+    ["dp_or4", "dp_or4", "dp_mux2"],
+    ["dp_mux2", "dp_mux2", "dp_and2"],
+    ["dp_and2", "dp_mux2", "dp_or4"],
+    ["dp_or4", "dp_and2"],
+]
+
+# Rows are stacked upward from y = 0, each given its DEF orientation: N as
+# drawn, or FS, mirrored about the x axis. Neighbouring rows must alternate,
+# so that they share a rail.
 LAYOUTS = {
-    "dp_and2_tapped": [(False, ["dp_tapend", "dp_and2", "dp_tapend"])],
-    "dp_and2_x3": [(False, ROW)],
-    "dp_rows_vdd": [(False, ROW), (True, ROW)],
-    "dp_rows_vss": [(True, ROW), (False, ROW)],
+    "dp_and2_tapped": tapped("dp_and2"),
+    "dp_or4_tapped": tapped("dp_or4"),
+    "dp_mux2_tapped": tapped("dp_mux2"),
+    "dp_clkdrv_tapped": [("N", ["dp_clkdrv", "dp_tapend"])],
+    "dp_and2_x3": three("dp_and2"),
+    "dp_or4_x3": three("dp_or4"),
+    "dp_mux2_x3": three("dp_mux2"),
+    "dp_pairs": [("N", ["dp_tapend"] + [cell for group in PAIRS for cell in group + ["dp_tapend"]])],
+    "dp_rows_vdd": [("N", ROW), ("FS", ROW)],
+    "dp_rows_vss": [("FS", ROW), ("N", ROW)],
 }
 
 # LAYERS
@@ -92,6 +122,16 @@ def template_units(numbers, dbu):
     return units
 
 
+def tap_limit(numbers):
+    """The number of one-bit slices allowed between two dp_tapend."""
+    if "tap_bits" not in numbers:
+        raise AssemblyError("template: tap_bits is missing")
+    value = numbers["tap_bits"]
+    if not isinstance(value, float) or value != round(value) or value < 1:
+        raise AssemblyError(f"template: tap_bits = {value} is no whole number of bits")
+    return round(value)
+
+
 def on_grid(value, step):
     steps = value / step
     return abs(steps - round(steps)) < 1e-6
@@ -105,6 +145,49 @@ def to_units(value, dbu, what):
 
 def um(units, dbu):
     return f"{units * dbu:.3f}".rstrip("0").rstrip(".")
+
+
+# ROWS
+
+def check_rows(name, rows):
+    """Refuses a cell that is no slice and a row orientation that the template does not allow."""
+    for number, (orientation, cells) in enumerate(rows):
+        for cell in cells:
+            if cell not in SLICES:
+                raise AssemblyError(f"assemble: {name} holds {cell}, which is no slice "
+                                    f"(slices: {' '.join(SLICES)})")
+        if orientation not in ORIENTATIONS:
+            raise AssemblyError(f"assemble: {name} row {number} is {orientation}, which the template "
+                                f"does not allow (rows are {' or '.join(ORIENTATIONS)})")
+        if number and orientation == rows[number - 1][0]:
+            raise AssemblyError(f"assemble: {name} row {number} is {orientation} like row {number - 1} "
+                                f"below it, which would put VDD against VSS (rows must alternate N and FS)")
+
+    # The supply and CLK straps of a block of rows run in the tap columns at
+    # both ends of the rows, so a row that ends in another slice would take a
+    # strap through its wiring.
+    if len(rows) > 1:
+        for number, (_, cells) in enumerate(rows):
+            if cells[0] != TAP or cells[-1] != TAP:
+                raise AssemblyError(f"assemble: {name} row {number} must begin and end with {TAP}, "
+                                    f"because the straps of a block of rows run in those columns")
+
+
+def check_taps(name, rows, limit):
+    """Refuses a row with more bits between two taps than the template allows.
+
+    A dp_clkdrv is neither a bit nor a tap, so it does not end a count.
+    """
+    for number, (_, cells) in enumerate(rows):
+        count = 0
+        for cell in cells + [TAP]:
+            if cell in BITS:
+                count += 1
+            elif cell == TAP:
+                if count > limit:
+                    raise AssemblyError(f"assemble: {name} row {number} holds {count} bits between taps, "
+                                        f"the template allows {limit} (tap_bits)")
+                count = 0
 
 
 # SLICES
@@ -152,16 +235,64 @@ def read_slice(name, build):
     return Slice(name, layout, cell, box.width(), box.height(), ports)
 
 
+# PORT NAMES
+
+def bit_name(port, bit):
+    """A slice port's name at a bit of the array.
+
+    A name that ends in a digit takes an underscore before the bit (D0 at bit 2
+    is D0_2), because D1 at bit 1 would otherwise meet D at bit 11.
+    """
+    return f"{port}_{bit}" if port[-1].isdigit() else f"{port}{bit}"
+
+
+def port_names(name, rows, ports):
+    """The array net of every port of every cell, cell by cell in the order
+    of place_rows, and the array's ports in port order.
+
+    ports gives every slice's port names in index order. Signal ports are
+    numbered bit by bit unless the array holds one bit, which keeps its
+    slice's names and order. A dp_clkdrv is no bit and keeps its names. VDD,
+    VSS and CLK are shared, and go last when there are more bits.
+    """
+    cells = [cell for _, row in rows for cell in row]
+    bits = sum(1 for cell in cells if cell in BITS)
+    nets = []
+    order = []
+    bit = 0
+    for cell in cells:
+        has_signal = any(port not in SHARED for port in ports[cell])
+        names = {}
+        for port in ports[cell]:
+            if port in SHARED:
+                names[port] = port
+                if bits <= 1 and has_signal and port not in order:
+                    order.append(port)
+                continue
+            label = bit_name(port, bit) if bits > 1 and cell in BITS else port
+            if label in order:
+                raise AssemblyError(f"{name}: port {label} is drawn twice")
+            names[port] = label
+            order.append(label)
+        nets.append(names)
+        if cell in BITS:
+            bit += 1
+    for net in ("CLK", "VDD", "VSS"):
+        if net not in order and any(net in names for names in nets):
+            order.append(net)
+    return nets, order
+
+
 # GEOMETRY
 
 def place_rows(rows, widths, height):
     """Every cell of the rows as (cell, x, y, flipped), rows upward from y = 0."""
     placed = []
-    for number, (flipped, cells) in enumerate(rows):
+    for number, (orientation, cells) in enumerate(rows):
         x = 0
         y = number * height
         for cell in cells:
-            placed.append((cell, x, y, flipped))
+            placed.append((cell, x, y, orientation == "FS"))
             x += widths[cell]
     return placed
 
@@ -187,45 +318,28 @@ def merge_rows(rectangles):
     return merged
 
 
-def signal_ports(piece):
-    return [port for port in piece.ports if port.name not in SHARED]
-
-
-def array_ports(placed, slices, width, height):
+def array_ports(name, rows, placed, slices, width, height):
     """The array's ports in port order, each with every rectangle it is labelled on.
 
-    Signal ports are numbered bit by bit unless the array holds one bit, which
-    keeps its slice's names and order. VDD, VSS and CLK are labelled once for
-    each merged line over the whole width, and go last when there are more bits.
+    VDD, VSS and CLK are labelled once for each merged line over the whole width.
     """
-    bits = sum(1 for item in placed if signal_ports(slices[item[0]]))
-    order = []
+    ports = {cell: list(dict.fromkeys(port.name for port in piece.ports)) for cell, piece in slices.items()}
+    nets, order = port_names(name, rows, ports)
     shapes = {}
     kinds = {}
-    bit = 0
-    for cell, x, y, flipped in placed:
-        has_signal = bool(signal_ports(slices[cell]))
+    for (cell, x, y, flipped), names in zip(placed, nets):
         for port in slices[cell].ports:
+            label = names[port.name]
             x1, y1, x2, y2 = transform(port.rectangle, x, y, flipped, height)
-            if port.name in SHARED:
-                shapes.setdefault(port.name, []).append((port.layer, (0, y1, width, y2)))
-                kinds.setdefault(port.name, (port.direction, port.use))
-                if bits == 1 and has_signal and port.name not in order:
-                    order.append(port.name)
-                continue
-            label = f"{port.name}{bit}" if bits > 1 else port.name
-            if label in kinds:
-                raise AssemblyError(f"port {label} is drawn twice")
-            shapes[label] = [(port.layer, (x1, y1, x2, y2))]
-            kinds[label] = (port.direction, port.use)
-            order.append(label)
-        if has_signal:
-            bit += 1
-    for net in ("CLK", "VDD", "VSS"):
-        if net in shapes and net not in order:
-            order.append(net)
+            if label in SHARED:
+                x1, x2 = 0, width
+            shapes.setdefault(label, []).append((port.layer, (x1, y1, x2, y2)))
 
-    ports = []
+            # A dp_clkdrv drives CLK, which is then an output of the array.
+            if label not in kinds or port.direction == "output":
+                kinds[label] = (port.direction, port.use)
+
+    result = []
     for label in order:
         direction, use = kinds[label]
         layers = {layer for layer, _ in shapes[label]}
@@ -234,8 +348,8 @@ def array_ports(placed, slices, width, height):
             if label in SHARED:
                 rectangles = merge_rows(rectangles)
             for rectangle in rectangles:
-                ports.append(Port(label, layer, rectangle, direction, use))
-    return ports
+                result.append(Port(label, layer, rectangle, direction, use))
+    return result
 
 
 def half(value, what):
@@ -264,9 +378,15 @@ def assemble(name, rows, slices, units):
     height = units["height"]
     widths = {cell: piece.width for cell, piece in slices.items()}
     placed = place_rows(rows, widths, height)
-    width = max(sum(widths[cell] for cell in cells) for _, cells in rows)
+    lengths = [sum(widths[cell] for cell in cells) for _, cells in rows]
+    width = max(lengths)
+    dbu = next(iter(slices.values())).layout.dbu
+    for number, length in enumerate(lengths):
+        if length != lengths[0]:
+            raise AssemblyError(f"assemble: {name} row {number} is {um(length, dbu)} um long and row 0 "
+                                f"{um(lengths[0], dbu)} um, so the straps would miss its end taps")
     top = len(rows) * height
-    ports = array_ports(placed, slices, width, height)
+    ports = array_ports(name, rows, placed, slices, width, height)
 
     straps = []
     cuts = []
@@ -328,12 +448,11 @@ def run(names, build, template, layouts):
     for name in names:
         if name not in layouts:
             raise AssemblyError(f"assemble: unknown array {name} (known: {' '.join(layouts)})")
-        for _, cells in layouts[name]:
-            for cell in cells:
-                if cell not in SLICES:
-                    raise AssemblyError(f"assemble: {name} holds {cell}, which is no slice "
-                                        f"(slices: {' '.join(SLICES)})")
+        check_rows(name, layouts[name])
     numbers = read_template(template)
+    limit = tap_limit(numbers)
+    for name in names:
+        check_taps(name, layouts[name], limit)
 
     slices = {}
     for name in names:

@@ -1,10 +1,10 @@
 namespace eval slices {
     variable here [file dirname [file normalize [info script]]]
     variable ports {}               ;# cell -> ports drawn in it
-    variable slices {dp_tapend dp_and2}
+    variable slices {dp_tapend dp_and2 dp_or4 dp_mux2 dp_clkdrv}
 }
 
-foreach file {template.tcl draw.tcl dp_tapend.tcl dp_and2.tcl} {
+foreach file {template.tcl draw.tcl} {
     source [file join $::slices::here $file]
 }
 
@@ -75,6 +75,9 @@ proc slices::main {} {
     set folder $::env(DP_BUILD)
     template::check
     check_names $names
+    foreach name $names {
+        uplevel #0 [list source [file join $::slices::here $name.tcl]]
+    }
     foreach name $names {
         build $name
     }

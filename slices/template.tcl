@@ -8,6 +8,7 @@ namespace eval template {
     variable rail_contact 0.18      ;# mcon centre from the edge, 0.095 clear of it
     variable well_bottom 1.36       ;# n-well from here to the top edge
     variable tapend_width 0.92      ;# dp_tapend, two met2 tracks
+    variable tap_bits 3             ;# one-bit slices between two dp_tapend
 
     # CLOCK LINE AND PIN ROW
     variable clk_y 1.53             ;# centre, on met1 track 4

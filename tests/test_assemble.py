@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "slices"))
 import assemble  # noqa: E402
 
 # Stand-ins for the slices, drawn in the 2.72 um frame of tests/cases/frame.tcl
+# with the real ports and widths. Signal pins sit on met2 tracks.
 SLICES = {
     "dp_tapend": (0.92, [
         "CLK met1 0 1.39 0.92 1.67 input clock",
@@ -30,6 +31,32 @@ SLICES = {
         "Y met2 5.15 0.835 5.43 1.205 output signal",
         "VDD met1 0 2.46 7.82 2.72 inout power",
         "VSS met1 0 0 7.82 0.26 inout ground",
+    ]),
+    "dp_or4": (7.82, [
+        "A met2 1.01 0.835 1.29 1.205 input signal",
+        "B met2 1.93 0.835 2.21 1.205 input signal",
+        "C met2 3.31 0.835 3.59 1.205 input signal",
+        "D met2 4.23 0.835 4.51 1.205 input signal",
+        "CLK met1 0 1.39 7.82 1.67 input clock",
+        "Y met2 6.07 0.835 6.35 1.205 output signal",
+        "VDD met1 0 2.46 7.82 2.72 inout power",
+        "VSS met1 0 0 7.82 0.26 inout ground",
+    ]),
+    "dp_mux2": (7.82, [
+        "D0 met2 1.01 0.835 1.29 1.205 input signal",
+        "D1 met2 1.93 0.835 2.21 1.205 input signal",
+        "S met2 3.31 0.835 3.59 1.205 input signal",
+        "SN met2 4.23 0.835 4.51 1.205 input signal",
+        "CLK met1 0 1.39 7.82 1.67 input clock",
+        "Y met2 6.07 0.835 6.35 1.205 output signal",
+        "VDD met1 0 2.46 7.82 2.72 inout power",
+        "VSS met1 0 0 7.82 0.26 inout ground",
+    ]),
+    "dp_clkdrv": (6.44, [
+        "CK met2 1.47 0.835 1.75 1.205 input clock",
+        "CLK met1 0 1.39 6.44 1.67 output clock",
+        "VDD met1 0 2.46 6.44 2.72 inout power",
+        "VSS met1 0 0 6.44 0.26 inout ground",
     ]),
 }
 HEIGHT = 2.72
@@ -108,6 +135,16 @@ class Template(unittest.TestCase):
             assemble.template_units({"grid": 0.005, "height": 2.72, "met2_offset": 0.23,
                                      "met2_pitch": 0.46, "strap_width": 0.32}, 0.001)
 
+    def test_project_tap_bits(self):
+        numbers = assemble.read_template(ROOT / "slices" / "template.tcl")
+        self.assertEqual(assemble.tap_limit(numbers), 3)
+
+    def test_tap_bits_not_whole(self):
+        for value in (3.5, 0.0, [3.0, 4.0]):
+            with self.subTest(value=value):
+                with self.assertRaisesRegex(assemble.AssemblyError, "template: tap_bits = .* is no whole number"):
+                    assemble.tap_limit({"tap_bits": value})
+
 
 # BAD INPUT
 
@@ -158,6 +195,171 @@ class BadInput(unittest.TestCase):
         self.assert_refused(result, "template: strap_width is not a number: 0.32x")
 
 
+# ROWS, TAPS AND NAMES
+# Each case is assembled in one run with dp_and2_x3, which must not be written
+# either when the case is refused.
+
+TAPPED = ["dp_tapend", "dp_and2", "dp_tapend"]
+
+
+class Cases(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.build = Path(self.folder.name) / "build"
+        draw_slices(self.build)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def run_case(self, rows, template=FRAME):
+        layouts = dict(assemble.LAYOUTS, dp_case=rows)
+        stderr = io.StringIO()
+        with contextlib.redirect_stderr(stderr):
+            status = assemble.main(["--build", str(self.build), "--template", str(template),
+                                    "dp_and2_x3", "dp_case"], layouts)
+        return status, stderr.getvalue()
+
+    def assert_refused(self, rows, message, template=FRAME):
+        status, stderr = self.run_case(rows, template)
+        self.assertEqual(status, 1)
+        self.assertRegex(stderr, "^error: " + message)
+        self.assertEqual(written(self.build), [])
+
+    def assert_accepted(self, rows):
+        status, stderr = self.run_case(rows)
+        self.assertEqual((status, stderr), (0, ""))
+        self.assertEqual(written(self.build), ["dp_and2_x3.gds", "dp_and2_x3.ports",
+                                               "dp_case.gds", "dp_case.ports"])
+
+    def ports(self):
+        return [line.split() for line in (self.build / "ports" / "dp_case.ports").read_text().splitlines()]
+
+    def mirrored(self):
+        """Whether each instance of dp_case is mirrored, by its height."""
+        layout = read_layout(self.build / "gds" / "dp_case.gds")
+        return sorted({(item.trans.disp.y, item.trans.is_mirror()) for item in layout.cell("dp_case").each_inst()})
+
+
+class Orientations(Cases):
+    def test_rows_led_by_driver(self):
+        row = ["dp_clkdrv", "dp_tapend", "dp_and2", "dp_tapend"]
+        self.assert_refused([("N", row), ("FS", row)],
+                            "assemble: dp_case row 0 must begin and end with dp_tapend")
+
+    def test_rows_unequal(self):
+        longer = ["dp_tapend", "dp_and2", "dp_and2", "dp_tapend"]
+        self.assert_refused([("N", TAPPED), ("FS", longer)],
+                            "assemble: dp_case row 1 is 17.48 um long and row 0 9.66 um")
+        self.assert_refused([("N", longer), ("FS", TAPPED)],
+                            "assemble: dp_case row 1 is 9.66 um long and row 0 17.48 um")
+
+    def test_rows_alike_in_length(self):
+        self.assert_accepted([("N", ["dp_tapend", "dp_mux2", "dp_tapend"]), ("FS", TAPPED)])
+
+    def test_n_then_fs(self):
+        self.assert_accepted([("N", TAPPED), ("FS", TAPPED)])
+        self.assertEqual(self.mirrored(), [(0, False), (5440, True)])
+
+    def test_fs_then_n(self):
+        self.assert_accepted([("FS", TAPPED), ("N", TAPPED)])
+        self.assertEqual(self.mirrored(), [(2720, False), (2720, True)])
+
+    def test_n_then_n(self):
+        self.assert_refused([("N", TAPPED), ("N", TAPPED)],
+                            "assemble: dp_case row 1 is N like row 0 below it, which would put VDD against VSS")
+
+    def test_fs_then_fs(self):
+        self.assert_refused([("FS", TAPPED), ("FS", TAPPED)],
+                            "assemble: dp_case row 1 is FS like row 0 below it, which would put VDD against VSS")
+
+    def test_third_row_alike(self):
+        self.assert_refused([("N", TAPPED), ("FS", TAPPED), ("FS", TAPPED)],
+                            "assemble: dp_case row 2 is FS like row 1 below it")
+
+    def test_unknown_orientation(self):
+        for orientation in ("FN", "S", "n", True):
+            with self.subTest(orientation=orientation):
+                self.assert_refused([("N", TAPPED), (orientation, TAPPED)],
+                                    f"assemble: dp_case row 1 is {orientation}, which the template does not "
+                                    r"allow \(rows are N or FS\)")
+
+
+class TapBits(Cases):
+    def test_three_bits(self):
+        self.assert_accepted([("N", ["dp_tapend", "dp_and2", "dp_or4", "dp_mux2", "dp_tapend"])])
+
+    def test_four_bits(self):
+        self.assert_refused([("N", ["dp_tapend"] + ["dp_and2"] * 4 + ["dp_tapend"])],
+                            r"assemble: dp_case row 0 holds 4 bits between taps, the template allows 3 \(tap_bits\)")
+
+    def test_tap_resets_count(self):
+        self.assert_accepted([("N", ["dp_tapend"] + ["dp_and2"] * 3 + ["dp_tapend"] + ["dp_mux2"] * 3
+                               + ["dp_tapend"])])
+
+    def test_four_bits_after_tap(self):
+        self.assert_refused([("N", ["dp_tapend"] + ["dp_and2"] * 3 + ["dp_tapend"] + ["dp_or4"] * 4
+                              + ["dp_tapend"])],
+                            "assemble: dp_case row 0 holds 4 bits between taps")
+
+    def test_four_bits_without_tap(self):
+        self.assert_refused([("N", ["dp_and2"] * 4)], "assemble: dp_case row 0 holds 4 bits between taps")
+
+    def test_every_row_counted(self):
+        self.assert_refused([("N", TAPPED), ("FS", ["dp_tapend"] + ["dp_and2"] * 4 + ["dp_tapend"])],
+                            "assemble: dp_case row 1 holds 4 bits between taps")
+
+    def test_driver_is_no_tap(self):
+        self.assert_refused([("N", ["dp_tapend", "dp_and2", "dp_and2", "dp_clkdrv", "dp_and2", "dp_and2",
+                                    "dp_tapend"])],
+                            "assemble: dp_case row 0 holds 4 bits between taps")
+
+    def test_driver_is_no_bit(self):
+        self.assert_accepted([("N", ["dp_clkdrv", "dp_tapend"] + ["dp_and2"] * 3 + ["dp_tapend"])])
+        names = list(dict.fromkeys(fields[0] for fields in self.ports()))
+        self.assertEqual(names, ["CK", "A0", "B0", "Y0", "A1", "B1", "Y1", "A2", "B2", "Y2", "CLK", "VDD", "VSS"])
+        self.assertEqual({fields[6] for fields in self.ports() if fields[0] == "CLK"}, {"output"})
+
+    def test_limit_from_template(self):
+        template = Path(self.folder.name) / "two.tcl"
+        template.write_text(FRAME.read_text().replace("tap_bits 3", "tap_bits 2"))
+        self.assert_refused([("N", TAPPED)],
+                            "assemble: dp_and2_x3 row 0 holds 3 bits between taps, the template allows 2", template)
+
+    def test_template_without_tap_bits(self):
+        template = Path(self.folder.name) / "none.tcl"
+        template.write_text(FRAME.read_text().replace("    variable tap_bits 3\n", ""))
+        self.assert_refused([("N", TAPPED)], "template: tap_bits is missing", template)
+
+
+class PortNames(Cases):
+    def test_name_ends_in_digit(self):
+        self.assertEqual(assemble.bit_name("D0", 2), "D0_2")
+        self.assertEqual(assemble.bit_name("D1", 1), "D1_1")
+
+    def test_name_ends_in_letter(self):
+        self.assertEqual(assemble.bit_name("A", 2), "A2")
+        self.assertEqual(assemble.bit_name("D", 11), "D11")
+
+    def test_d11_beside_d1_1(self):
+        rows = [("N", ["dp_tapend", "dp_and2", "dp_mux2", "dp_and2", "dp_tapend"]),
+                ("FS", ["dp_tapend"] + ["dp_and2"] * 3 + ["dp_tapend"]),
+                ("N", ["dp_tapend"] + ["dp_and2"] * 3 + ["dp_tapend"]),
+                ("FS", ["dp_tapend", "dp_and2", "dp_and2", "dp_or4", "dp_tapend"])]
+        self.assert_accepted(rows)
+        names = list(dict.fromkeys(fields[0] for fields in self.ports()))
+        self.assertEqual(names[3:8], ["D0_1", "D1_1", "S1", "SN1", "Y1"])
+        self.assertEqual(names[-8:-3], ["A11", "B11", "C11", "D11", "Y11"])
+
+    def test_collision(self):
+        ports = {"dp_tapend": ["CLK", "VDD", "VSS"], "dp_and2": ["X1_", "X1", "CLK", "VDD", "VSS"]}
+        with self.assertRaisesRegex(assemble.AssemblyError, "^dp_case: port X1_0 is drawn twice$"):
+            assemble.port_names("dp_case", [("N", ["dp_tapend"] + ["dp_and2"] * 3 + ["dp_tapend"])], ports)
+
+    def test_two_drivers(self):
+        row = ["dp_clkdrv", "dp_tapend", "dp_and2", "dp_tapend", "dp_clkdrv", "dp_tapend"]
+        self.assert_refused([("N", row)], "dp_case: port CK is drawn twice")
+
+
 # ASSEMBLED ARRAYS
 
 class Arrays(unittest.TestCase):
@@ -192,10 +394,10 @@ class Arrays(unittest.TestCase):
     def test_instances_not_flattened(self):
         layout, top = self.top_cell("dp_rows_vdd")
         cells = sorted(cell.name for cell in layout.each_cell())
-        self.assertEqual(cells, ["dp_and2", "dp_rows_vdd", "dp_tapend"])
+        self.assertEqual(cells, ["dp_and2", "dp_mux2", "dp_or4", "dp_rows_vdd", "dp_tapend"])
         placed = sorted((layout.cell(item.cell_index).name, item.trans.is_mirror(), item.trans.disp.y)
                         for item in top.each_inst())
-        row = [("dp_tapend", 2), ("dp_and2", 3)]
+        row = [("dp_tapend", 2), ("dp_and2", 1), ("dp_or4", 1), ("dp_mux2", 1)]
         expected = [(cell, False, 0) for cell, count in row for _ in range(count)]
         expected += [(cell, True, 5440) for cell, count in row for _ in range(count)]
         self.assertEqual(placed, sorted(expected))
@@ -219,7 +421,8 @@ class Arrays(unittest.TestCase):
 
     def test_labels_in_top_cell(self):
         texts = self.top_shapes("dp_rows_vss", (68, 5)) + self.top_shapes("dp_rows_vss", (69, 5))
-        signals = [f"{name}{bit}" for name in "ABY" for bit in range(6)]
+        names = [["A", "B", "Y"], ["A", "B", "C", "D", "Y"], ["D0_", "D1_", "S", "SN", "Y"]]
+        signals = [f"{name}{bit}" for bit in range(6) for name in names[bit % 3]]
         shared = ["CLK", "CLK", "VDD", "VDD", "VSS"]
         self.assertEqual(sorted(text.string for text in texts), sorted(signals + shared))
         self.assertTrue(all(text.size > 0 for text in texts))
@@ -231,8 +434,8 @@ class Arrays(unittest.TestCase):
         for name in assemble.LAYOUTS:
             with self.subTest(array=name):
                 order = list(dict.fromkeys(fields[0] for fields in self.ports(name)))
-                subcircuit = next(line for line in (ROOT / "cells" / f"{name}.spice").read_text().splitlines()
-                                  if line.startswith(f".subckt {name} "))
+                text = (ROOT / "cells" / f"{name}.spice").read_text().replace("\n+", " ")
+                subcircuit = next(line for line in text.splitlines() if line.startswith(f".subckt {name} "))
                 self.assertEqual(order, subcircuit.split()[2:])
 
     def test_one_bit_keeps_slice_ports(self):
@@ -243,6 +446,21 @@ class Arrays(unittest.TestCase):
             "Y met2 6.07 0.835 6.35 1.205 output signal",
             "VDD met1 0 2.46 9.66 2.72 inout power",
             "VSS met1 0 0 9.66 0.26 inout ground",
+        ])
+
+    def test_mux2_names(self):
+        names = list(dict.fromkeys(fields[0] for fields in self.ports("dp_mux2_x3")))
+        self.assertEqual(names, ["D0_0", "D1_0", "S0", "SN0", "Y0", "D0_1", "D1_1", "S1", "SN1", "Y1",
+                                 "D0_2", "D1_2", "S2", "SN2", "Y2", "CLK", "VDD", "VSS"])
+        names = list(dict.fromkeys(fields[0] for fields in self.ports("dp_mux2_tapped")))
+        self.assertEqual(names, ["D0", "D1", "S", "SN", "CLK", "Y", "VDD", "VSS"])
+
+    def test_driver_sets_clk(self):
+        self.assertEqual([" ".join(fields) for fields in self.ports("dp_clkdrv_tapped")], [
+            "CK met2 1.47 0.835 1.75 1.205 input clock",
+            "CLK met1 0 1.39 7.36 1.67 output clock",
+            "VDD met1 0 2.46 7.36 2.72 inout power",
+            "VSS met1 0 0 7.36 0.26 inout ground",
         ])
 
 

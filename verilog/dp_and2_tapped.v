@@ -1,7 +1,6 @@
-// One dp_and2 between two dp_tapend slices.
+// One dp_and2 between two dp_tapend slices, written by slices/views.py.
 module dp_and2_tapped (
-    input  A,
-    input  B,
+    input  A, B,
     input  CLK,
     output Y
 );

@@ -1,8 +1,9 @@
 # The assembly tests read this frame instead of slices/template.tcl, so that
-# their expected rectangles stay fixed when the template changes.
+# their expected rectangles and limits stay fixed when the template changes.
 namespace eval template {
     variable grid 0.005
     variable height 2.72
+    variable tap_bits 3
     variable met2_offset 0.23
     variable met2_pitch 0.46
     variable via1_cut 0.15

@@ -5,7 +5,7 @@ make          # build every slice, array and LEF from source, and run Bola on th
 make test     # Bola on twenty kit cells, both sign-off runs and the unit tests
 ```
 
-Bola (Block Obstruction and LEF Audit) reads a cell's layout and its LEF abstract and reports every place where the two disagree. It is Tcl run in Magic 8.3 batch mode (bin/bola, bola/), and doc/bola.md describes it. Release 1 has the pins, boundary, class, grid and area checks. It is proved on the dp library, pitch-matched domino datapath slices for SKY130 that Tcl generators build from Magic's sky130 device generators (gencell), and on sky130_fd_sc_hd (`make kit`, doc/kit_findings.md). This stage holds two slices (dp_tapend and dp_and2), the arrays built from them, Bola's first five checks and the sign-off loop. What is not built yet stands in signoff/pending.
+Bola (Block Obstruction and LEF Audit) reads a cell's layout and its LEF abstract and reports every place where the two disagree. It is Tcl run in Magic 8.3 batch mode (bin/bola, bola/), and doc/bola.md describes it. Release 1 has the pins, boundary, class, grid and area checks. It is proved on the dp library, pitch-matched domino datapath slices for SKY130 that Tcl generators build from Magic's sky130 device generators (gencell), and on sky130_fd_sc_hd (`make kit`, doc/kit_findings.md). This stage holds the five slices of release 1 (dp_tapend, dp_and2, dp_or4, dp_mux2 and the clock driver dp_clkdrv), the arrays built from them, Bola's first five checks and the sign-off loop. What is not built yet stands in signoff/pending.
 
 ```
 bin/bola build/gds/dp_and2.gds lef/dp_and2.lef
@@ -33,12 +33,12 @@ The project needs these on the machine, with the sky130A PDK under `$PDK_ROOT`:
 | path | contents |
 |---|---|
 | bin/bola, bola/ | Bola: the LEF reader, the layout reader in Magic, a reader of drawn GDS shapes, rectangle sets, the checks, the report, and the writer of doc/kit_findings.md |
-| slices/ | template numbers, drawing procedures, one generator for each slice, the Magic build script, the assembly of arrays (assemble.py) and their LEF script |
-| cells/ | schematics, one subcircuit for each slice and array, written from the circuit |
-| verilog/ | behavioural models |
+| slices/ | template numbers, drawing procedures, one generator for each slice, the Magic build script, the assembly of arrays (assemble.py), their LEF script and the writer of their views (views.py) |
+| cells/ | schematics, one subcircuit for each slice and array. A slice's is written from the circuit, an array's by slices/views.py from its rows |
+| verilog/ | behavioural models, the arrays' written by slices/views.py |
 | lef/ | committed LEFs, as `lef write -pinonly` writes them (`make lef` copies the rebuilt ones here) |
 | benches/ | ngspice decks that signoff runs |
-| signoff/ | slices.toml and blocks.toml, their locked limits files, pending |
+| signoff/ | slices.toml and blocks.toml, their locked limits files, the arrays' entries (arrays.toml, written by slices/views.py), pending |
 | tests/ | unit tests (tcltest and Python's unittest), test cases in tests/cases/ |
 | doc/ | Bola, its findings on the kit, template and device plans, design review, area beside the kit's cells, CI budget |
 
@@ -46,28 +46,35 @@ The project needs these on the machine, with the sky130A PDK under `$PDK_ROOT`:
 
 `make` builds in three steps:
 
-1. Magic runs slices/build.tcl, which draws every one-bit slice as one flat cell and writes build/mag, build/gds, build/lef (`lef write -pinonly`) and build/ports. A port file holds one line for each port in index order: name, layer, rectangle in um as drawn, direction and use (`A met2 3.31 0.835 3.59 1.205 input signal`).
+1. Magic runs slices/build.tcl, which draws every slice as one flat cell and writes build/mag, build/gds, build/lef (`lef write -pinonly`) and build/ports. A port file holds one line for each port in index order: name, layer, rectangle in um as drawn, direction and use (`A met2 3.31 0.835 3.59 1.205 input signal`).
 2. slices/assemble.py builds every array from the slices' own GDS. The slices are placed as instances in the array's top cell, rows upward from y = 0 and every flipped row mirrored about x, and the top cell holds only the straps, the labels and pins, and the boundary (235/4). It writes the array's GDS and port file.
 3. Magic runs slices/array_lef.tcl, which reads each array's GDS, finds the label of every line of its port file, sets the port's index, direction and use again (they are lost in GDS) and writes the array's LEF. Magic makes pwell under the slices' n-diffusion and p-taps when it reads GDS, so an array's LEF carries pwell OBS that a slice's LEF drawn in Magic does not.
 
 The arrays are assembled outside Magic because a block's GDS is merged from its cells' own GDS, with nothing computed in the parent. Magic's GDS writer fills implant gaps between interacting instances in the parent cell, so an array assembled in Magic would hide an abutment defect that a block shows.
 
-A build that meets a device under the least width, an unknown cell name, a template number off the 0.005 um grid, a height that is no whole multiple of 0.68 um, or a CLK line or pin row off its met1 or met3 track stops with an error that names the number and writes no cell. The assembly stops in the same way, and writes no array, on an unknown array or slice, a slice whose GDS, port file or boundary is missing, or a template number it cannot read.
+A build that meets a device under the least width, an unknown cell name, a template number off the 0.005 um grid, a height that is no whole multiple of 0.68 um, or a CLK line or pin row off its met1 or met3 track stops with an error that names the number and writes no cell. The assembly stops in the same way, and writes no array, on an unknown array or slice, a row orientation other than N or FS or two neighbouring rows alike, more one-bit slices between two dp_tapend than the template's tap_bits (3), a block of rows whose rows differ in length or do not begin and end with dp_tapend, a slice whose GDS, port file or boundary is missing, or a template number it cannot read.
+
+The arrays' schematics, Verilog models and sign-off entries (the one-hot select pairs of dp_mux2 bits, and the input sequence of dp_pairs) follow from their rows. `make views` writes them with slices/views.py, and a unit test fails when the committed ones differ. In an array of several bits a port is named by its slice port and bit number (A0, Y2), with an underscore where the slice port ends in a digit (D0_1 for D0 of bit 1).
 
 ## Cells
 
 | cell | contents | size (um) |
 |---|---|---|
 | dp_tapend | n-tap and p-tap, rails and CLK line carried through | 0.92 x 2.72 |
-| dp_and2 | footed domino AND2 | 7.82 x 2.72 |
-| dp_and2_tapped | dp_tapend, dp_and2, dp_tapend | 9.66 x 2.72 |
-| dp_and2_x3 | dp_tapend, three dp_and2, dp_tapend | 25.30 x 2.72 |
-| dp_rows_vdd | two dp_and2_x3 rows flipped about a shared VDD rail | 25.30 x 5.44 |
-| dp_rows_vss | two dp_and2_x3 rows flipped about a shared VSS rail | 25.30 x 5.44 |
+| dp_and2 | footed domino AND2, Y = A & B | 7.82 x 2.72 |
+| dp_or4 | footed domino OR4, Y = A \| B \| C \| D | 7.82 x 2.72 |
+| dp_mux2 | footed domino MUX2, Y = S & D1 \| SN & D0 with S and SN one-hot | 7.82 x 2.72 |
+| dp_clkdrv | precharge clock driver, CK buffered onto the row's CLK line | 6.44 x 2.72 |
+| dp_and2_tapped, dp_or4_tapped, dp_mux2_tapped | dp_tapend, the slice, dp_tapend | 9.66 x 2.72 |
+| dp_clkdrv_tapped | dp_clkdrv, dp_tapend | 7.36 x 2.72 |
+| dp_and2_x3, dp_or4_x3, dp_mux2_x3 | dp_tapend, three bits of the slice, dp_tapend | 25.30 x 2.72 |
+| dp_pairs | fourteen bits in five groups, each closed by dp_tapend, in which every ordered pair of dp_and2, dp_or4 and dp_mux2 stands side by side | 115.00 x 2.72 |
+| dp_rows_vdd | two rows of dp_tapend, dp_and2, dp_or4, dp_mux2, dp_tapend flipped about a shared VDD rail | 25.30 x 5.44 |
+| dp_rows_vss | the same two rows flipped about a shared VSS rail | 25.30 x 5.44 |
 
 In the two-row arrays, met2 straps in the first dp_tapend column join every VDD rail and every VSS rail, and a met2 strap in the last column joins the CLK lines, so each is one net in metal.
 
-Every slice is drawn in a frame 2.72 um high (doc/template.md), in which nsdm, psdm and hvtp stay 0.19 um inside every edge, so that any two slices abut side by side or mirrored about a shared rail. The area of dp_and2 is 21.3 um², 2.83 times sky130_fd_sc_hd__a21o_1 and 3.4 times sky130_fd_sc_hd__and2_1, down from 31.9 um² in the first frame of 4.08 um. These figures come from `signoff run signoff/slices.toml` in `make test` on this commit (goals and2_area_vs_a21o_1 and and2_area_vs_and2_1), and doc/area.md sets them side by side. They are figures to reach, not bounds.
+Every slice is drawn in a frame 2.72 um high (doc/template.md), in which nsdm, psdm and hvtp stay 0.19 um inside every edge, so that any two slices abut side by side or mirrored about a shared rail. Every one-bit slice is 21.3 um², down from 31.9 um² in the first frame of 4.08 um. That is 2.83 times sky130_fd_sc_hd__a21o_1 and 3.4 times and2_1 for dp_and2, 2.83 times or4_1 for dp_or4 and 1.89 times mux2_1 for dp_mux2. These figures come from `signoff run signoff/slices.toml` in `make test` on this commit (its area goals), and doc/area.md sets them side by side. They are figures to reach, not bounds.
 
 ## Bola runs
 

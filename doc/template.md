@@ -57,7 +57,7 @@ The nfet and pfet pad rows are only 0.15 um apart in npc and 0.19 um apart in po
 
 ## Devices
 
-Devices are Magic's sky130 generator cells (nf 1, guard 0), placed by the drawing procedures. Generator cells of more than one finger contact every gate, alternating top and bottom, and their pads, poly and wells do not fit 2.72 um (DR12), so every device is built from one-finger cells.
+Devices are Magic's sky130 generator cells (nf 1, guard 0), placed by the drawing procedures. Generator cells of more than one finger contact every gate, alternating top and bottom, and their pads, poly and wells do not fit 2.72 um (DR12), so every device is built from one-finger cells. dp_clkdrv draws its chains of fingers in Magic's own layer types, because draw::mos keeps an nfet's gate pad.
 
 | device | diffusion width |
 |---|---|
@@ -71,7 +71,7 @@ A one-bit slice has 7.82 - 2 x 0.315 = 7.19 um of width for each row. Gates are 
 
 - Generator pads. An nfet has its pad on top (li1 0.33 um wide, centred on the gate) and a pfet at the bottom. These are used for single devices.
 - Shared pads. A pfet and an nfet that share a gate net and an x share one pad. The pfet is drawn with the generator's contacts off (diffusion from origin + 0.31, poly 0.13 um past each end), and its poly runs down into the nfet's pad. dp_and2 does this for MPI and MNI. Two pads of their own there would put the poly contacts 0.055 um apart (the kit's rule licon.2). The new plans do the same for MPP and MNF, which are both on CLK.
-- Chain pads. In a chain the generator's contacts are off and the slice draws a pad on top of every gate: licon 0.17 um, poly 0.27 x 0.33 um (the kit's rules licon.8 and licon.8a), li1 0.17 um wide and 0.33 um tall (li.5, and exactly the least area of li.6), with npc merged along the chain. Pads sit at the generator's height, 0.19 um above the diffusion (licon.14), and 0.48 um apart, so poly keeps 0.21 um between pads and every column is 0.33 um wide. At the generator's 0.44 um gate pitch two pads on one side are too close, and a pad below the diffusion does not fit (see dp_or8).
+- Chain pads. In a chain the generator's contacts are off and the slice draws a pad on top of every gate: licon 0.17 um, poly 0.27 x 0.33 um (the kit's rules licon.8 and licon.8a), li1 0.17 um wide and 0.33 um tall (li.5, and exactly the least area of li.6), with npc merged along the chain. Pads sit 0.08 um above the generator's height (licon from 1.015 um over a W 0.42 diffusion), because at the generator's height the pad li1 comes 0.10 um from the li1 of the contact columns below and fails li.3, as drawn in dp_or4. They are 0.48 um apart, so poly keeps 0.21 um between pads and every column is 0.33 um wide. At the generator's 0.44 um gate pitch two pads on one side are too close, and a pad below the diffusion does not fit (see dp_or8).
 
 Only devices of equal W share a column, because where a wider diffusion steps out next to a narrow gate, Magic reports poly.4 and licon.14. The kit's rule hvtp.4 keeps a keeper's gate 0.36 um from any other pfet gate, so a keeper never shares a column.
 
@@ -89,9 +89,9 @@ All domino slices are footed unless stated. Every one contains a precharge pfet,
 | MNI | nfet_01v8 | 0.42 | 0.15 | X | Y / VSS |
 | MNF | nfet_01v8 | 0.42 | 0.15 | CLK | F / VSS |
 
-MPP, MPI and MPK are separate diffusions, 0.73 + 0.73 + 1.58 + 2 x 0.27 = 3.58 um of the pfet row. Every pull-down nfet is W 0.42, L 0.15. MPI always stands over MNI and shares its pad. MPK stands beside MPI, and Y reaches MPK's pad in li1 at the pfet pad height from the jog beside MNI's drain, passing under one of MPK's contact columns. MPK is on the right in every plan but dp_or8.
+MPP, MPI and MPK are separate diffusions, 0.73 + 0.73 + 1.58 + 2 x 0.27 = 3.58 um of the pfet row. Every pull-down nfet is W 0.42, L 0.15, except the select devices of dp_mux2 (W 0.64). MPI always stands over MNI and shares its pad. MPK stands beside MPI, and Y reaches MPK's pad in li1 at the pfet pad height from the jog beside MNI's drain, passing under one of MPK's contact columns. MPK is on the right in every plan but dp_or8 and the drawn dp_mux2.
 
-Only dp_and2 and dp_tapend are drawn. The other eight plans are paper plans, to be settled by DRC and LVS of each drawn slice in the issue that draws it.
+dp_and2, dp_or4, dp_mux2, dp_clkdrv and dp_tapend are drawn, and their sections give them as drawn. The other five plans are paper plans, to be settled by DRC and LVS of each drawn slice in the release that draws it.
 
 ### dp_and2
 
@@ -113,34 +113,102 @@ This slice passes DRC (the kit's KLayout deck with FEOL on, and Magic's full rul
 
 ### dp_or4
 
-Y = A | B | C | D. The four pull-downs form two pairs, each sharing F in its middle column.
+Y = A | B | C | D. This slice is drawn, and the table gives its diffusion extents. The four pull-downs form two pairs, [X | MNA | F | MNB | X] and [X | MNC | F | MND | X], each sharing F in its middle column.
 
-| device | type | W | L | gate | drain / source |
-|---|---|---|---|---|---|
-| MNA, MNB, MNC, MND | nfet_01v8 | 0.42 | 0.15 | A, B, C, D | X / F |
+| device | type | W | L | gate | drain / source | diffusion x (um) | gate centre x (um) |
+|---|---|---|---|---|---|---|---|
+| MNF | nfet_01v8 | 0.42 | 0.15 | CLK | F / VSS | 0.645 to 1.375 | 1.01 |
+| MNA | nfet_01v8 | 0.42 | 0.15 | A | X / F | 1.645 to 2.855, shared with MNB | 2.01 |
+| MNB | nfet_01v8 | 0.42 | 0.15 | B | X / F | | 2.49 |
+| MNC | nfet_01v8 | 0.42 | 0.15 | C | X / F | 3.125 to 4.335, shared with MND | 3.49 |
+| MND | nfet_01v8 | 0.42 | 0.15 | D | X / F | | 3.97 |
+| MNI | nfet_01v8 | 0.42 | 0.15 | X | Y / VSS | 4.605 to 5.335 | 4.97 |
+| MPP | pfet_01v8 | 0.42 | 0.15 | CLK | X / VDD | 0.645 to 1.375 | 1.01 |
+| MPI | pfet_01v8 | 0.84 | 0.15 | X | Y / VDD | 4.605 to 5.335 | 4.97 |
+| MPK | pfet_01v8_hvt | 0.42 | 1.00 | Y | X / VDD | 5.68 to 7.26 | 6.47 |
 
-The nfet row is, from the left:
+The nfet row spans 0.645 to 5.335 um (4.69 um, as planned) and the pfet row 0.645 to 7.26 um (6.615 um), both inside the 0.315 to 7.505 um band. Each pair is two one-finger generator cells 0.48 um apart with their gate contacts off, and slices::dp_or4_pair draws their pads. The two middle contacts overlap into one column 0.21 um wide. MPP stands over MNF and MPI over MNI, each with its poly running down into the nfet's pad, so MPK's pad is the only pad in the pfet row. MPP's diffusion is level with MPK's (1.86 to 2.28 um).
 
-- MNF, 0.73 um, with MPP above it on the same gate
-- [X | MNA | F | MNB | X], 1.21 um
-- [X | MNC | F | MND | X], 1.21 um, its left X column joined to the pair before by li1
-- MNI, 0.73 um
-- three gaps of 0.27 um, 0.81 um
+The nets run as follows:
 
-That is 4.69 um of 7.19 um. The two F columns and MNF's drain are joined by the met1 bar. The X end columns climb in li1 between pads to the met1 that joins MPP and MPK, and the last one also runs across at pad height into MNI's pad. Pins A to D sit on two pairs of neighbouring met2 tracks, at most 0.06 um from their pads, so the standard pin stack keeps its met1 pads 0.14 um apart. The pfet row uses 3.58 um, and MPK's pad is the only pfet pad, beyond the last nfet pad. It fits on paper, and DRC and LVS of the slice drawn in issue 4 settle it.
+- F. MNF's drain and the two middle columns take mcons onto the met1 bar of the nfet row (x = 1.085 to 3.875 um, y = 0.445 to 0.675 um).
+- X. Three li1 risers climb between the pads, each 0.17 um from the pad beside it. They stand at x = 1.585, 2.905 and 4.225 um (0.17 um wide). The middle one rises from li1 that fills the whole gap between the pairs (2.625 to 3.355 um) over the contact height, because a riser alone there would leave notches of 0.11 um against the two contacts. The last one also runs across at the pad height into MNI's pad. li1 at y = 1.985 to 2.155 um joins the risers to MPP's drain, and met1 at y = 2.07 um carries X from the last riser over MPI to MPK's drain.
+- Y. As in dp_and2, li1 climbs beside the MNI and MPI drains and reaches MPK's pad at the pfet pad height, under MPK's left contact column. A stub at the pin height leads to the Y pin.
+- CLK. MNF's pad takes an mcon and met1 up into the CLK line, and MPP's gate is the poly above that pad.
+
+| pin | met2 track | x (um) | from its gate (um) |
+|---|---|---|---|
+| A | 4 | 2.07 | 0.06 |
+| B | 5 | 2.53 | 0.04 |
+| C | 7 | 3.45 | 0.04 |
+| D | 8 | 3.91 | 0.06 |
+| Y | 12 | 5.75 | |
+
+The pin mcon widens the pad li1 towards the pin, and neighbouring pin met1 pads are 0.14 um apart. The slice is 7.82 x 2.72 um, 21.3 um², the same as dp_and2.
+
+We changed three things from the paper plan:
+
+- The chain pads sit 0.08 um higher than the generator's pads, with licon at y = 1.015 to 1.185 um, poly and li1 at 0.935 to 1.265 um and npc at 0.915 to 1.285 um. A chain pad's li1 is 0.17 um wide, so it must overlap the licon by 0.08 um above and below (li.5). At the plan's height (li1 from 0.855 um) it comes 0.10 um from the generator's li1 on the source and drain contacts, which reaches 0.765 um. A trial build with the pads at that height, checked through signoff's DRC, gave 16 li.3 errors in the KLayout deck and 16 in Magic. The raised pad keeps 0.17 um above the contacts' li1, and the pin mcon (0.935 to 1.105 um) still lands inside its li1. The chain pads of the Devices section need the same change for dp_mux2, dp_ao22 and dp_xor2.
+- X reaches MPP's drain in li1 rather than in met1, so met1 only joins the last riser to MPK's drain.
+- Y sits on met2 track 12 with a stub, because on track 11 its mcon would stand 0.07 um from MNI's pad.
+
+This slice passes DRC (the kit's KLayout deck with FEOL on, and Magic's full rules), LVS (9 devices and 8 ports match), extraction, the originality check and the logic check at tt and ss (225 steps agree) in dp_or4_tapped, from `signoff run signoff/slices.toml --only drc,lvs,pex,lef,original,logic`. The lef check and the port order of LVS read lef/dp_or4_tapped.lef, which `make lef` writes. dp_or4_x3 passes DRC in `signoff run signoff/blocks.toml --only drc`. A scratch row of dp_and2 and dp_or4 slices, and the same row mirrored about VDD and about VSS, all placed from the slices' own GDS, passed both decks through signoff's DRC with a configuration outside the project. Bola reports 0 findings on dp_or4 from its GDS and from its .mag.
 
 ### dp_mux2
 
-Y = S & D1 | SN & D0. Two 2-stacks stand in parallel over the foot, with the data devices next to X and the select devices next to F.
+Y = S & D1 | SN & D0. S and SN are a one-hot pair settled before evaluate and the data arrive late, so the data devices stand next to X and the select devices next to F. This slice is drawn, and the table gives its diffusion extents.
 
-| device | type | W | L | gate | drain / source |
-|---|---|---|---|---|---|
-| MND1 | nfet_01v8 | 0.42 | 0.15 | D1 | X / N1 |
-| MNS | nfet_01v8 | 0.42 | 0.15 | S | N1 / F |
-| MNSN | nfet_01v8 | 0.42 | 0.15 | SN | N0 / F |
-| MND0 | nfet_01v8 | 0.42 | 0.15 | D0 | X / N0 |
+The two kinds of pull-down are sized apart. The select devices are W 0.64 and the data devices W 0.42.
 
-The four share one chain, [X | MND1 | N1 | MNS | F | MNSN | N0 | MND0 | X], 2.17 um. With MNF (under MPP), MNI and two gaps of 0.27 um the nfet row uses 0.73 + 2.17 + 0.73 + 0.54 = 4.17 um of 7.19 um. N1 and N0 need no connection. F goes to MNF on the met1 bar, and the X ends are wired as in dp_or4. The four pins sit on neighbouring met2 tracks, 0.03 um at most from their pads. The pfet row uses 3.58 um. It fits on paper, to be settled by DRC and LVS of the slice drawn in issue 4.
+- S is on before CLK rises, so the foot discharges F and N1 together at the clock edge. When D1 then rises, only X is left to discharge, through MND1 and MNS in series, and the select device's width shortens that late path.
+- MNS and MNSN have no terminal on X, so their width adds no capacitance to the dynamic node. The data devices do have their drains on X, and at the least width they keep X light and put the least load on the domino stage that drives D0 and D1.
+- A select line feeds one gate in every bit, and it is settled early, so its larger gate load costs no delay in evaluate.
+- N1 and N0 grow with the select width. An evaluate with a data device on and its select device off shares their charge with X, which the charge-sharing bench of the margin work measures.
+
+W 0.64 is close to the most the nfet row takes, because an nfet's diffusion must end below 1.02 um and its pad then rises above the pin row.
+
+| device | type | W | L | gate | drain / source | diffusion x (um) | gate centre x (um) |
+|---|---|---|---|---|---|---|---|
+| MND1 | nfet_01v8 | 0.42 | 0.15 | D1 | X / N1 | 0.815 to 1.545 | 1.18 |
+| MNS | nfet_01v8 | 0.64 | 0.15 | S | N1 / F | 1.815 to 2.545 | 2.18 |
+| MNF | nfet_01v8 | 0.42 | 0.15 | CLK | F / VSS | 3.425 to 4.155 | 3.79 |
+| MNI | nfet_01v8 | 0.42 | 0.15 | X | Y / VSS | 4.425 to 5.155 | 4.79 |
+| MND0 | nfet_01v8 | 0.42 | 0.15 | D0 | X / N0 | 5.425 to 6.155 | 5.79 |
+| MNSN | nfet_01v8 | 0.64 | 0.15 | SN | N0 / F | 6.425 to 7.155 | 6.79 |
+| MPK | pfet_01v8_hvt | 0.42 | 1.00 | Y | X / VDD | 1.575 to 3.155 | 2.365 |
+| MPP | pfet_01v8 | 0.42 | 0.15 | CLK | X / VDD | 3.425 to 4.155 | 3.79 |
+| MPI | pfet_01v8 | 0.84 | 0.15 | X | Y / VDD | 4.425 to 5.155 | 4.79 |
+
+The nfet row spans 0.815 to 7.155 um (6.34 um) and the pfet row 1.575 to 5.155 um (3.58 um). Every device has a diffusion of its own, 0.27 um from the next. The diffusions of MNS and MNSN reach 0.965 um, and their generator pads sit at 1.155 to 1.325 um in li1, above the pin row. The pfets are drawn without gate contacts. MPP and MPI share the pads of MNF and MNI, and MPK has a pad drawn by the slice, so it is the only pfet pad.
+
+The nets run as follows:
+
+- N1, N0 and the F node between MNS and MNF are li1 jumpers along the bottom of the nfet row. The met1 bar at y = 0.445 to 0.675 carries F on from MNF's drain to MNSN's right column.
+- X leaves MND1 on the left and climbs in li1 at x = 0.675 to 0.845 to MPK's drain. From MND0's left column it runs at pad height into MNI's pad and climbs beside MPI at x = 5.285 to 5.455. Met1 at y = 1.925 to 2.215 joins that riser to the drains of MPP and MPK.
+- Y leaves MNI on its left in a column at x = 4.285 to 4.455, which runs up to MPI's drain and carries the Y pin. It reaches MPK's pad at the pfet pad height, passing under MPP's contacts.
+- CLK comes down from the CLK line in met1 to MNF's pad, and MPP's poly runs down into the same pad.
+- S and SN each drop from the pin row in li1, 0.19 um wide, between the data pad on the left and the select device's own N1 or N0 column on the right (x = 1.515 to 1.705 and 6.125 to 6.315). The drop turns into the raised pad at pad height, 0.17 um above that column.
+
+MPK's pad is a poly square of 0.33 um with one licon, centred on x = 2.82 in the pfet pad row and joined to the bottom of the gate. Its npc (2.635 to 3.005 um) stands 0.27 um from that of the raised MNS pad, and the raised MNSN pad has no pfet pad near it.
+
+| pin | met2 track | x (um) | lands on |
+|---|---|---|---|
+| D1 | 2 | 1.15 | MND1 pad |
+| S | 3 | 1.61 | S drop |
+| Y | 9 | 4.37 | Y column |
+| D0 | 12 | 5.75 | MND0 pad |
+| SN | 13 | 6.21 | SN drop |
+
+These tracks fix the device origins, so no device can be moved alone.
+
+We changed the paper plan in four places:
+
+- MNS and MNSN are W 0.64, so the chain of four no longer holds. The six nfets stand apart at a pitch of at least 1.0 um, and the nfet row grows from 4.17 um to 6.34 um.
+- MPK no longer fits right of MPI. It would end 2.215 um right of MNI's gate, which would then have to stand at 5.29 um or less, while five nfets to its left put it at 5.68 um. MPK stands left of MPP instead, over MNS, with its own pad, and Y leaves MNI on its left as in the dp_or8 plan.
+- A pin mcon does not fit under a raised pad, because the device's own contact columns reach 0.985 um in li1. S and SN therefore land beside their devices, and the pins take tracks 2, 3, 9, 12 and 13 instead of four neighbouring tracks.
+- Only one end of X climbs to met1. The other climbs in li1 straight to MPK's drain.
+
+After `make cells SLICES="dp_tapend dp_mux2" ARRAYS="dp_mux2_tapped dp_mux2_x3"`, `signoff run signoff/slices.toml --only drc,lvs,pex,lef,original,logic` gives these results for dp_mux2_tapped: no DRC violation, 9 devices and 8 ports matched in LVS, 8.444 fF of wiring, different from all 1170 kit cells, and 192 logic steps in agreement at tt and at ss. The lef check and the port order of LVS read lef/dp_mux2_tapped.lef, which is committed by `make lef`. `signoff run signoff/blocks.toml --only drc` passes dp_mux2_x3, and `bin/bola` reports 0 findings on dp_mux2 from its GDS and from its .mag. Two-row arrays of dp_and2 and dp_mux2 in groups of three bits, flipped about VDD and about VSS, and a three-row array were assembled by slices/assemble.py from a layout list outside the project, and they are also clean in DRC.
 
 ### dp_ao22
 
@@ -153,7 +221,7 @@ Y = A1 & A2 | B1 & B2, two 2-stacks over the foot.
 | MNB2 | nfet_01v8 | 0.42 | 0.15 | B2 | N2 / F |
 | MNB1 | nfet_01v8 | 0.42 | 0.15 | B1 | X / N2 |
 
-This is the dp_mux2 plan with other inputs, [X | MNA1 | N1 | MNA2 | F | MNB2 | N2 | MNB1 | X]. The nfet row uses 4.17 um and the pfet row 3.58 um. It fits on paper, to be settled when the slice is drawn in release 3.
+This is the paper plan that dp_mux2 had before its select devices were widened, with other inputs, [X | MNA1 | N1 | MNA2 | F | MNB2 | N2 | MNB1 | X]. The nfet row uses 4.17 um and the pfet row 3.58 um. It fits on paper, to be settled when the slice is drawn in release 3.
 
 ### dp_or8
 
@@ -222,29 +290,71 @@ The upper half's p-region is cut off from the lower row's p-taps by the n-well, 
 
 ### dp_clkdrv
 
-The precharge clock driver buffers CK onto the row's CLK line with two inverters. The final stage is inv_8-class (5.20 um of nfet and 8.00 um of pfet) to drive a 32-bit row, and the first stage is a fifth of it.
+The precharge clock driver buffers CK onto the row's CLK line with two inverters. The row driver is inv_8-class (5.20 um of nfet and 8.00 um of pfet) to drive a 32-bit row, and the first stage is a fifth of it. The slice stands at the left end of a row, followed by a dp_tapend. It is drawn, 14 met2 tracks (6.44 um) wide, and the tables give it as drawn.
 
-| device | type | fingers x W | L | gate | drain / source |
-|---|---|---|---|---|---|
-| MN1 | nfet_01v8 | 2 x 0.52 | 0.15 | CK | CKB / VSS |
-| MP1 | pfet_01v8 | 2 x 0.80 | 0.15 | CK | CKB / VDD |
-| MN2 | nfet_01v8 | 10 x 0.52 | 0.15 | CKB | CLK / VSS |
-| MP2 | pfet_01v8 | 10 x 0.80 | 0.15 | CKB | CLK / VDD |
+The load of a 32-bit row was estimated from the extracted netlists of `signoff run signoff/slices.toml` in `make test` on the commit that draws the slice. The CLK net of a tapped bit carries 1.81 to 1.98 fF of wiring (dp_and2_tapped, dp_or4_tapped, dp_mux2_tapped) and that of dp_tapend 0.12 fF, so a bit adds about 1.6 fF of wire and two gates of 0.42 x 0.15 um (MPP and MNF), about 0.7 fF each with their overlap. A row of 32 bits and 12 dp_tapend slices then loads the driver with about 100 fF. The CLK line is 0.28 um of met1 over 261 um, about 930 squares or 120 ohm, so the wire's own delay is a few picoseconds and the driver sets the slew. The row driver's 8.00 um of pfet is that of clkbuf_8's output stage, whose tt Liberty tables run to a load of 0.91 pF, nine times this one. The slew bench of the margin work measures the 20 to 80% slew against its 150 ps bound at tt and ss.
 
-Each finger is a one-finger nfet and a one-finger pfet on the same x with their poly joined, drawn with the generator's contacts off. The twelve fingers form one chain in each row, 0.29 + 12 x 0.44 = 5.57 um long (ten fingers alone are 4.69 um), with source columns at every second position and the shared source between the two stages. The slice is 14 met2 tracks (6.44 um) wide, so each row has 5.81 um and 0.24 um is left.
+| device | type | fingers x W | L | gate | drain / source | diffusion x (um) | gate centres x (um) |
+|---|---|---|---|---|---|---|---|
+| MN1 | nfet_01v8 | 2 x 0.52 | 0.15 | CK | CKB / VSS | 0.55 to 1.72 | 0.915, 1.355 |
+| MP1 | pfet_01v8 | 2 x 0.80 | 0.15 | CK | CKB / VDD | 0.55 to 1.72 | 0.915, 1.355 |
+| MN2 | nfet_01v8 | 10 x 0.52 | 0.15 | CKB | CLK / VSS | 1.43 to 6.12 | 1.795 + 0.44 x k, k = 0 to 9 (to 5.755) |
+| MP2 | pfet_01v8 | 10 x 0.80 | 0.15 | CKB | CLK / VDD | 1.43 to 6.12 | as MN2 |
 
-The vertical fit is as follows:
+Each row is one diffusion from x = 0.55 to 6.12 um, 0.29 + 12 x 0.44 = 5.57 um long, the nfet row at y = 0.325 to 0.845 and the pfet row at y = 1.605 to 2.405. Every nfet finger and the pfet finger above it share one poly stripe from y = 0.195 to 2.535. The thirteen contact columns are 0.29 um wide and centred on x = 0.695 + 0.44 x i.
 
-| band | y (um) | clearance |
+| columns i | x (um) | nets |
 |---|---|---|
-| nfet diffusion, W 0.52 | 0.325 to 0.845 | 0.515 under the n-well (0.34 needed) |
-| gate bar, poly | 0.985 to 1.255 | 0.14 from the nfet diffusion (0.075 needed, the kit's rule poly.4) |
-| gate contacts, licon | 1.035 to 1.205 | 0.19 from the nfet diffusion (licon.14), 0.40 from the pfet diffusion (0.235 needed, licon.9) |
-| CKB, met1 | 1.005 to 1.235 | 0.155 under CLK |
-| CLK line, met1 | 1.39 to 1.67 | |
-| pfet diffusion, W 0.80 | 1.605 to 2.405 | 0.245 inside the n-well (0.18 needed) |
+| 0, 2, 4 to 12 | 0.695, 1.575, 2.455 to 5.975 | VSS in the nfet row and VDD in the pfet row |
+| 1 | 1.135 | CKB |
+| 3, 5 to 11 | 2.015, 2.895 to 5.535 | CLK |
 
-The poly of each stage is one comb, whose bar runs between the two diffusions and holds the gate contacts above source columns. The two combs end 0.29 um apart at the shared column. Gate poly runs from 0.195 to 2.535 um, as MPI's does. Each drain column is one li1 line from the nfet diffusion to the pfet diffusion, crossing the bar. The CLK drains take an mcon where they pass under the CLK line, which is the driver's output. The CKB drains of the first stage take an mcon onto the CKB met1 line, which runs over the CLK drains to the second stage's gate contacts. CK comes in on a pin over the first stage's contact at the left end. The two-row driver of DR12 is held back in case the slew bench asks for a larger second stage. This plan is settled by DRC and LVS of dp_clkdrv_tapped and by the slew bench in issue 4.
+Column 2 (x = 1.43 to 1.72) is the source shared by the two stages. A W 0.52 column holds one licon and a W 0.80 column two.
+
+The vertical stack between the rails is as follows.
+
+| band | y (um) |
+|---|---|
+| nfet diffusion | 0.325 to 0.845 |
+| nfet source li1, down to the rail mcon | to 0.765 |
+| gate bars, poly | 0.985 to 1.255 |
+| gate licons, npc | 1.035 to 1.205, 0.935 to 1.305 |
+| pad li1 | 0.955 to 1.285 (the CK pad from 0.935) |
+| CKB, met1 | 1.005 to 1.235 |
+| CLK line, met1 | 1.39 to 1.67 |
+| pfet source li1, up to the rail mcon | from 1.585 |
+| pfet diffusion | 1.605 to 2.405 |
+
+The gate licons are 0.19 um over the nfet diffusion (licon.14) and 0.40 um under the pfet diffusion, where licon.9 asks for 0.235 um. Each stage has one poly comb whose bar runs between the rows. The first stage bar runs from x = 0.525 to 1.43 um and holds one pad over column 0, centred on the CK track at x = 0.69. The row driver bar runs from 1.72 to 6.14 um and holds five pads, over columns 4, 6, 8, 10 and 12. The two bars end 0.29 um apart beside column 2, so that column has no pad.
+
+The nets run as follows:
+
+- VSS and VDD. Every source column climbs or drops in li1 to a rail mcon.
+- CLK. Every CLK column is one li1 line from y = 0.305 to 2.425 um, crossing the bar, and takes an mcon under the CLK line at y = 1.53.
+- CKB. Column 1 is one li1 line like the CLK columns. It takes an mcon at y = 1.12 onto the CKB met1 line, which runs from x = 0.99 to 6.12 um over the CLK columns and takes an mcon on each of the five row driver pads.
+- CK. The pin stack on met2 track 1 (x = 0.69) lands on the first stage pad.
+
+| port | index | layer | place | direction, use |
+|---|---|---|---|---|
+| CK | 1 | met2 | pad on track 1, x = 0.55 to 0.83, y = 0.835 to 1.205 | input, signal |
+| CLK | 2 | met1 | the frame's CLK line | output, clock |
+| VDD | 3 | met1 | top rail | inout, power |
+| VSS | 4 | met1 | bottom rail | inout, ground |
+
+The slice is 6.44 x 2.72 = 17.52 um². In the GDS that Magic writes, nsdm and psdm run from x = 0.425 to 6.245 um, nsdm from y = 0.20 and psdm to 2.53, so the implants stay at least 0.19 um inside every edge. Poly ends 0.30 um from the right edge, 0.195 um from the bottom edge and 0.185 um from the top edge, as in dp_and2, and li1 keeps 0.38 um from the right edge.
+
+We checked it with `make cells SLICES="dp_tapend dp_clkdrv" ARRAYS="dp_clkdrv_tapped"` and `signoff run signoff/slices.toml --only drc,lvs,pex,lef,original,logic`. dp_clkdrv_tapped passes drc (the kit's KLayout deck with FEOL and BEOL on, and Magic's full rules), lvs (4 devices and 4 ports match, 24 fingers extracted), pex (7.106 fF of wiring), original and logic at tt and ss (24 steps agree). Its area figure is 20.019 um². The lef check and the port order of lvs read lef/dp_clkdrv_tapped.lef, which `make lef` writes. They pass once that file is in place. Bola reports no finding on the slice from its GDS or from its .mag.
+
+Rows mirrored about VDD and about VSS were checked in a trial outside the project, which is not kept. Two rows of dp_clkdrv, dp_tapend, dp_and2, dp_and2 and dp_tapend, each row placed from the slices' own GDS, were stacked with either rail shared, and also with one row shifted so that the driver faced dp_and2 and dp_tapend across the rail. All four pass the drc check of signoff.
+
+The drawn slice differs from the paper plan in these ways:
+
+- The chains are painted directly, in Magic's diffusion, poly, contact and li1 types, rather than built from one-finger generator cells. Each row is then one diffusion with shared columns, and draw::mos only places an nfet with its own gate pad, which the chain has no room for. The implants come from Magic's GDS output.
+- The chain is not centred. It starts 0.55 um from the left edge and ends 0.32 um from the right edge. The CKB line ends 0.06 um past its mcon on column 1 and must keep 0.14 um of met1 from the CK pin's met1 pad (x = 0.53 to 0.85), which puts column 1 no further left than x = 1.135. Of the 0.24 um of spare width, 0.235 um is on the left and 0.005 um on the right, and the slice stays 14 tracks wide.
+- The nfet source contacts are cut short at y = 0.685, so that their li1 stops 0.17 um under the CK pad, which reaches down to the pin's mcon.
+- The first stage has one drain column (column 1), shared by its two fingers, and so takes one mcon onto CKB.
+
+The slew bench (clkdrv_slew) is still to come in issue 4, and the two-row driver of DR12 is held back in case it asks for a larger row driver.
 
 ### dp_tie
 
@@ -266,9 +376,9 @@ Neither has devices. dp_tapend is drawn. It is 0.92 um wide and holds a p-tap an
 | slice | width (um) | nfet row (um) | pfet row (um) | available (um) | fits |
 |---|---|---|---|---|---|
 | dp_and2 | 7.82 | 4.835 (drawn span) | 4.765 (drawn span) | 7.19 | yes, drawn |
-| dp_or4 | 7.82 | 4.69 | 3.58 | 7.19 | yes |
-| dp_mux2 | 7.82 | 4.17 | 3.58 | 7.19 | yes |
-| dp_clkdrv | 6.44 | 5.57 | 5.57 | 5.81 | yes |
+| dp_or4 | 7.82 | 4.69 (drawn span) | 6.615 (drawn span) | 7.19 | yes, drawn |
+| dp_mux2 | 7.82 | 6.34 (drawn span) | 3.58 (drawn span) | 7.19 | yes, drawn |
+| dp_clkdrv | 6.44 | 5.57 (drawn span 0.55 to 6.12) | 5.57 (drawn span 0.55 to 6.12) | 5.81 | yes, drawn |
 | dp_tapend | 0.92 | none | none | none | yes, drawn |
 | dp_or8 | 7.82 | 5.09 | 3.58 | 7.19 (pad row 0.025 spare) | yes |
 | dp_ao22 | 7.82 | 4.17 | 3.58 | 7.19 | yes |
@@ -280,4 +390,4 @@ At H = 2.72 um, with a keeper of L 1.00 um, every slice of the three releases fi
 
 ## Status
 
-dp_and2 and dp_tapend are drawn in this frame, and both pass DRC and LVS as stated above. The other eight are paper plans. dp_or4, dp_mux2 and dp_clkdrv are drawn and checked in issue 4, and dp_or8, dp_ao22, dp_xor2, dp_tie and dp_spacer in release 3.
+The five slices of release 1 are drawn in this frame: dp_and2, dp_or4, dp_mux2, dp_clkdrv and dp_tapend. Their sign-off cells and arrays are listed in signoff/slices.toml and signoff/blocks.toml, and what they pass is recorded in signoff/pending by what is still open. dp_or8, dp_ao22, dp_xor2, dp_tie and dp_spacer are paper plans for release 3.
