@@ -45,16 +45,7 @@ proc slices::dp_and2 {name} {
     draw::rect li1 $rx1 $ry1 [expr {$climb + 0.17}] [expr {$ry1 + 0.17}]
 
     # INVERTER
-    draw::to_rail [dict get $mni left] VSS
-    draw::to_rail [dict get $mpi left] VDD
-    lassign [dict get $mpi gate] ix1 iy1 ix2 iy2
-    draw::rect poly $ix1 [expr {$gy2 - 0.01}] $ix2 [expr {$iy1 + 0.01}]
-    lassign [dict get $mni right] x1 y1 x2 y2
-    set output [expr {$x2 + 0.03}]
-    draw::rect li1 $x1 $y1 [expr {$output + 0.17}] $y2
-    lassign [dict get $mpi right] x1 ty1 x2 ty2
-    draw::rect li1 $x1 $ty1 [expr {$output + 0.17}] $ty2
-    draw::rect li1 $output $y1 [expr {$output + 0.17}] $ty2
+    set output [draw::inverter $mni $mpi right]
 
     # KEEPER
     lassign [dict get $mpk gate] kx1 ky1 kx2 ky2
@@ -72,10 +63,7 @@ proc slices::dp_and2 {name} {
 
     # CLOCK
     # The MPP gate contact lies inside the CLK line.
-    set clk_bottom [expr {$::template::clk_y - $::template::clk_width / 2.0}]
-    lassign [dict get $foot gate] fx1 fy1 fx2 fy2
-    draw::cut mcon 0.17 [dict get $foot centre] [draw::mid [dict get $foot gate] y]
-    draw::rect met1 $fx1 [expr {$fy1 - 0.045}] $fx2 $clk_bottom
+    draw::clock_tap $foot
     draw::cut mcon 0.17 [dict get $mpp centre] [draw::mid [dict get $mpp gate] y]
 
     # PORTS

@@ -75,16 +75,7 @@ proc slices::dp_mux2 {name} {
 
     # INVERTER
     # Y leaves MNI on its left, so that X can reach the pad from the right.
-    draw::to_rail [dict get $mni right] VSS
-    draw::to_rail [dict get $mpi right] VDD
-    lassign [dict get $mpi gate] ix1 iy1 ix2 iy2
-    draw::rect poly $ix1 [expr {$gy2 - 0.01}] $ix2 [expr {$iy1 + 0.01}]
-    lassign [dict get $mni left] x1 y1 x2 y2
-    set output [expr {$x1 - 0.2}]
-    draw::rect li1 $output $y1 $x2 $y2
-    lassign [dict get $mpi left] x1 ty1 x2 ty2
-    draw::rect li1 $output $ty1 $x2 $ty2
-    draw::rect li1 $output $y1 [expr {$output + 0.17}] $ty2
+    set output [draw::inverter $mni $mpi left]
 
     # KEEPER
     # The MPK pad keeps its npc 0.27 um clear of the raised MNS pad, and Y runs
@@ -94,12 +85,8 @@ proc slices::dp_mux2 {name} {
     draw::rect li1 $kx1 $ky1 [expr {$output + 0.17}] $ky2
 
     # CLOCK
-    lassign [dict get $foot gate] fx1 fy1 fx2 fy2
-    lassign [dict get $mpp gate] px1 py1 px2 py2
-    draw::rect poly $px1 [expr {$fy2 - 0.01}] $px2 [expr {$py1 + 0.01}]
-    set clk_bottom [expr {$::template::clk_y - $::template::clk_width / 2.0}]
-    draw::cut mcon 0.17 [dict get $foot centre] [draw::mid [dict get $foot gate] y]
-    draw::rect met1 $fx1 [expr {$fy1 - 0.045}] $fx2 $clk_bottom
+    draw::shared_gate $foot $mpp
+    draw::clock_tap $foot
 
     # PORTS
     draw::pin_stack D0 12 1 input

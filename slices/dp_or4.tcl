@@ -21,12 +21,8 @@ proc slices::dp_or4 {name} {
     set mpi [draw::mos pfet_01v8 MPI 4.425 $mpi_y $wide $lmin 0]
     set mpk [draw::mos pfet_01v8_hvt MPK 5.50 $py $::template::keeper_w $::template::keeper_l]
 
-    # SHARED GATES
-    foreach {nfet pfet} [list $foot $mpp $mni $mpi] {
-        lassign [dict get $nfet gate] . . . pad_top
-        lassign [dict get $pfet gate] x1 y1 x2
-        draw::rect poly $x1 [expr {$pad_top - 0.01}] $x2 [expr {$y1 + 0.01}]
-    }
+    # SHARED GATE
+    draw::shared_gate $foot $mpp
 
     # FOOT NODE
     draw::to_rail [dict get $foot left] VSS
@@ -77,14 +73,7 @@ proc slices::dp_or4 {name} {
     draw::to_rail [dict get $mpp left] VDD
 
     # INVERTER
-    draw::to_rail [dict get $mni left] VSS
-    draw::to_rail [dict get $mpi left] VDD
-    lassign [dict get $mni right] x1 y1 x2 y2
-    set output [expr {$x2 + 0.03}]
-    draw::rect li1 $x1 $y1 [expr {$output + 0.17}] $y2
-    lassign [dict get $mpi right] x1 ty1 x2 ty2
-    draw::rect li1 $x1 $ty1 [expr {$output + 0.17}] $ty2
-    draw::rect li1 $output $y1 [expr {$output + 0.17}] $ty2
+    set output [draw::inverter $mni $mpi right]
 
     # KEEPER
     lassign [dict get $mpk gate] kx1 ky1 kx2 ky2
@@ -92,10 +81,7 @@ proc slices::dp_or4 {name} {
     draw::to_rail [dict get $mpk right] VDD
 
     # CLOCK
-    set clk_bottom [expr {$::template::clk_y - $::template::clk_width / 2.0}]
-    lassign [dict get $foot gate] fx1 fy1 fx2 fy2
-    draw::cut mcon 0.17 [dict get $foot centre] [draw::mid [dict get $foot gate] y]
-    draw::rect met1 $fx1 [expr {$fy1 - 0.045}] $fx2 $clk_bottom
+    draw::clock_tap $foot
 
     # PORTS
     # Track 11 would put the Y contact 0.07 um from MNI's pad, so Y leaves the

@@ -219,6 +219,46 @@ proc draw::jumper {from to} {
     rect li1 $x1 $y1 $x2 [expr {$y1 + 0.17}]
 }
 
+# DOMINO STAGE
+
+# Poly from an nfet's gate pad up into the gate of the pfet above it, which
+# has no pad of its own.
+proc draw::shared_gate {nfet pfet} {
+    lassign [dict get $nfet gate] . . . pad_top
+    lassign [dict get $pfet gate] x1 y1 x2
+    rect poly $x1 [expr {$pad_top - 0.01}] $x2 [expr {$y1 + 0.01}]
+}
+
+# The output inverter MNI under MPI on one gate. Their sources on one side go
+# to the rails, and their drains on the other side are joined by an li1
+# column 0.03 um beyond the contacts, whose left edge is returned.
+proc draw::inverter {mni mpi side} {
+    set rails [expr {$side eq "right" ? "left" : "right"}]
+    to_rail [dict get $mni $rails] VSS
+    to_rail [dict get $mpi $rails] VDD
+    shared_gate $mni $mpi
+    lassign [dict get $mni $side] x1 y1 x2 y2
+    set column [expr {$side eq "right" ? $x2 + 0.03 : $x1 - 0.2}]
+    foreach device [list $mni $mpi] {
+        lassign [dict get $device $side] x1 cy1 x2 cy2
+        if {$side eq "right"} {
+            rect li1 $x1 $cy1 [expr {$column + 0.17}] $cy2
+        } else {
+            rect li1 $column $cy1 $x2 $cy2
+        }
+    }
+    rect li1 $column $y1 [expr {$column + 0.17}] $cy2
+    return $column
+}
+
+# mcon on the foot's gate pad, and met1 from it up into the CLK line
+proc draw::clock_tap {foot} {
+    lassign [dict get $foot gate] x1 y1 x2
+    set bottom [expr {$::template::clk_y - $::template::clk_width / 2.0}]
+    cut mcon $::template::mcon_size [dict get $foot centre] [mid [dict get $foot gate] y]
+    rect met1 $x1 [expr {$y1 - 0.045}] $x2 $bottom
+}
+
 # FINISH
 
 # Flattens the placed generator cells into NAME, so that every view is one
