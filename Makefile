@@ -44,8 +44,9 @@ $(ARRAY_STAMP): $(SLICE_STAMP) slices/assemble.py slices/array_lef.tcl
 lef: cells
 	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) lef/
 
-# Writes the schematics (cells/) and Verilog models (verilog/) of the arrays
-# from those of their slices, over the committed ones.
+# Writes the schematics (cells/), Verilog models (verilog/) and sign-off
+# entries (signoff/arrays.toml) of the arrays from their rows and slices,
+# over the committed ones.
 views:
 	$(PYTHON) slices/views.py
 
