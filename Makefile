@@ -21,7 +21,7 @@ define timed
 	exit $$status
 endef
 
-.PHONY: all cells lef views bola kit kit-ci signoff pending unit test clean
+.PHONY: all cells lef views bola kit kit-ci bench signoff pending unit test clean
 
 all: cells bola
 
@@ -83,6 +83,13 @@ kit:
 # The twenty kit cells that CI runs
 kit-ci:
 	$(call kit_run,kit-ci,$(KIT_CI_CELLS))
+
+# Bola against Magic's own load and lef write, with doc/speed.md as the
+# result. It takes about half an hour and is not part of the tests.
+bench:
+	@mkdir -p $(BUILD)/bench
+	tclsh bola/bench.tcl $(abspath $(BUILD))/bench $(BUILD)/bench/speed.md
+	cp $(BUILD)/bench/speed.md doc/speed.md
 
 signoff: cells
 	$(call timed,signoff-slices,signoff run signoff/slices.toml)

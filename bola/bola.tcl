@@ -6,6 +6,7 @@ namespace eval bola {
 source [file join $::bola::here rects.tcl]
 source [file join $::bola::here lef.tcl]
 source [file join $::bola::here gds.tcl]
+source [file join $::bola::here connect.tcl]
 source [file join $::bola::here layout.tcl]
 source [file join $::bola::here checks.tcl]
 
@@ -124,14 +125,22 @@ proc bola::judge {layout_path lef_path cell tech checks work} {
     if {$cell eq ""} {
         set cell [file rootname [file tail $layout_path]]
     }
+    # A LEF is read once in a list, and an error in it is kept as well.
+    variable wanted
     set key [file normalize $lef_path]
     if {![info exists lef_cache($key)]} {
-        set lef_cache($key) [bola::lef::read $lef_path]
+        set names [expr {[info exists wanted($key)] ? $wanted($key) : "*"}]
+        set status [catch {bola::lef::read $lef_path $names} result options]
+        set lef_cache($key) [list $status $result $options]
     }
-    if {![dict exists $lef_cache($key) macros $cell]} {
+    lassign $lef_cache($key) status lef options
+    if {$status} {
+        return -options $options $lef
+    }
+    if {![dict exists $lef macros $cell]} {
         input_error "the LEF $lef_path has no MACRO $cell"
     }
-    set macro [dict get $lef_cache($key) macros $cell]
+    set macro [dict get $lef macros $cell]
     set layout [bola::layout::read_cell $layout_path $cell $work]
 
     set findings {}
@@ -229,10 +238,30 @@ proc bola::main {arguments {out stdout} {work ""}} {
         set jobs [dict get $options jobs]
     }
 
+    # Each LEF is read once, for the MACROs that the list asks of it.
+    variable lef_cache
+    variable wanted
+    array unset lef_cache
+    array unset wanted
+    foreach job $jobs {
+        lassign $job layout_path lef_path cell
+        if {$cell eq ""} {
+            set cell [file rootname [file tail $layout_path]]
+        }
+        lappend wanted([file normalize $lef_path]) $cell
+    }
+
     foreach job $jobs {
         lassign $job layout_path lef_path cell
         set name [expr {$cell ne "" ? $cell : [file rootname [file tail $layout_path]]}]
         incr cells
+
+        # bin/bola names this cell if Magic stops while it is judged.
+        catch {
+            set progress [open [file join $work progress] w]
+            puts $progress "$name $layout_path"
+            close $progress
+        }
         if {[catch {judge $layout_path $lef_path $cell $tech $checks $work} findings options_out]} {
             if {[lindex [dict get $options_out -errorcode] 0] eq "BOLA"} {
                 set findings "$name: $findings"

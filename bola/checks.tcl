@@ -73,6 +73,19 @@ proc bola::checks::union_by_layer {entries} {
     return $result
 }
 
+# 1 when one rect of SET holds all of RECT, which spares a subtraction in
+# the common case
+proc bola::checks::inside {rect set} {
+    lassign $rect x1 y1 x2 y2
+    foreach other $set {
+        lassign $other a b c d
+        if {$a <= $x1 && $b <= $y1 && $x2 <= $c && $y2 <= $d} {
+            return 1
+        }
+    }
+    return 0
+}
+
 proc bola::checks::centre {rect} {
     lassign $rect x1 y1 x2 y2
     return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
@@ -88,12 +101,16 @@ proc bola::checks::pins {cell macro tech layout} {
     set findings {}
     set pins [dict get $macro pins]
 
-    # A GDS shape that cannot be read as rectangles leaves the drawn metal
-    # unknown, so the pins are judged on Magic's metal, pin shapes included.
+    # Shapes that are not rectangles are kept out of the pieces.
     if {[dict exists $layout unjudged]} {
-        foreach text [dict get $layout unjudged] {
-            lappend findings [finding pins $cell GDS \
-                "$text is not judged, so pin shapes count as drawn metal"]
+        foreach item [dict get $layout unjudged] {
+            set text [dict get $item text]
+            set count [dict get $item count]
+            if {$count > 1} {
+                append text ", placed $count times,"
+            }
+            lappend findings [finding pins $cell [dict get $item layer] \
+                "$text is not judged and joins no net" [dict get $item point]]
         }
     }
 
@@ -150,11 +167,13 @@ proc bola::checks::pins {cell macro tech layout} {
         dict for {layer rects} $pin_layers {
             set rects [bola::rects::normalize $rects]
             dict set pin_layers $layer $rects
-            set metal {}
-            if {[dict exists $layout nets $name $layer]} {
-                set metal [dict get $layout nets $name $layer]
+            set off {}
+            foreach rect $rects {
+                set metal [bola::layout::metal $layout $name $layer $rect]
+                if {![inside $rect $metal]} {
+                    lappend off {*}[bola::rects::subtract [list $rect] $metal]
+                }
             }
-            set off [bola::rects::subtract $rects $metal]
             if {[llength $off]} {
                 lappend findings [finding pins $cell $name/$layer \
                     "PIN has [um2 [bola::rects::area $off]] um² off the drawn $layer of net $name" \
@@ -164,7 +183,12 @@ proc bola::checks::pins {cell macro tech layout} {
             if {[dict exists $label_rects $layer]} {
                 set labelled [dict get $label_rects $layer]
             }
-            set past [bola::rects::subtract $rects $labelled]
+            set past {}
+            foreach rect $rects {
+                if {![inside $rect $labelled]} {
+                    lappend past {*}[bola::rects::subtract [list $rect] $labelled]
+                }
+            }
             if {[llength $past]} {
                 lappend findings [finding pins $cell $name/$layer \
                     "PIN reaches [um2 [bola::rects::area $past]] um² past the port labels of $name on $layer" \
@@ -183,18 +207,23 @@ proc bola::checks::pins {cell macro tech layout} {
                     "port label on [dict get $label type], which is no LEF layer" $point]
                 continue
             }
-            set metal {}
-            if {[dict exists $layout nets $name $layer]} {
-                set metal [dict get $layout nets $name $layer]
-            }
-            if {![bola::rects::contains $metal $x $y]} {
+            if {![bola::rects::contains [bola::layout::metal $layout $name $layer [list $x $y $x $y]] $x $y]} {
                 lappend findings [finding pins $cell $object "label is not on drawn $layer" $point]
                 continue
             }
-            set along_x [length [bola::rects::run $metal $x $y x]]
-            set along_y [length [bola::rects::run $metal $x $y y]]
-            set across [expr {$along_x >= $along_y ? "y" : "x"}]
-            set drawn [span $metal [dict get $label rect] $across]
+            set run_x [net_run $layout $name $layer $x $y x]
+            set run_y [net_run $layout $name $layer $x $y y]
+            set across [expr {[length $run_x] >= [length $run_y] ? "y" : "x"}]
+
+            # Only metal over the label along the wire and within the run
+            # across it can give the wire's width there.
+            lassign [dict get $label rect] x1 y1 x2 y2
+            if {$across eq "y"} {
+                set region [list $x1 [lindex $run_y 0] $x2 [lindex $run_y 1]]
+            } else {
+                set region [list [lindex $run_x 0] $y1 [lindex $run_x 1] $y2]
+            }
+            set drawn [span [bola::layout::metal $layout $name $layer $region] [dict get $label rect] $across]
             if {[llength $drawn] == 0} {
                 lappend findings [finding pins $cell $object "label reaches past its drawn $layer" $point]
                 continue
@@ -217,6 +246,31 @@ proc bola::checks::pins {cell macro tech layout} {
         }
     }
     return $findings
+}
+
+# The run of drawn metal of a net through a point along AXIS. The window is
+# widened until the run ends inside it, so that a long wire is read only as
+# far as it goes.
+proc bola::checks::net_run {layout name layer x y axis} {
+    set reach 20000
+    while 1 {
+        if {$axis eq "x"} {
+            set region [list [expr {$x - $reach}] $y [expr {$x + $reach}] $y]
+            set position $x
+        } else {
+            set region [list $x [expr {$y - $reach}] $x [expr {$y + $reach}]]
+            set position $y
+        }
+        set run [bola::rects::run [bola::layout::metal $layout $name $layer $region] $x $y $axis]
+        if {[llength $run] == 0} {
+            return {}
+        }
+        lassign $run low high
+        if {$low > $position - $reach && $high < $position + $reach} {
+            return $run
+        }
+        set reach [expr {$reach * 4}]
+    }
 }
 
 # The extent across the wire of the widest rectangle in SET that runs the

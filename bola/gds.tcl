@@ -3,8 +3,9 @@ namespace eval bola::gds {
     variable numerator 1            ;# 0.1 nm per database unit, as a fraction
     variable denominator 1
     variable structures {}          ;# name -> shapes, unjudged and refs of its own
-    variable flat                   ;# name -> the same, flattened
-    array set flat {}
+    variable placed                 ;# layer/datatype -> rects placed in the cell read
+    variable held                   ;# name -> layer/datatype pairs below it
+    variable unjudged {}            ;# text -> pair, first point and count
 
     # Record names by type number
     variable records {
@@ -329,7 +330,8 @@ proc bola::gds::parse {data wanted} {
                                 lassign [bola::rects::polygon $points] rects problem
                             }
                             if {$problem ne ""} {
-                                dict set unjudged "$cell $pair: $problem at [position $points]" $pair
+                                dict set unjudged "$cell $pair: $problem at [position $points]" \
+                                    [list $pair {*}[lrange $points 0 1]]
                             } else {
                                 dict lappend shapes $pair {*}$rects
                             }
@@ -357,78 +359,129 @@ proc bola::gds::parse {data wanted} {
 
 # FLATTENING
 
-# Returns the structure NAME with everything that it places, in its own
-# coordinates, as {shapes unjudged}. TRAIL holds the structures above it.
-proc bola::gds::flatten {name trail} {
+# Pairs that a structure and everything below it hold, shapes and unjudged
+# shapes alike
+proc bola::gds::holds {name} {
     variable structures
-    variable flat
-
-    if {[info exists flat($name)]} {
-        return $flat($name)
+    variable held
+    if {[info exists held($name)]} {
+        return $held($name)
     }
+    set held($name) {}
+    set structure [dict get $structures $name]
+    set pairs [dict keys [dict get $structure shapes]]
+    dict for {text item} [dict get $structure unjudged] {
+        lappend pairs [lindex $item 0]
+    }
+    foreach ref [dict get $structure refs] {
+        set child [lindex $ref 0]
+        if {[dict exists $structures $child]} {
+            lappend pairs {*}[holds $child]
+        }
+    }
+    set held($name) [lsort -unique $pairs]
+    return $held($name)
+}
+
+# Places structure NAME with the matrix {a b c d} and the offset DX DY into
+# the flat shapes, top-down, so that no structure is kept flattened. An
+# unjudged shape is counted once for every placement. TRAIL holds the
+# structures above it.
+proc bola::gds::place {name matrix dx dy trail} {
+    variable structures
+    variable placed
+
     if {$name in $trail} {
         set loop [lrange $trail [lsearch -exact $trail $name] end]
         fail "reference cycle [join [linsert $loop end $name] { -> }]"
     }
     set structure [dict get $structures $name]
-    set shapes [dict get $structure shapes]
-    set unjudged [dict get $structure unjudged]
+    lassign $matrix a b c d
+    set plain [expr {$matrix eq {1 0 0 1}}]
 
-    foreach ref [dict get $structure refs] {
-        lassign $ref child matrix origins problem
-        if {![dict exists $structures $child]} {
-            fail "$name places $child, which is not in the file"
-        }
-        lassign [flatten $child [linsert $trail end $name]] placed below
-        set unjudged [dict merge $unjudged $below]
-
-        if {$problem ne ""} {
-            set pairs [lsort -unique [concat [dict keys $placed] [dict values $below]]]
-            foreach pair $pairs {
-                dict set unjudged "$name $pair: $child placed at [position [lindex $origins 0]] $problem" $pair
+    dict for {pair rects} [dict get $structure shapes] {
+        if {$plain} {
+            if {$dx == 0 && $dy == 0} {
+                lappend placed($pair) {*}$rects
+                continue
+            }
+            foreach rect $rects {
+                lassign $rect x1 y1 x2 y2
+                lappend placed($pair) [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] \
+                    [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
             }
             continue
         }
-
-        lassign $matrix a b c d
-        dict for {pair rects} $placed {
-            if {$matrix ne {1 0 0 1}} {
-                set rects [lmap rect $rects {
-                    lassign $rect x1 y1 x2 y2
-                    set u1 [expr {$a * $x1 + $b * $y1}]
-                    set v1 [expr {$c * $x1 + $d * $y1}]
-                    set u2 [expr {$a * $x2 + $b * $y2}]
-                    set v2 [expr {$c * $x2 + $d * $y2}]
-                    list [expr {$u1 < $u2 ? $u1 : $u2}] [expr {$v1 < $v2 ? $v1 : $v2}] \
-                        [expr {$u1 < $u2 ? $u2 : $u1}] [expr {$v1 < $v2 ? $v2 : $v1}]
-                }]
-            }
-            foreach origin $origins {
-                lassign $origin dx dy
-                dict lappend shapes $pair {*}[lmap rect $rects {
-                    lassign $rect x1 y1 x2 y2
-                    list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
-                }]
-            }
+        foreach rect $rects {
+            lassign $rect x1 y1 x2 y2
+            set u1 [expr {$a * $x1 + $b * $y1 + $dx}]
+            set v1 [expr {$c * $x1 + $d * $y1 + $dy}]
+            set u2 [expr {$a * $x2 + $b * $y2 + $dx}]
+            set v2 [expr {$c * $x2 + $d * $y2 + $dy}]
+            lappend placed($pair) [list [expr {min($u1, $u2)}] [expr {min($v1, $v2)}] \
+                [expr {max($u1, $u2)}] [expr {max($v1, $v2)}]]
         }
     }
+    dict for {text item} [dict get $structure unjudged] {
+        lassign $item pair x y
+        count $text $pair [expr {$a * $x + $b * $y + $dx}] [expr {$c * $x + $d * $y + $dy}]
+    }
 
-    set flat($name) [list $shapes $unjudged]
-    return $flat($name)
+    set trail [linsert $trail end $name]
+    foreach ref [dict get $structure refs] {
+        lassign $ref child inner origins problem
+        if {![dict exists $structures $child]} {
+            fail "$name places $child, which is not in the file"
+        }
+        if {$problem ne ""} {
+            lassign [lindex $origins 0] x y
+            set at [list [expr {$a * $x + $b * $y + $dx}] [expr {$c * $x + $d * $y + $dy}]]
+            foreach pair [holds $child] {
+                count "$name $pair: $child placed at [position [lindex $origins 0]] $problem" $pair {*}$at
+            }
+            continue
+        }
+        lassign $inner p q r s
+        set product [list [expr {$a * $p + $b * $r}] [expr {$a * $q + $b * $s}] \
+            [expr {$c * $p + $d * $r}] [expr {$c * $q + $d * $s}]]
+        foreach origin $origins {
+            lassign $origin x y
+            place $child $product [expr {$a * $x + $b * $y + $dx}] [expr {$c * $x + $d * $y + $dy}] $trail
+        }
+    }
+}
+
+proc bola::gds::count {text pair x y} {
+    variable unjudged
+    if {[dict exists $unjudged $text]} {
+        dict with unjudged $text {
+            incr count
+        }
+    } else {
+        dict set unjudged $text [dict create pair $pair point [list $x $y] count 1]
+    }
 }
 
 # ENTRY
 
 # Drawn shapes of LAYERS (name -> {layer datatype}) in CELL and below, in
-# 0.1 nm. Returns a dict with shapes (name -> rects) and unjudged (texts).
+# 0.1 nm, and the cell's own prBoundary (235/4). Returns a dict with shapes
+# (name -> rects), unjudged (a list of dicts: layer, text, point where it is
+# first placed, count of placements) and boundary (bounding box, or empty).
 proc bola::gds::drawn {file cell layers} {
     variable path $file
     variable structures
-    variable flat
+    variable placed
+    variable held
+    variable unjudged
 
     set wanted {}
     dict for {name pair} $layers {
         dict lappend wanted [format %d/%d {*}$pair] $name
+    }
+    set boundary_pair 235/4
+    if {![dict exists $wanted $boundary_pair]} {
+        dict set wanted $boundary_pair {}
     }
 
     if {![file exists $file]} {
@@ -447,27 +500,59 @@ proc bola::gds::drawn {file cell layers} {
     }
 
     # Structures are freed on every way out, because a large library holds
-    # many copies of its rects once flattened.
+    # millions of rects once placed.
+    array unset placed
+    array unset held
+    set unjudged {}
     try {
         parse $data $wanted
+        unset data
         if {![dict exists $structures $cell]} {
             fail "cell $cell is not in the file"
         }
-        lassign [flatten $cell {}] placed unjudged
+        set boundary {}
+        set own [dict get $structures $cell shapes]
+        if {[dict exists $own $boundary_pair]} {
+            set boundary [bola::rects::bbox [dict get $own $boundary_pair]]
+        }
+        dict for {pair names} $wanted {
+            if {[llength $names] == 0} {
+                dict for {name structure} $structures {
+                    dict unset structures $name shapes $pair
+                }
+            }
+        }
+        place $cell {1 0 0 1} 0 0 {}
+
+        set shapes {}
+        dict for {name pair} $layers {
+            set pair [format %d/%d {*}$pair]
+            if {[info exists placed($pair)]} {
+                dict set shapes $name $placed($pair)
+                unset placed($pair)
+            } else {
+                dict set shapes $name {}
+            }
+        }
+        set names {}
+        dict for {pair list} $wanted {
+            foreach name $list {
+                dict set names $pair $name
+            }
+        }
+        set found {}
+        dict for {text item} $unjudged {
+            set pair [dict get $item pair]
+            if {[dict exists $names $pair]} {
+                lappend found [dict create layer [dict get $names $pair] text $text \
+                    point [dict get $item point] count [dict get $item count]]
+            }
+        }
     } finally {
         set structures {}
-        array unset flat
-        array set flat {}
+        set unjudged {}
+        array unset placed
+        array unset held
     }
-
-    set shapes {}
-    dict for {name pair} $layers {
-        set pair [format %d/%d {*}$pair]
-        if {[dict exists $placed $pair]} {
-            dict set shapes $name [dict get $placed $pair]
-        } else {
-            dict set shapes $name {}
-        }
-    }
-    return [dict create shapes $shapes unjudged [dict keys $unjudged]]
+    return [dict create shapes $shapes unjudged $found boundary $boundary]
 }

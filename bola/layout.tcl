@@ -1,18 +1,23 @@
 namespace eval bola::layout {
-    # LEF layer -> Magic type that carries it alone
+    # LEF layer -> Magic plane and base type
     variable base {
-        li1 locali met1 metal1 met2 metal2 met3 metal3 met4 metal4
-        met5 metal5 nwell nwell pwell pwell
+        li1 {locali locali} met1 {metal1 metal1} met2 {metal2 metal2}
+        met3 {metal3 metal3} met4 {metal4 metal4} met5 {metal5 metal5}
+        nwell {well nwell} pwell {well pwell}
     }
-    variable material {}
-    variable label_layer {}
+    variable material {}            ;# LEF layer -> Magic types that carry it
+    variable cuts {}                ;# Magic contact type -> {lower upper}
+    variable label_layer {}         ;# Magic type -> LEF layer of a label on it
 
-    # Drawn purpose of each layer in the kit's GDS map. Magic reads the pin
-    # purpose (16) as the same metal, so the drawn shapes are read again.
+    # Drawn purpose of each layer and cut in the kit's GDS map. Magic reads
+    # the pin purpose (16) as the same metal, so the drawn shapes come from
+    # Bola's own GDS reader.
     variable drawn_purpose {
         li1 {67 20} met1 {68 20} met2 {69 20} met3 {70 20} met4 {71 20}
         met5 {72 20} nwell {64 20}
+        mcon {67 44} via1 {68 44} via2 {69 44} via3 {70 44} via4 {71 44}
     }
+    variable drawn_cuts {mcon {li1 met1} via1 {met1 met2} via2 {met2 met3} via3 {met3 met4} via4 {met4 met5}}
 }
 
 proc bola::layout::input_error {message} {
@@ -21,12 +26,16 @@ proc bola::layout::input_error {message} {
 
 # TECHNOLOGY MAP
 
-# Every contact type of Magic's technology lists the layers it joins, so the
-# met1 of a net is its metal1 plus every mcon and via1 on it. The map is read
-# from the technology file to follow its own names and aliases.
+# The material of a layer is every type on its plane that the technology's
+# connect section joins to the base type, obstructions, fill and metal
+# resistors left out, and every contact that carries the base type,
+# so met1 is metal1 with every mcon and via1 on it. A contact that carries
+# two routing layers is a cut between them. The map follows the technology
+# file's own names and aliases.
 proc bola::layout::read_tech {path} {
     variable base
     variable material
+    variable cuts
     variable label_layer
     if {![file readable $path]} {
         input_error "layout: cannot read the Magic technology file $path"
@@ -36,12 +45,14 @@ proc bola::layout::read_tech {path} {
     close $channel
 
     set canonical {}
+    set planes {}
     set contacts {}
+    set connects {}
     set section ""
     foreach line $lines {
         set line [string trim [lindex [split $line #] 0]]
         if {$line eq ""} continue
-        if {$section eq "" && $line in {types contact}} {
+        if {$section eq "" && $line in {types contact connect}} {
             set section $line
             continue
         }
@@ -55,38 +66,68 @@ proc bola::layout::read_tech {path} {
                 foreach name $names {
                     dict set canonical $name [lindex $names 0]
                 }
+                dict lappend planes [string trimleft [lindex $line 0] -] [lindex $names 0]
             }
             contact {
                 if {[llength $line] >= 3} {
                     lappend contacts $line
                 }
             }
+            connect {
+                lappend connects [string map {* ""} [split [lindex $line 0] ,]]
+            }
         }
     }
 
     set material {}
+    set cuts {}
     set label_layer {}
-    foreach {layer type} $base {
-        if {![dict exists $canonical $type]} {
-            input_error "layout: $path defines no type $type"
+    set carried {}
+    foreach {layer place} $base {
+        lassign $place plane type
+        if {![dict exists $canonical $type] || ![dict exists $planes $plane]} {
+            input_error "layout: $path defines no type $type on a plane $plane"
         }
         set type [dict get $canonical $type]
-        set carriers [list $type]
+        set joined [list $type]
+        foreach group $connects {
+            set group [lmap name $group {
+                expr {[dict exists $canonical $name] ? [dict get $canonical $name] : [continue]}
+            }]
+            if {$type in $group} {
+                lappend joined {*}$group
+            }
+        }
+        set types {}
+        foreach name [dict get $planes $plane] {
+            if {[string match obs* $name] || [string match *fill $name]} continue
+            if {$plane eq "well" && $name ne $type} continue
+            if {$name ni $joined} continue
+            lappend types $name
+            dict set label_layer $name $layer
+        }
         foreach contact $contacts {
+            set name [lindex $contact 0]
+            if {[string match obs* $name] || ![dict exists $canonical $name]} continue
             set residues {}
             foreach residue [lrange $contact 1 end] {
                 if {[dict exists $canonical $residue]} {
                     lappend residues [dict get $canonical $residue]
                 }
             }
-            set name [lindex $contact 0]
-            if {[string match obs* $name]} continue
-            if {$type in $residues && [dict exists $canonical $name]} {
-                lappend carriers [dict get $canonical $name]
+            if {$type in $residues} {
+                set name [dict get $canonical $name]
+                lappend types $name
+                dict lappend carried $name $layer
+                dict unset label_layer $name
             }
         }
-        dict set material $layer [lsort -unique $carriers]
-        dict set label_layer $type $layer
+        dict set material $layer [lsort -unique $types]
+    }
+    dict for {name layers} $carried {
+        if {[llength $layers] == 2} {
+            dict set cuts $name $layers
+        }
     }
     return $material
 }
@@ -106,14 +147,26 @@ proc bola::layout::read_mag {path} {
     set scale 100
     set section ""
     set shapes {}
+    set triangles {}
     set labels {}
     set properties {}
     set number 0
+    set painted 1
     foreach line $lines {
         incr number
+
+        # Rectangles are most of a file, so the common form is read first.
+        if {$painted && [scan $line "rect %d %d %d %d%n" x1 y1 x2 y2 end] == 5
+                && $end == [string length $line]} {
+            dict lappend shapes $section [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
+                [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+            continue
+        }
         set line [string trim $line]
         if {$line eq ""} continue
         if {[regexp {^<< (\S+) >>$} $line -> section]} {
+            set painted [expr {$section ni {checkpaint labels properties end}
+                && ![string match error_* $section]}]
             continue
         }
         set word [lindex $line 0]
@@ -138,6 +191,14 @@ proc bola::layout::read_mag {path} {
                 set box [to_units $path $number [lrange $line 1 end] $scale]
                 dict lappend shapes $section $box
             }
+            tri {
+                if {$section in {checkpaint labels properties end}
+                        || [string match error_* $section]} {
+                    continue
+                }
+                set box [to_units $path $number [lrange $line 1 4] $scale]
+                lappend triangles [list $section $box [lrange $line 5 end]]
+            }
             rlabel - flabel {
                 lappend labels [read_label $path $number $line $scale]
             }
@@ -161,7 +222,7 @@ proc bola::layout::read_mag {path} {
     if {$section ne "end"} {
         input_error "layout: $path ends before << end >>"
     }
-    return [dict create scale $scale shapes $shapes labels $labels properties $properties]
+    return [dict create scale $scale shapes $shapes triangles $triangles labels $labels properties $properties]
 }
 
 proc bola::layout::to_units {path number values scale} {
@@ -218,42 +279,45 @@ proc bola::layout::check_mag {path} {
     }
 }
 
-# Converts a set of Magic types to the LEF layers that they carry.
-proc bola::layout::by_layer {shapes} {
-    variable material
-    set result {}
-    dict for {layer carriers} $material {
-        set rects {}
-        foreach type $carriers {
-            if {[dict exists $shapes $type]} {
-                lappend rects {*}[dict get $shapes $type]
-            }
-        }
-        if {[llength $rects]} {
-            dict set result $layer [bola::rects::normalize $rects]
-        }
-    }
-    return $result
-}
-
 # READING A LAYOUT IN MAGIC
 
 proc bola::layout::microns {value} {
     return [bola::rects::to_microns $value]um
 }
 
-proc bola::layout::clear_cells {} {
+# Every cell is judged as if alone: the cells of the last one are deleted,
+# and Magic's units and GDS input style are set back to the technology's.
+# Locking is off, so that a .mag that another Magic session holds open can
+# still be read, and its lock is left alone.
+proc bola::layout::reset {} {
+    magic::locking disable
     magic::load bola__empty
     foreach name [magic::cellname list allcells] {
         if {$name ni {bola__empty (UNNAMED)}} {
             catch {magic::cellname delete $name}
         }
     }
+    catch {magic::cif istyle [magic::cif list istyle]}
+    magic::snap internal
 }
 
-# Loads CELL from a .mag or a GDS file and returns its boundary, labels and
-# the metal of every labelled port's net, read back from Magic's own
-# connectivity. WORK is a folder that this reader alone writes.
+# A port label lies on the layer of its type. Labels of subcells are no
+# ports once flattened, so only the cell's own count.
+proc bola::layout::port_labels {labels} {
+    variable label_layer
+    set result {}
+    foreach label $labels {
+        set type [dict get $label type]
+        dict set label layer [expr {[dict exists $label_layer $type] ? [dict get $label_layer $type] : ""}]
+        lappend result $label
+    }
+    return $result
+}
+
+# Loads CELL from a .mag or a GDS file and returns its boundary, labels,
+# nets and the shapes that are not judged. The connected pieces of every
+# layer stay in bola::connect for the checks. WORK is a folder that this
+# reader alone writes.
 proc bola::layout::read_cell {path cell work} {
     variable material
     if {[llength $material] == 0} {
@@ -262,7 +326,10 @@ proc bola::layout::read_cell {path cell work} {
     if {![file isfile $path]} {
         input_error "layout: no such file $path"
     }
-    clear_cells
+    bola::connect::clear
+    reset
+    file mkdir $work
+    set own [file join $work bola__own]
 
     switch -- [string tolower [file extension $path]] {
         .mag {
@@ -274,116 +341,182 @@ proc bola::layout::read_cell {path cell work} {
             if {[catch {magic::load [file normalize $path]} message]} {
                 input_error "layout: Magic cannot load $path: $message"
             }
+            if {[magic::cellname list self] ne $cell} {
+                input_error "layout: Magic did not load $cell from $path"
+            }
+
+            # Magic turns a prBoundary shape into the FIXED_BBOX property,
+            # which flatten does not copy.
+            set fixed [magic::property FIXED_BBOX]
+            magic::drc off
+            magic::flatten bola__flat
+            magic::load bola__flat
+            if {[llength $fixed] == 4} {
+                magic::property FIXED_BBOX $fixed
+            }
+            magic::save $own
+            magic::load bola__empty
+            set flat [read_mag $own.mag]
+            file delete $own.mag
+
+            set boundary {}
+            if {[dict exists $flat properties FIXED_BBOX]} {
+                set boundary [to_units $own.mag 0 [dict get $flat properties FIXED_BBOX] [dict get $flat scale]]
+            }
+            lassign [mag_shapes $flat] layers cuts unjudged
+            set labels [dict get $flat labels]
         }
         .gds - .gds2 - .gdsii {
-            if {[catch {magic::gds read [file normalize $path]} message]} {
-                input_error "layout: Magic cannot read $path: $message"
-            }
             if {$cell eq ""} {
                 set cell [file rootname [file tail $path]]
+            }
+
+            # The drawn shapes and the boundary come from Bola's own reader
+            # first, so that a file it cannot read is named as such.
+            variable drawn_purpose
+            variable drawn_cuts
+            set drawn [bola::gds::drawn $path $cell $drawn_purpose]
+            set boundary [dict get $drawn boundary]
+            set layers {}
+            set cuts {}
+            dict for {name rects} [dict get $drawn shapes] {
+                if {[dict exists $drawn_cuts $name]} {
+                    lappend cuts [list {*}[dict get $drawn_cuts $name] $rects]
+                } else {
+                    dict set layers $name $rects
+                }
+            }
+            set unjudged [dict get $drawn unjudged]
+            unset drawn
+
+            # Magic reads the labels, and only the cell's own, so the cell is
+            # saved alone without being flattened.
+            if {[catch {magic::gds read [file normalize $path]} message]} {
+                input_error "layout: Magic cannot read $path: $message"
             }
             if {$cell ni [magic::cellname list allcells]} {
                 input_error "layout: $path holds no cell $cell"
             }
             magic::load $cell
+            if {[magic::cellname list self] ne $cell} {
+                input_error "layout: Magic did not load $cell from $path"
+            }
+            magic::save $own
+            magic::load bola__empty
+            set labels [dict get [read_mag $own.mag] labels]
+            file delete $own.mag
+            reset
         }
         default {
             input_error "layout: $path is neither a .mag nor a GDS file"
         }
     }
-    if {[magic::cellname list self] ne $cell} {
-        input_error "layout: Magic did not load $cell from $path"
-    }
 
-    # Magic turns a prBoundary shape read from GDS into the FIXED_BBOX
-    # property, which flatten does not copy.
-    set fixed [magic::property FIXED_BBOX]
-    magic::snap internal
-    magic::drc off
-    magic::flatten bola__flat
-    magic::load bola__flat
-    if {[llength $fixed] == 4} {
-        magic::property FIXED_BBOX $fixed
-    }
-    file mkdir $work
-    set flat_file [file join $work bola__flat]
-    magic::save $flat_file
-    set flat [read_mag $flat_file.mag]
+    set labels [port_labels $labels]
+    outside $cell $labels $layers $cuts $boundary
+    bola::connect::pass $layers $cuts
+    unset layers cuts
+    return [dict create cell $cell file $path boundary $boundary labels $labels \
+        nets [nets $labels] unjudged $unjudged]
+}
 
-    set boundary {}
-    if {[dict exists $flat properties FIXED_BBOX]} {
-        set boundary [to_units $flat_file.mag 0 [dict get $flat properties FIXED_BBOX] [dict get $flat scale]]
+# A port label that lies outside every shape of the cell names nothing that
+# can be judged, so the cell is an input error.
+proc bola::layout::outside {cell labels layers cuts boundary} {
+    set lists [lmap cut $cuts {lindex $cut 2}]
+    dict for {layer list} $layers {
+        lappend lists $list
     }
-
-    # NETS OF THE PORT LABELS
-    set nets {}
-    set count 0
-    foreach label [dict get $flat labels] {
-        if {![dict get $label port] || [dict get $label layer] eq ""} continue
-        set text [dict get $label text]
-        set layer [dict get $label layer]
+    if {[llength $boundary]} {
+        lappend lists [list $boundary]
+    }
+    set extent {}
+    foreach list $lists {
+        foreach rect $list {
+            lassign $rect a b c d
+            if {[llength $extent] == 0} {
+                set extent $rect
+                lassign $rect left bottom right top
+                continue
+            }
+            if {$a < $left} {set left $a}
+            if {$b < $bottom} {set bottom $b}
+            if {$c > $right} {set right $c}
+            if {$d > $top} {set top $d}
+        }
+    }
+    if {[llength $extent]} {
+        set extent [list $left $bottom $right $top]
+    }
+    foreach label $labels {
+        if {![dict get $label port]} continue
         lassign [dict get $label rect] x1 y1 x2 y2
         set x [expr {($x1 + $x2) / 2}]
         set y [expr {($y1 + $y2) / 2}]
-        if {[dict exists $nets $text $layer]
-                && [bola::rects::contains [dict get $nets $text $layer] $x $y]} {
-            continue
-        }
-
-        # Magic selects a net from one type, and the paint at a label on li1
-        # may be a contact rather than li1 itself.
-        set start ""
-        foreach type [concat [dict get $label type] [dict get $material $layer]] {
-            if {[dict exists $flat shapes $type]
-                    && [bola::rects::contains [dict get $flat shapes $type] $x $y]} {
-                set start $type
-                break
-            }
-        }
-        if {$start eq ""} continue
-        magic::box values [microns $x] [microns $y] [microns $x] [microns $y]
-        magic::select clear
-        if {[catch {magic::select net $start}]} {
-            continue
-        }
-        set net_file [file join $work bola__net[incr count]]
-        magic::select save $net_file
-        magic::select clear
-        set net [read_mag $net_file.mag]
-
-        # Magic also selects paint next to the box when none lies under it,
-        # which for a label off its metal would be another net.
-        set found [by_layer [dict get $net shapes]]
-        if {![dict exists $found $layer]
-                || ![bola::rects::contains [dict get $found $layer] $x $y]} {
-            continue
-        }
-        dict for {net_layer rects} $found {
-            if {[dict exists $nets $text $net_layer]} {
-                set rects [bola::rects::normalize [concat [dict get $nets $text $net_layer] $rects]]
-            }
-            dict set nets $text $net_layer $rects
+        lassign $extent left bottom right top
+        if {[llength $extent] == 0 || $x < $left || $x > $right || $y < $bottom || $y > $top} {
+            input_error "layout: $cell: port label [dict get $label text] at ([bola::rects::to_microns $x], [bola::rects::to_microns $y]) lies outside every shape of the cell"
         }
     }
-    magic::load bola__empty
+}
 
-    # Metal of a GDS that is only a pin shape is no drawn metal.
+# Splits the shapes of a flattened .mag into layers and cuts. A contact type
+# is material of both its layers and also joins them. Triangles are kept out
+# and returned as not judged.
+proc bola::layout::mag_shapes {flat} {
+    variable material
+    variable cuts
+    set shapes [dict get $flat shapes]
+    set layers {}
+    dict for {layer types} $material {
+        set rects {}
+        foreach type $types {
+            if {[dict exists $shapes $type]} {
+                lappend rects {*}[dict get $shapes $type]
+            }
+        }
+        dict set layers $layer $rects
+    }
+    set joins {}
+    dict for {type pair} $cuts {
+        if {[dict exists $shapes $type]} {
+            lappend joins [list {*}$pair [dict get $shapes $type]]
+        }
+    }
     set unjudged {}
-    if {[string tolower [file extension $path]] ne ".mag"} {
-        variable drawn_purpose
-        set drawn [bola::gds::drawn $path $cell $drawn_purpose]
-        set unjudged [dict get $drawn unjudged]
-        if {[llength $unjudged] == 0} {
-            dict for {text layers} $nets {
-                dict for {layer rects} $layers {
-                    if {[dict exists $drawn shapes $layer]} {
-                        dict set nets $text $layer [bola::rects::intersect $rects [dict get $drawn shapes $layer]]
-                    }
-                }
+    foreach triangle [dict get $flat triangles] {
+        lassign $triangle type box direction
+        dict for {layer types} $material {
+            if {$type in $types} {
+                lappend unjudged [dict create layer $layer count 1 point [lrange $box 0 1] \
+                    text "$type triangle [join [lmap value $box {bola::rects::to_microns $value}]] $direction"]
             }
         }
     }
+    return [list $layers $joins $unjudged]
+}
 
-    return [dict create cell $cell file $path boundary $boundary \
-        labels [dict get $flat labels] nets $nets unjudged $unjudged]
+# The pieces under each port label, by the label's text. A label is on the
+# piece of its layer that holds the label's centre.
+proc bola::layout::nets {labels} {
+    set nets {}
+    foreach label $labels {
+        if {![dict get $label port] || [dict get $label layer] eq ""} continue
+        lassign [dict get $label rect] x1 y1 x2 y2
+        set piece [bola::connect::piece_at [dict get $label layer] \
+            [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+        if {$piece >= 0} {
+            dict set nets [dict get $label text] $piece 1
+        }
+    }
+    return $nets
+}
+
+# Drawn metal of net NAME on LAYER that reaches REGION, or all of it when
+# REGION is empty.
+proc bola::layout::metal {layout name layer {region {}}} {
+    if {![dict exists $layout nets $name]} {
+        return {}
+    }
+    return [bola::connect::rects_of $layer [dict get $layout nets $name] $region]
 }

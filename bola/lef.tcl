@@ -57,15 +57,18 @@ proc bola::lef::ended {} {
 
 # TOKENS
 
-proc bola::lef::tokenize {data} {
+# CHUNKS is a list of {first_line text}, parts of the file in order.
+proc bola::lef::tokenize {chunks} {
     variable tokens {}
     variable lines {}
     variable broken 0
     variable count
     variable at 0
 
-    set number 0
-    foreach text [split $data \n] {
+    foreach chunk $chunks {
+      lassign $chunk number data
+      incr number -1
+      foreach text [split $data \n] {
         incr number
         if {[string first # $text] < 0 && [string first \" $text] < 0} {
             set words [regexp -all -inline {;|[^\s;]+} $text]
@@ -90,6 +93,10 @@ proc bola::lef::tokenize {data} {
         if {$broken} {
             break
         }
+      }
+      if {$broken} {
+          break
+      }
     }
     set count [llength $tokens]
 }
@@ -733,7 +740,82 @@ proc bola::lef::parse {} {
     return [dict create grid $grid layers $layers sites $sites vias $vias macros $macros]
 }
 
-proc bola::lef::read {file} {
+# SKIPPING MACROS
+
+# Splits DATA into the chunks that the tokenizer reads, leaving out every
+# MACRO that is not in WANTED. A skipped MACRO must still close with its own
+# END, and its PIN, PORT, OBS and DENSITY blocks must nest. One that holds a
+# quote or fails this is left in, for the parser to judge in full, and so is
+# a MACRO that never ends, so that the file is reported as cut off.
+proc bola::lef::chunks {data wanted} {
+    if {$wanted eq "*"} {
+        return [list [list 1 $data]]
+    }
+    set starts {}
+    set names {}
+    foreach {whole name} [regexp -all -indices -line -inline {^[ \t]*MACRO[ \t]+([^\s;]+)} $data] {
+        lappend starts [lindex $whole 0]
+        lappend names [string range $data {*}$name]
+    }
+    lappend starts [string length $data]
+
+    # Each MACRO is looked for only up to the next one.
+    set chunks {}
+    set kept 0
+    set line 1
+    foreach macro $names start [lrange $starts 0 end-1] next [lrange $starts 1 end] {
+        if {$macro in $wanted} continue
+        set segment [string range $data $start [expr {$next - 1}]]
+        set at [string last "END $macro" $segment]
+        if {$at < 0} continue
+        set stop [string first \n $segment $at]
+        if {$stop < 0} {
+            set stop [string length $segment]
+        }
+        set last [string range $segment [string last \n $segment $at] $stop]
+        if {[lrange [regexp -all -inline {[^\s#]+} [lindex [split $last #] 0]] 0 end] ne [list END $macro]} continue
+        set body [string range $segment 0 [expr {$stop - 1}]]
+        if {[string first \" $body] >= 0 || ![nested $body]} continue
+        set end [list 0 [expr {$stop - 1}]]
+
+        set before [string range $data $kept [expr {$start - 1}]]
+        lappend chunks [list $line $before]
+        set text $before$body
+        incr line [expr {[string length $text] - [string length [string map {\n {}} $text]]}]
+        set kept [expr {$start + [lindex $end 1] + 1}]
+    }
+    lappend chunks [list $line [string range $data $kept end]]
+    return $chunks
+}
+
+proc bola::lef::nested {body} {
+    set stack {}
+    foreach text [lsearch -all -inline -glob [lrange [split $body \n] 1 end-1] {*[PEOD][IONB]*}] {
+        set words [regexp -all -inline {[^\s;]+} [lindex [split $text #] 0]]
+        switch -- [lindex $words 0] {
+            PIN {
+                lappend stack [lindex $words 1]
+            }
+            PORT - OBS - DENSITY {
+                lappend stack ""
+            }
+            END {
+                if {[llength $stack] == 0 || [lindex $words 1] ne [lindex $stack end]} {
+                    return 0
+                }
+                set stack [lrange $stack 0 end-1]
+            }
+            MACRO {
+                return 0
+            }
+        }
+    }
+    return [expr {[llength $stack] == 0}]
+}
+
+# Reads FILE. With WANTED, a list of MACRO names, every other MACRO is
+# skipped.
+proc bola::lef::read {file {wanted *}} {
     variable path $file
     variable blocks {}
     variable statement ""
@@ -755,7 +837,7 @@ proc bola::lef::read {file} {
 
     # The token lists of a library LEF are large, so they are freed on every way out.
     try {
-        tokenize $data
+        tokenize [chunks $data $wanted]
         set contents [parse]
     } finally {
         variable tokens {}

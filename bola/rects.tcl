@@ -19,10 +19,35 @@ namespace eval bola::rects {
         return [expr {$digits + 0}]
     }
 
+    # A set whose every value is already a plain decimal integer is taken as
+    # it is. Anything else (a leading zero, a sign, a word) goes through the
+    # slow path, which canonicalizes each value or fails.
+    variable odd {(?:^|[\s\{])[-+]?0[0-9]|\+|[^-0-9\s\{\}]}
+
     proc check {set} {
+        variable odd
         if {[catch {llength $set}]} {
             fail "bad rectangle set"
         }
+        set plain 1
+        foreach rect $set {
+            if {[catch {llength $rect} count] || $count != 4} {
+                fail "bad rectangle {$rect}"
+            }
+            lassign $rect xlo ylo xhi yhi
+            if {![string is entier -strict $xlo] || ![string is entier -strict $ylo]
+                    || ![string is entier -strict $xhi] || ![string is entier -strict $yhi]} {
+                set plain 0
+                break
+            }
+            if {$xlo >= $xhi || $ylo >= $yhi} {
+                fail "bad rectangle {$rect}"
+            }
+        }
+        if {$plain && ![regexp $odd $set]} {
+            return $set
+        }
+
         set rects {}
         foreach rect $set {
             if {[catch {llength $rect} count] || $count != 4} {

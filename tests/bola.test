@@ -135,7 +135,7 @@ test bola-cell-not-in-lef {a cell that the LEF does not hold exits 2} -body {
 test bola-cell-not-in-gds {a --cell that the GDS does not hold exits 2} -body {
     set result [bola_case::bola build/gds/dp_tapend.gds lef/dp_and2.lef --cell dp_and2]
     list [lindex $result 0] [lindex [split [lindex $result 1] \n] 0]
-} -result {2 {bola: error: dp_and2: layout: build/gds/dp_tapend.gds holds no cell dp_and2}}
+} -result {2 {bola: error: dp_and2: gds: build/gds/dp_tapend.gds: cell dp_and2 is not in the file}}
 
 test bola-garbled-mag {a .mag that Magic cannot read as a cell exits 2} -body {
     set path [file join $bola_case::work dp_and2.mag]
@@ -238,3 +238,176 @@ test bola-interactive {the procedures load into a Magic session and give the sam
         "puts \"status \[bola::main {build/gds/dp_and2.gds lef/dp_and2.lef} stdout $work\]\""] \n]]
     lrange [split $result \n] end-1 end
 } -result [list "bola: 0 findings in 1 cell; $bola_case::summary" "status 0"]
+
+# BLOCK-SCALE READER
+# Each case below gave a wrong verdict with the reader that followed Magic's
+# select net, and each has a control where the rule applies the other way.
+
+proc bola_case::python {} {
+    foreach name {PYTHON PYTHON_EXE} {
+        if {[info exists ::env($name)] && $::env($name) ne ""} {
+            return $::env($name)
+        }
+    }
+    return python3
+}
+
+proc bola_case::gds_edit {args} {
+    exec [python] [file join $::root tests gds_edit.py] {*}$args
+}
+
+# Writes a copy of lef/dp_and2.lef with the RECT of PIN A replaced by RECTS.
+proc bola_case::and2_lef {name rects} {
+    variable work
+    set channel [open [file join $::root lef dp_and2.lef]]
+    set text [read $channel]
+    close $channel
+    set rect "        RECT 3.310 0.835 3.590 1.205 ;\n"
+    set path [file join $work $name.lef]
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list $rect [join [lmap item $rects {
+        string cat "        RECT $item ;\n"
+    }] ""]] $text]
+    close $channel
+    return $path
+}
+
+# The pin shape (69/16) of A is stretched 0.21 um right, over a 0.16 um gap
+# to a drawn met2 wire of Y, and PIN A gains a RECT on that wire inside the
+# stretched label. Magic reads the pin shape as metal, so A and Y were one net.
+proc bola_case::bridge {name gap} {
+    variable work
+    set gds [file join $work $name.gds]
+    set options [list --add 69/20 3.75 0.835 5.15 1.205 \
+        --remove 69/16 3.31 0.835 3.59 1.205 --add 69/16 3.31 0.835 3.80 1.205]
+    if {$gap eq "filled"} {
+        lappend options --add 69/20 3.59 0.835 3.75 1.205
+    }
+    gds_edit edit [file join $::root build gds dp_and2.gds] $gds dp_and2 {*}$options
+    return $gds
+}
+
+test bola-bridge {a pin shape over a gap joins no nets, so a RECT of PIN A on Y's wire is off A's metal} -body {
+    set lef [bola_case::and2_lef bridge {{3.310 0.835 3.590 1.205} {3.750 0.835 3.800 1.205}}]
+    set result [bola_case::bola [bola_case::bridge bridge open] $lef --cell dp_and2]
+    list [lindex $result 0] [regexp -line {^pins dp_and2 A/met2: PIN has 0.0185 um² off the drawn met2 of net A at \(3.75, 0.835\)$} [lindex $result 1]]
+} -result {1 1}
+
+test bola-bridge-drawn {a PIN over the same label on drawn met2 that joins A to the wire is clean} -body {
+    set lef [bola_case::and2_lef bridge_drawn {{3.310 0.835 3.800 1.205}}]
+    bola_case::last [bola_case::bola [bola_case::bridge bridge_drawn filled] $lef --cell dp_and2]
+} -result [list 0 "bola: 0 findings in 1 cell; $bola_case::summary"]
+
+# DR15 on met1: the CLK label moved to where no met1 is drawn. Magic writes
+# its 68/16 pin box there with no 68/20 under it.
+test bola-gds-met1-pin-only {a met1 pin box off its drawn wire is reported from the GDS} -body {
+    set path [file join $bola_case::work moved_clk]
+    file mkdir $path
+    bola_case::magic [join [list \
+        "load [file join $::root build mag dp_and2.mag]" \
+        "box values 0um 1.39um 7.82um 1.67um" \
+        "select area label" \
+        "delete" \
+        "box values 1.0um 0.40um 1.9um 0.68um" \
+        "label CLK FreeSans 20 0 0 0 c metal1" \
+        "select area label" \
+        "port make" \
+        "select clear" \
+        "gds write [file join $path dp_and2.gds]"] \n]
+    set result [bola_case::bola [file join $path dp_and2.gds] lef/dp_and2.lef]
+    list [lindex $result 0] [regexp -line {^pins dp_and2 CLK/met1: label is not on drawn met1 at \(1.45, 0.54\)$} [lindex $result 1]]
+} -result {1 1}
+
+# A second Magic session holds the .mag open, as the user's editing session
+# does, and Magic 8.3 locks the file.
+test bola-locked {a .mag that another Magic session holds open is read, and the holder keeps running} -body {
+    set folder [file join $bola_case::work locked]
+    file mkdir $folder
+    set mag [file join $folder dp_and2.mag]
+    file copy -force [file join $::root build mag dp_and2.mag] $mag
+    set script [file join $folder hold.tcl]
+    set channel [open $script w]
+    puts $channel "load $mag\nputs \"held \[locking\]\"\nflush stdout"
+    close $channel
+    set holder [open [list | magic -dnull -noconsole \
+        -rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] $script 2>@1] r+]
+    try {
+        while {[gets $holder line] >= 0 && ![string match "held *" $line]} {}
+        set held $line
+        set result [bola_case::last [bola_case::bola $mag lef/dp_and2.lef]]
+        set alive [expr {[catch {exec kill -0 [pid $holder]}] == 0}]
+    } finally {
+        catch {exec kill [pid $holder]}
+        catch {close $holder}
+    }
+    list $held $result $alive
+} -result [list {held enabled} [list 0 "bola: 0 findings in 1 cell; $bola_case::summary"] 1]
+
+test bola-locked-control {the same .mag with no other session gives the same report} -body {
+    set mag [file join $bola_case::work locked dp_and2.mag]
+    bola_case::last [bola_case::bola $mag lef/dp_and2.lef]
+} -result [list 0 "bola: 0 findings in 1 cell; $bola_case::summary"]
+
+# A GDS of 0.5 nm database units, none of whose coordinates lie on 1 nm,
+# makes Magic rescale its units. The cells after it must be judged as alone.
+proc bola_case::pair_list {name first} {
+    variable work
+    set list [file join $work $name.list]
+    set channel [open $list w]
+    puts -nonewline $channel $first
+    puts $channel "build/gds/dp_or4.gds lef/dp_or4.lef"
+    puts $channel "build/mag/dp_tapend.mag lef/dp_tapend.lef"
+    close $channel
+    return $list
+}
+
+test bola-half-nm-list {a 0.5 nm GDS first leaves the findings of the cells after it unchanged} -body {
+    set half [file join $bola_case::work dp_and2_half.gds]
+    bola_case::gds_edit edit [file join $::root build gds dp_and2.gds] $half dp_and2 --half
+    set result [bola_case::bola --list [bola_case::pair_list half "$half lef/dp_and2.lef dp_and2\n"]]
+    set lines [split [lindex $result 1] \n]
+    list [lindex $result 0] [llength [lsearch -all -regexp $lines {^\S+ dp_and2 }]] \
+        [lsearch -all -inline -regexp $lines {^\S+ dp_(or4|tapend) }] [lindex $lines end]
+} -result [list 1 13 {} "bola: 13 findings in 3 cells; $bola_case::summary"]
+
+test bola-half-nm-control {the correct pair alone is clean} -body {
+    bola_case::bola --list [bola_case::pair_list alone ""]
+} -result [list 0 "bola: 0 findings in 2 cells; $bola_case::summary"]
+
+# BAD INPUT OF THE READER
+
+test bola-label-outside {a port label outside every shape of the cell exits 2 and names it} -body {
+    set path [file join $bola_case::work outside]
+    file mkdir $path
+    bola_case::magic [join [list \
+        "load [file join $::root build mag dp_and2.mag]" \
+        "box values 20um 20um 20.28um 20.37um" \
+        "label Z FreeSans 20 0 0 0 c metal2" \
+        "select area label" \
+        "port make 7" \
+        "select clear" \
+        "save [file join $path dp_and2]"] \n]
+    set result [bola_case::bola [file join $path dp_and2.mag] lef/dp_and2.lef]
+    list [lindex $result 0] [lindex [split [lindex $result 1] \n] 0]
+} -result {2 {bola: error: dp_and2: layout: dp_and2: port label Z at (20.14, 20.185) lies outside every shape of the cell}}
+
+# Under a limit of 400 MB of address space, 2.25 million placed rects do
+# not fit. Magic stops, and the cell is named.
+test bola-out-of-memory {a cell too large for its memory exits 2 and names the cell} -body {
+    set gds [file join $bola_case::work big.gds]
+    bola_case::gds_edit big $gds big 1500
+    set result [bola_case::run sh -c "ulimit -v 400000; TMPDIR=$bola_case::work exec [file join $::root bin bola] $gds tests/cases/bola/big.lef"]
+    list [lindex $result 0] [regexp {bola: error: big \(\S+big.gds\): Magic stopped \(status -?\d+, out of memory\)} [lindex $result 1]]
+} -result {2 1}
+
+test bola-list-lef-once {a LEF that cannot be read fails every cell of the list that names it} -body {
+    set list [file join $bola_case::work cut.list]
+    set channel [open $list w]
+    puts $channel "build/gds/dp_and2.gds tests/cases/bola/dp_and2_cut.lef"
+    puts $channel "build/mag/dp_and2.mag tests/cases/bola/dp_and2_cut.lef"
+    puts $channel "build/gds/dp_tapend.gds lef/dp_tapend.lef"
+    close $channel
+    set result [bola_case::bola --list $list]
+    list [lindex $result 0] [llength [lsearch -all -regexp [split [lindex $result 1] \n] {^bola: error: dp_and2: lef: }]] \
+        [lindex [split [lindex $result 1] \n] end]
+} -result [list 2 2 "bola: 0 findings in 3 cells, 2 cells not judged (input error); $bola_case::summary"]

@@ -4,6 +4,7 @@ namespace import tcltest::*
 namespace eval bola {}
 source [file join $::root bola rects.tcl]
 source [file join $::root bola lef.tcl]
+source [file join $::root bola connect.tcl]
 source [file join $::root bola layout.tcl]
 source [file join $::root bola checks.tcl]
 
@@ -44,8 +45,19 @@ proc checks_case::label {text type layer x1 y1 x2 y2} {
     return [dict create text $text type $type layer $layer rect [box $x1 $y1 $x2 $y2] port 1 index 1]
 }
 
-proc checks_case::layout {labels nets} {
-    return [dict create cell cell file cell.mag boundary [box 0 0 7.82 2.72] labels $labels nets $nets]
+# NETS is a dict text -> layer -> rects. The rects are joined by the same
+# connectivity pass as a real layout's, through CUTS ({lower upper rects}),
+# and the labels name the pieces.
+proc checks_case::layout {labels nets {cuts {}}} {
+    set layers {}
+    dict for {text by_layer} $nets {
+        dict for {layer rects} $by_layer {
+            dict lappend layers $layer {*}$rects
+        }
+    }
+    bola::connect::pass $layers $cuts
+    return [dict create cell cell file cell.mag boundary [box 0 0 7.82 2.72] labels $labels \
+        nets [bola::layout::nets $labels] unjudged {}]
 }
 
 proc checks_case::messages {findings} {
@@ -86,8 +98,8 @@ test checks-pins-wide {a PIN 0.005 um wider than its wire leaves the net and the
 } -result {{pins A/met2 {PIN has 0.00185 um² off the drawn met2 of net A}} {pins A/met2 {PIN reaches 0.00185 um² past the port labels of A on met2}} {pins A/met2 {PIN is 0.285 um across the wire at the label, the drawn wire 0.28 um}}}
 
 test checks-pins-label-off {a label beside its metal is named} -body {
-    set layout [checks_case::pad_layout]
-    dict set layout labels [list [checks_case::label A metal2 met2 3.91 0.835 4.19 1.205]]
+    set layout [checks_case::layout [list [checks_case::label A metal2 met2 3.91 0.835 4.19 1.205]] \
+        [dict create A [dict create met2 [list [checks_case::box 3.31 0.835 3.59 1.205]]]]]
     checks_case::run pins \
         [checks_case::macro pins [dict create A [checks_case::pin A [checks_case::shape met2 3.91 0.835 4.19 1.205]]]] \
         $layout
@@ -100,8 +112,10 @@ test checks-pins-no-pin {a labelled port without a PIN, and a PIN without a labe
 } -result {{pins A {labelled port on metal2 has no PIN in the LEF}} {pins B {PIN has no labelled port in the layout}}}
 
 test checks-pins-grown {a PIN that also holds the met1 under its pad is past its labels} -body {
-    set layout [checks_case::pad_layout]
-    dict set layout nets A met1 [list [checks_case::box 3.29 0.89 3.61 1.15]]
+    set layout [checks_case::layout [list [checks_case::label A metal2 met2 3.31 0.835 3.59 1.205]] \
+        [dict create A [dict create met2 [list [checks_case::box 3.31 0.835 3.59 1.205]] \
+            met1 [list [checks_case::box 3.29 0.89 3.61 1.15]]]] \
+        [list [list met1 met2 [list [checks_case::box 3.35 0.95 3.55 1.09]]]]]
     checks_case::run pins \
         [checks_case::macro pins [dict create A [checks_case::pin A \
             [checks_case::shape met2 3.31 0.835 3.59 1.205] [checks_case::shape met1 3.29 0.89 3.61 1.15]]]] \
@@ -330,17 +344,18 @@ test checks-pins-short {a PIN shorter than its label along the wire} -body {
 } -result {{pins A/met2 {PIN covers only part of the label}}}
 
 test checks-pins-overhang {a label that reaches past the end of its wire} -body {
-    set layout [checks_case::pad_layout]
-    dict set layout labels [list [checks_case::label A metal2 met2 3.31 0.835 3.59 1.305]]
+    set layout [checks_case::layout [list [checks_case::label A metal2 met2 3.31 0.835 3.59 1.305]] \
+        [dict create A [dict create met2 [list [checks_case::box 3.31 0.835 3.59 1.205]]]]]
     checks_case::run pins \
         [checks_case::macro pins [dict create A [checks_case::pin A [checks_case::shape met2 3.31 0.835 3.59 1.205]]]] \
         $layout
 } -result {{pins A/met2 {label reaches past its drawn met2}}}
 
-test checks-pins-gds-unjudged {a GDS shape that could not be read is a pins finding} -body {
+test checks-pins-unjudged {a shape that is not a rectangle is named once with its count} -body {
     set layout [checks_case::pad_layout]
-    dict set layout unjudged [list "top 69/20: polygon with a slanted edge at (1, 1)"]
+    dict set layout unjudged [list [dict create layer met1 count 8192 point [checks_case::box 1 1] \
+        text "leaf 68/20: polygon with a slanted edge at (0.1, 0.2)"]]
     checks_case::run pins \
         [checks_case::macro pins [dict create A [checks_case::pin A [checks_case::shape met2 3.31 0.835 3.59 1.205]]]] \
         $layout
-} -result {{pins GDS {top 69/20: polygon with a slanted edge at (1, 1) is not judged, so pin shapes count as drawn metal}}}
+} -result {{pins met1 {leaf 68/20: polygon with a slanted edge at (0.1, 0.2), placed 8192 times, is not judged and joins no net}}}

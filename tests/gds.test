@@ -148,7 +148,8 @@ proc gds_case::met2 {file cell} {
 proc gds_case::unjudged {file cell} {
     variable met2
     set result [bola::gds::drawn $file $cell $met2]
-    return [list [dict get $result unjudged] [dict get $result shapes met2]]
+    set texts [lmap item [dict get $result unjudged] {dict get $item text}]
+    return [list $texts [dict get $result shapes met2]]
 }
 
 # The test leaf holds one met2 rect of 10 x 40 nm at (10, 20) nm.
@@ -201,7 +202,7 @@ test gds-pin-purpose {a met2 pin shape (69/16) is not drawn met2 (69/20)} -body 
         [gds_case::boundary 69 20 {100 0 150 0 150 50 100 50}] \
         [gds_case::text 69 20 10 10 A]]]
     bola::gds::drawn $file top {met2 {69 20} met1 {68 20}}
-} -result {shapes {met2 {{1000 0 1500 500}} met1 {}} unjudged {}}
+} -result {shapes {met2 {{1000 0 1500 500}} met1 {}} unjudged {} boundary {}}
 
 # UNITS
 
@@ -299,6 +300,23 @@ test gds-unjudged-mag {a leaf placed with MAG 2 is not judged} -body {
         [gds_case::structure top [gds_case::sref leaf 100 200 -mag 2]]]
     gds_case::unjudged $file top
 } -result {{{top 69/20: leaf placed at (0.1, 0.2) with MAG 2}} {}}
+
+test gds-unjudged-counted {a slanted polygon in a leaf placed three times is listed once, counted three times, at its first place} -body {
+    set file [gds_case::gds counted \
+        [gds_case::structure leaf [gds_case::boundary 69 20 {0 0 100 0 100 100}]] \
+        [gds_case::structure top [gds_case::sref leaf 1000 2000] [gds_case::sref leaf 3000 2000] \
+            [gds_case::sref leaf 0 0 -angle 90]]]
+    set item [lindex [dict get [bola::gds::drawn $file top $gds_case::met2] unjudged] 0]
+    list [dict get $item text] [dict get $item count] [dict get $item point] [dict get $item layer]
+} -result {{leaf 69/20: polygon with a slanted edge at (0, 0)} 3 {10000 20000} met2}
+
+test gds-boundary-own {the prBoundary (235/4) of the cell read is its boundary, and a leaf's is not} -body {
+    set file [gds_case::gds bounded \
+        [gds_case::structure leaf [gds_case::boundary 235 4 {0 0 9000 0 9000 9000 0 9000}]] \
+        [gds_case::structure top [gds_case::boundary 235 4 {0 0 782 0 782 272 0 272}] [gds_case::sref leaf 0 0]]]
+    list [dict get [bola::gds::drawn $file top $gds_case::met2] boundary] \
+        [dict get [bola::gds::drawn $file leaf $gds_case::met2] boundary]
+} -result {{0 0 7820 2720} {0 0 90000 90000}}
 
 test gds-unjudged-other-layer {a slanted polygon on a layer that was not asked for is not listed} -body {
     gds_case::unjudged [gds_case::gds other [gds_case::structure top [gds_case::boundary 68 20 {0 0 100 0 100 100}]]] top

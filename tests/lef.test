@@ -361,3 +361,52 @@ quit -noprompt
     set output [exec magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1]
     regexp -line -inline {^size .*$} $output
 } -result {{size 78200 27200}}
+
+# SKIPPED MACROS
+# Only the MACROs asked for are parsed. A skipped one must still end with its
+# own END and nest its blocks, or it is parsed in full and judged.
+
+proc lef_two {name first} {
+    lef_text $name "$first
+MACRO dp_two
+  CLASS BLOCK ;
+  SIZE 1.020 BY 2.720 ;
+END dp_two
+END LIBRARY
+"
+}
+
+test lef-skip-only-asked {a MACRO not asked for is skipped, and the one asked keeps its line numbers} -body {
+    set path [lef_two skip_good "MACRO dp_one\n  CLASS BLOCK ;\n  SIZE 7.820 BY 2.720 ;\nEND dp_one"]
+    set lef [bola::lef::read $path dp_two]
+    list [dict keys [dict get $lef macros]] [dict get $lef macros dp_two line] [dict get $lef macros dp_two size]
+} -result {dp_two 5 {10200 27200}}
+
+test lef-skip-same-macro {the asked MACRO of the kit's library reads the same as in a whole read} -body {
+    set path [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
+    set alone [bola::lef::read $path sky130_fd_sc_hd__mux2_1]
+    set whole [bola::lef::read $path]
+    list [dict size [dict get $alone macros]] \
+        [expr {[dict get $alone macros sky130_fd_sc_hd__mux2_1] eq [dict get $whole macros sky130_fd_sc_hd__mux2_1]}]
+} -result {1 1}
+
+test lef-skip-cut {a file cut off inside a skipped MACRO is still an input error} -body {
+    set path [lef_text skip_cut "MACRO dp_one\n  CLASS BLOCK ;\n  PIN A\n    DIRECTION INPUT ;\n"]
+    bola::lef::read $path dp_two
+} -returnCodes error -match glob -result "lef: *skip_cut.lef:4: ends inside PIN A of MACRO dp_one"
+
+test lef-skip-wrong-pin-end {a skipped MACRO whose PIN ends with another name is parsed and refused} -body {
+    set channel [open [lef_case wrong_pin_end]]
+    set text [string trimright [read $channel]]
+    close $channel
+    bola::lef::read [lef_two skip_pin_end $text] dp_two
+} -returnCodes error -match glob -result "lef: *skip_pin_end.lef:10: END B does not close PIN A of MACRO dp_bad"
+
+test lef-skip-quote {a skipped MACRO with a quoted string is parsed in full} -body {
+    set path [lef_two skip_quote "MACRO dp_one\n  CLASS BLOCK ;\n  PROPERTY note \"END dp_one\" ;\n  SIZE 7.820 BY 2.720 ;\nEND dp_one"]
+    lsort [dict keys [dict get [bola::lef::read $path dp_two] macros]]
+} -result {dp_one dp_two}
+
+test lef-skip-unknown {an unknown statement in a skipped MACRO is not parsed} -body {
+    dict keys [dict get [bola::lef::read [lef_two skip_unknown [string trimright [read [set channel [open [lef_case unknown_statement]]]][close $channel]]] dp_two] macros]
+} -result {dp_two}

@@ -1,0 +1,212 @@
+namespace eval bola::connect {
+    variable bin 10000              ;# bin edge, 1 um in 0.1 nm
+    variable parent {}              ;# union-find over every rect of every layer
+    variable first {}               ;# layer -> index of its first rect
+    variable rects                  ;# layer -> rects
+    variable roots                  ;# layer -> piece of every rect
+    variable bins                   ;# "layer,bx,by" -> indices of rects that reach the bin
+    array set rects {}
+    array set roots {}
+    array set bins {}
+}
+
+# UNION-FIND
+
+proc bola::connect::find {i} {
+    variable parent
+    while {[set up [lindex $parent $i]] != $i} {
+        set above [lindex $parent $up]
+        lset parent $i $above
+        set i $above
+    }
+    return $i
+}
+
+proc bola::connect::unite {i j} {
+    variable parent
+    set i [find $i]
+    set j [find $j]
+    if {$i < $j} {
+        lset parent $j $i
+    } elseif {$j < $i} {
+        lset parent $i $j
+    }
+}
+
+# BINS
+
+proc bola::connect::span {low high} {
+    variable bin
+    return [list [expr {$low / $bin}] [expr {$high / $bin}]]
+}
+
+# Indices (global) of the rects of LAYER that reach the closed region.
+proc bola::connect::near {layer region} {
+    variable bins
+    variable rects
+    variable first
+    if {![info exists rects($layer)]} {
+        return {}
+    }
+    lassign $region x1 y1 x2 y2
+    lassign [span $x1 $x2] bx1 bx2
+    lassign [span $y1 $y2] by1 by2
+    set found {}
+    for {set by $by1} {$by <= $by2} {incr by} {
+        for {set bx $bx1} {$bx <= $bx2} {incr bx} {
+            if {[info exists bins($layer,$bx,$by)]} {
+                lappend found {*}$bins($layer,$bx,$by)
+            }
+        }
+    }
+    set base [dict get $first $layer]
+    set list $rects($layer)
+    set result {}
+    foreach index [lsort -integer -unique $found] {
+        lassign [lindex $list [expr {$index - $base}]] a b c d
+        if {$a <= $x2 && $x1 <= $c && $b <= $y2 && $y1 <= $d} {
+            lappend result $index
+        }
+    }
+    return $result
+}
+
+# PASS
+
+# Joins the rects of every layer into connected pieces. Rects of one layer
+# join when they overlap or share an edge of positive length, and a cut joins
+# every rect of its two layers that it overlaps with positive area. LAYERS is
+# a dict layer -> rects, CUTS a list of {lower upper rects}. The pieces stay
+# in the namespace until the next pass, and roots() gives each rect's piece.
+proc bola::connect::pass {layers cuts} {
+    variable parent {}
+    variable first {}
+    variable rects
+    variable roots
+    variable bins
+    variable bin
+    array unset rects
+    array unset roots
+    array unset bins
+
+    set count 0
+    dict for {layer list} $layers {
+        dict set first $layer $count
+        set rects($layer) $list
+        set base $count
+        foreach rect $list {
+            lappend parent $count
+            lassign $rect x1 y1 x2 y2
+            set bx1 [expr {$x1 / $bin}]
+            set bx2 [expr {$x2 / $bin}]
+            set by2 [expr {$y2 / $bin}]
+            for {set by [expr {$y1 / $bin}]} {$by <= $by2} {incr by} {
+                for {set bx $bx1} {$bx <= $bx2} {incr bx} {
+                    lappend bins($layer,$bx,$by) $count
+                }
+            }
+            incr count
+        }
+
+        # Every pair that shares a bin is tried once in each bin it shares.
+        foreach key [array names bins "$layer,*"] {
+            set members $bins($key)
+            set size [llength $members]
+            if {$size < 2} continue
+            set boxes [lmap index $members {lindex $list [expr {$index - $base}]}]
+            for {set i 0} {$i < $size - 1} {incr i} {
+                lassign [lindex $boxes $i] ax1 ay1 ax2 ay2
+                set a [lindex $members $i]
+                for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
+                    lassign [lindex $boxes $j] bx1 by1 bx2 by2
+                    if {$ax1 > $bx2 || $bx1 > $ax2 || $ay1 > $by2 || $by1 > $ay2} continue
+                    if {($ax1 == $bx2 || $bx1 == $ax2) && ($ay1 == $by2 || $by1 == $ay2)} continue
+                    unite $a [lindex $members $j]
+                }
+            }
+        }
+    }
+
+    foreach cut $cuts {
+        lassign $cut lower upper list
+        foreach rect $list {
+            lassign $rect x1 y1 x2 y2
+            set joined {}
+            foreach layer [list $lower $upper] {
+                if {![info exists rects($layer)]} continue
+                set base [dict get $first $layer]
+                foreach index [near $layer $rect] {
+                    lassign [lindex $rects($layer) [expr {$index - $base}]] a b c d
+                    if {$a < $x2 && $x1 < $c && $b < $y2 && $y1 < $d} {
+                        lappend joined $index
+                    }
+                }
+            }
+            foreach index [lrange $joined 1 end] {
+                unite [lindex $joined 0] $index
+            }
+        }
+    }
+
+    dict for {layer base} $first {
+        set list {}
+        for {set index $base} {$index < $base + [llength $rects($layer)]} {incr index} {
+            lappend list [find $index]
+        }
+        set roots($layer) $list
+    }
+    return $count
+}
+
+# The piece of LAYER under the point, or -1. Where pieces meet at the point,
+# the lowest-numbered one is taken.
+proc bola::connect::piece_at {layer x y} {
+    variable roots
+    variable first
+    set pieces {}
+    foreach index [near $layer [list $x $y $x $y]] {
+        lappend pieces [lindex $roots($layer) [expr {$index - [dict get $first $layer]}]]
+    }
+    if {[llength $pieces] == 0} {
+        return -1
+    }
+    return [lindex [lsort -integer $pieces] 0]
+}
+
+# Rects of LAYER in any of PIECES (a dict piece -> anything) that reach the
+# closed region, or every such rect when REGION is empty.
+proc bola::connect::rects_of {layer pieces {region {}}} {
+    variable rects
+    variable roots
+    variable first
+    if {![info exists rects($layer)]} {
+        return {}
+    }
+    set result {}
+    if {[llength $region] == 0} {
+        foreach rect $rects($layer) root $roots($layer) {
+            if {[dict exists $pieces $root]} {
+                lappend result $rect
+            }
+        }
+        return $result
+    }
+    set base [dict get $first $layer]
+    foreach index [near $layer $region] {
+        if {[dict exists $pieces [lindex $roots($layer) [expr {$index - $base}]]]} {
+            lappend result [lindex $rects($layer) [expr {$index - $base}]]
+        }
+    }
+    return $result
+}
+
+proc bola::connect::clear {} {
+    variable parent {}
+    variable first {}
+    variable rects
+    variable roots
+    variable bins
+    array unset rects
+    array unset roots
+    array unset bins
+}
