@@ -21,7 +21,7 @@ define timed
 	exit $$status
 endef
 
-.PHONY: all cells lef views bola kit kit-ci bench signoff pending unit test clean
+.PHONY: all cells lef views bola kit kit-ci sram bench signoff pending unit test clean
 
 all: cells bola
 
@@ -74,10 +74,27 @@ define kit_run
 	if [ $$status -gt 1 ]; then grep '^bola: error' $(BUILD)/$(1)/report.txt; exit 1; fi
 endef
 
-# Every cell of the kit, and the summary in doc/kit_findings.md
-kit:
+# The four SRAM macros, each read from its GDS in a Bola run of its own, so
+# that they run side by side
+SRAM = $(PDK_ROOT)/sky130A/libs.ref/sky130_sram_macros
+SRAM_CELLS = $(sort $(basename $(notdir $(wildcard $(SRAM)/gds/*.gds))))
+
+sram:
+	@for cell in $(SRAM_CELLS); do \
+		mkdir -p $(BUILD)/sram/$$cell; \
+		echo "$(SRAM)/gds/$$cell.gds $(SRAM)/lef/$$cell.lef $$cell" > $(BUILD)/sram/$$cell/cells.list; \
+		( start=$$(date +%s); bin/bola --list $(BUILD)/sram/$$cell/cells.list --json $(BUILD)/sram/$$cell/findings.json \
+			> $(BUILD)/sram/$$cell/report.txt; echo $$? > $(BUILD)/sram/$$cell/status; \
+			echo $$(( $$(date +%s) - start )) > $(BUILD)/sram/$$cell/seconds ) & \
+	done; wait
+	@for cell in $(SRAM_CELLS); do tail -1 $(BUILD)/sram/$$cell/report.txt; \
+		[ $$(cat $(BUILD)/sram/$$cell/status) -le 1 ] || { grep '^bola: error' $(BUILD)/sram/$$cell/report.txt; exit 1; }; done
+
+# Every cell of the kit and the SRAM macros, and the summary in
+# doc/kit_findings.md, with the notes of doc/kit_notes.md after it
+kit: sram
 	$(call kit_run,kit,$(KIT_CELLS))
-	tclsh bola/kit_report.tcl $(BUILD)/kit > $(BUILD)/kit/kit_findings.md
+	tclsh bola/kit_report.tcl $(BUILD)/kit doc/kit_notes.md $(addprefix $(BUILD)/sram/,$(SRAM_CELLS)) > $(BUILD)/kit/kit_findings.md
 	cp $(BUILD)/kit/kit_findings.md doc/kit_findings.md
 
 # The twenty kit cells that CI runs

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding below is a failing case worked through the plan, with its severity, its fix and the test or run that covers it. DR1 to DR9 came before any design work, R2-1 to R2-3 from a second reading of the plan, B1 from building the first slices, B2 and B3 from building Bola's first checks, and DR10 to DR13 from the review of the frame change to H = 2.72 um. Where the covering part is not built yet, the last column names the part that brings it.
+Each finding below is a failing case worked through the plan, with its severity, its fix and the test or run that covers it. DR1 to DR9 came before any design work, R2-1 to R2-3 from a second reading of the plan, B1 from building the first slices, B2 and B3 from building Bola's first checks, DR10 to DR13 from the review of the frame change to H = 2.72 um, and DR15 and B4 to B6 from rebuilding Bola's layout reader for blocks. Where the covering part is not built yet, the last column names the part that brings it.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,24 @@ Each finding below is a failing case worked through the plan, with its severity,
      - medium
      - dp_xor2 starts on an unflipped row. Its arrays are two rows tall with dp_tapend and a dp_tapend flipped about VDD in every tap column, and dp_pairs places flipped one-row slices beside its upper half (doc/template.md).
      - Not built yet. DRC (LU.2) of dp_xor2_x3 and dp_pairs comes with release 3, and Bola's wells check with release 2.
+   * - DR15
+     - Magic reads a GDS pin shape as metal (the kit's technology: ``layer m1 MET1,MET1TXT,MET1PIN``). A connectivity pass over Magic's types after a GDS read makes a label moved off its wire an island of metal exactly its PIN's size, and the pins and obs checks pass it.
+     - high
+     - The connectivity pass takes a GDS's shapes from Bola's own reader, drawn purposes only, and never from Magic's types. Magic reads only the labels.
+     - Tests ``bola-gds-met1-pin-only`` (a 68/16 box off its 68/20 wire is reported) and ``bola-gds-pin-only`` (the same on met2). The label_off_metal fault reads dp_and2's GDS in ``signoff run signoff/slices.toml`` in ``make test`` on this commit.
+   * - B4
+     - Nets found with Magic's ``select net`` count GDS pin shapes as metal before they are trimmed to drawn shapes. A pin shape stretched over a 0.16 um gap from pin A to a drawn met2 wire of Y joins the two, and a second RECT of PIN A on Y's wire passed the pins check.
+     - high
+     - One connectivity pass over drawn shapes only (bola/connect.tcl) gives the pieces of every net. Pin shapes join nothing.
+     - Tests ``bola-bridge`` (the RECT is off A's metal) and ``bola-bridge-drawn`` (the same label over drawn met2 that joins A to the wire is clean). tests/connect.test covers the joining rules.
+   * - B5
+     - On sky130_sram_1kbyte_1rw1r_8x1024_8 from GDS the reader stopped on Magic's first ``tri`` line with exit 2, and with those lines skipped it was still running after 20 minutes at 4.4 GB, on the vccd1 net.
+     - high
+     - No flattening in Magic for a GDS. Shapes that are not rectangles are kept out of the pieces and reported once each, with their count of placements. Checks ask for a net's metal near a region through 1 um bins.
+     - Run: ``make kit`` on this commit, the four SRAM macros judged (doc/kit_findings.md); ``make bench`` for time and memory (doc/speed.md). Tests ``gds-unjudged-counted`` and ``checks-pins-unjudged``.
+   * - B6
+     - A .mag that another Magic session holds open is locked, and Bola's ``load`` of it failed with exit 2.
+     - medium
+     - Bola's Magic session runs with file locking disabled, which reads the file and leaves the other session's lock alone.
+     - Tests ``bola-locked`` (a second Magic process holds the file while Bola runs, and is still running after) and ``bola-locked-control``.
+

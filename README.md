@@ -5,7 +5,7 @@ make          # build every slice, array and LEF from source, and run Bola on th
 make test     # Bola on twenty kit cells, both sign-off runs and the unit tests
 ```
 
-Bola (Block Obstruction and LEF Audit) reads a cell's layout and its LEF abstract and reports every place where the two disagree. It is Tcl run in Magic 8.3 batch mode (bin/bola, bola/), and doc/bola.md describes it. Release 1 has the pins, boundary, class, grid and area checks. It is proved on the dp library, pitch-matched domino datapath slices for SKY130 that Tcl generators build from Magic's sky130 device generators (gencell), and on sky130_fd_sc_hd (`make kit`, doc/kit_findings.md). This stage holds the five slices of release 1 (dp_tapend, dp_and2, dp_or4, dp_mux2 and the clock driver dp_clkdrv), the arrays built from them, Bola's first five checks and the sign-off loop. What is not built yet stands in signoff/pending.
+Bola (Block Obstruction and LEF Audit) reads a cell's layout and its LEF abstract and reports every place where the two disagree. It is Tcl run in Magic 8.3 batch mode (bin/bola, bola/), and doc/bola.md describes it. Release 1 has the pins, boundary, class, grid and area checks. It reads every net of a cell in one connectivity pass over the drawn shapes, so it judges blocks as well as cells. It is proved on the dp library, pitch-matched domino datapath slices for SKY130 that Tcl generators build from Magic's sky130 device generators (gencell), on sky130_fd_sc_hd and on the SRAM macros of sky130_sram_macros (`make kit`, doc/kit_findings.md). This stage holds the five slices of release 1 (dp_tapend, dp_and2, dp_or4, dp_mux2 and the clock driver dp_clkdrv), the arrays built from them, Bola's first five checks and the sign-off loop. What is not built yet stands in signoff/pending.
 
 ```
 bin/bola build/gds/dp_and2.gds lef/dp_and2.lef
@@ -23,6 +23,7 @@ The project needs these on the machine, with the sky130A PDK under `$PDK_ROOT`:
 | netgen, ngspice, KLayout | called by `signoff` |
 | `signoff` | the project's sign-off |
 | tclsh with tcltest and tcllib, make, patch | Bola's wrapper and `--json`, the unit tests and the build |
+| GNU time (`/usr/bin/time`) | `make bench` only |
 
 .ci/run installs the Debian packages (tcl, tcllib, make, patch, gawk) and stops with an error if a machine tool is missing or if that Python cannot import `klayout.db`.
 
@@ -32,7 +33,7 @@ The project needs these on the machine, with the sky130A PDK under `$PDK_ROOT`:
 
 | path | contents |
 |---|---|
-| bin/bola, bola/ | Bola: the LEF reader, the layout reader in Magic, a reader of drawn GDS shapes, rectangle sets, the checks, the report, and the writer of doc/kit_findings.md |
+| bin/bola, bola/ | Bola: the LEF reader, the layout reader in Magic, a reader of drawn GDS shapes, the connectivity pass, rectangle sets, the checks, the report, the writer of doc/kit_findings.md and the benchmark |
 | slices/ | template numbers, drawing procedures, one generator for each slice, the Magic build script, the assembly of arrays (assemble.py), their LEF script and the writer of their views (views.py) |
 | cells/ | schematics, one subcircuit for each slice and array. A slice's is written from the circuit, an array's by slices/views.py from its rows |
 | verilog/ | behavioural models, the arrays' written by slices/views.py |
@@ -40,7 +41,7 @@ The project needs these on the machine, with the sky130A PDK under `$PDK_ROOT`:
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | slices.toml and blocks.toml, their locked limits files, the arrays' entries (arrays.toml, written by slices/views.py), pending |
 | tests/ | unit tests (tcltest and Python's unittest), test cases in tests/cases/ |
-| doc/ | Bola, its findings on the kit, template and device plans, design review, area beside the kit's cells, CI budget |
+| doc/ | Bola, its findings on the kit and the SRAM macros, its speed beside Magic's, template and device plans, design review, area beside the kit's cells, CI budget |
 
 ## Build
 
@@ -78,7 +79,7 @@ Every slice is drawn in a frame 2.72 um high (doc/template.md), in which nsdm, p
 
 ## Bola runs
 
-`make` ends by running Bola on every slice, read from its .mag and from its GDS, and on every array, read from its GDS, each against its committed LEF. Any finding fails it. `make kit` runs Bola on all 437 cells of sky130_fd_sc_hd in one Magic session (the time of the last run is in that file) and rewrites doc/kit_findings.md. The kit's findings are reported, not required to be zero, and only a cell that Bola cannot read fails the run. `make kit-ci` runs the twenty cells of tests/cases/kit_cells.txt in the same way.
+`make` ends by running Bola on every slice, read from its .mag and from its GDS, and on every array, read from its GDS, each against its committed LEF. Any finding fails it. `make kit` runs Bola on all 437 cells of sky130_fd_sc_hd in one Magic session and on the four macros of sky130_sram_macros from GDS (`make sram`, side by side), and rewrites doc/kit_findings.md with the time of each run. The kit's findings are reported, not required to be zero, and only a cell that Bola cannot read fails the run. `make kit-ci` runs the twenty cells of tests/cases/kit_cells.txt in the same way. `make bench` times Bola against Magic's own load and `lef write` of the same inputs and writes doc/speed.md. It takes about half an hour and is not part of the tests.
 
 ## Tests
 

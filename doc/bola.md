@@ -7,7 +7,7 @@ bin/bola LAYOUT LEF [--cell NAME] [--tech-lef FILE] [--checks LIST] [--json FILE
 bin/bola --list FILE [--tech-lef FILE] [--checks LIST] [--json FILE]
 ```
 
-LAYOUT is a .mag file or a GDS file. The cell is LAYOUT's file name without its extension unless `--cell` names it, and the LEF must hold a MACRO of that name. The technology LEF defaults to the kit's sky130_fd_sc_hd__nom.tlef, which gives the manufacturing grid, each layer's type and AREA, and the sites. `--checks` takes a comma-separated subset of the five checks. A list file names one cell a line (`LAYOUT LEF [CELL]`, `#` for comments), and every cell of the list is judged in one Magic session, because starting Magic takes most of the time of a one-cell run.
+LAYOUT is a .mag file or a GDS file. The cell is LAYOUT's file name without its extension unless `--cell` names it, and the LEF must hold a MACRO of that name. The technology LEF defaults to the kit's sky130_fd_sc_hd__nom.tlef, which gives the manufacturing grid, each layer's type and AREA, and the sites. `--checks` takes a comma-separated subset of the five checks. A list file names one cell a line (`LAYOUT LEF [CELL]`, `#` for comments), and every cell of the list is judged in one Magic session, because starting Magic takes most of the time of a one-cell run. Each LEF of a list is read once, for the MACROs that the list asks of it, and an error in it fails every cell that names it.
 
 bin/bola starts Magic 8.3 in batch mode with the kit's sky130A setup, in a run folder of its own under `$TMPDIR` (or /tmp), and prints the report that Magic leaves there. The same procedures load into an interactive Magic session with `source bola/bola.tcl`, and `bola::main {LAYOUT LEF ...}` prints the report and returns the exit status.
 
@@ -27,9 +27,9 @@ The last line counts the findings and names the checks that were run and those t
 |---|---|
 | 0 | every cell judged, no finding |
 | 1 | every cell judged, at least one finding |
-| 2 | a missing or unreadable input (layout, LEF, technology LEF, list, a cell that the LEF or the GDS does not hold), a bad argument, or Magic stopping before the report was complete |
+| 2 | a missing or unreadable input (layout, LEF, technology LEF, list, a cell that the LEF or the GDS does not hold), a port label outside every shape of its cell, a bad argument, or Magic stopping before the report was complete (a crash, or a cell too large for the memory the run is given) |
 
-A cell that cannot be read is named in a line `bola: error: CELL: ...`, and the other cells of a list are still judged. A layout without a drawn boundary is judged, and the boundary check reports it.
+A cell that cannot be read is named in a line `bola: error: CELL: ...`, and the other cells of a list are still judged. A layout without a drawn boundary is judged, and the boundary check reports it. When Magic stops while a cell is judged, bin/bola names that cell and its file, and says "out of memory" when Magic's log shows a failed allocation.
 
 ## Reading the LEF
 
@@ -37,13 +37,37 @@ bola/lef.tcl reads LEF in Tcl and keeps every number exact. Lengths become integ
 
 Magic's own `lef read` is not used, because it puts shapes on Magic's internal grid and would hide a half-grid shift.
 
+Only the MACROs asked for are parsed. Every other MACRO is passed over up to its own `END name` line, and its PIN, PORT, OBS and DENSITY blocks must nest. A skipped MACRO that holds a quoted string, or whose blocks do not nest, is parsed in full, and one that never ends leaves the file cut off, which is an input error as before. Line numbers in messages stay those of the file. One cell of the kit's 1.4 MB library LEF reads in about 0.2 s this way, against 2.2 s for the whole file.
+
 ## Reading the layout
 
-bola/layout.tcl loads the cell in Magic, reads its FIXED_BBOX property (Magic turns a GDS prBoundary shape into that property), flattens it into a scratch cell and saves that cell as a .mag file, which gives every shape and label with its exact coordinates. Labels of the flattened subcells are not ports there, so only the cell's own port labels count.
+bola/layout.tcl reads the cell's boundary, its labels and the drawn shapes of every routing layer and cut, and bola/connect.tcl joins the shapes into connected pieces for every net at once. The checks take a net's metal from these pieces, and Magic's `select net` is not used.
 
-For every port label, the net is selected through Magic's own connectivity: the box is put on the label's centre, `select net` starts from the type found there (on li1 this can be a contact rather than li1 itself), and the selection is saved and read back. Each Magic type is turned into the LEF layers that it carries, as the contact section of the technology file gives them (met1 is metal1 with every mcon and via1 on it). The material of the net on each layer is the union of all its labels' selections. A selection that does not hold the label's centre is dropped, because Magic also selects paint next to the box when none lies under it.
+| input | shapes | labels | boundary |
+|---|---|---|---|
+| .mag | Magic loads the cell, flattens it into a scratch cell and saves it; bola/layout.tcl reads that file | the scratch cell's labels; labels of subcells are no ports once flattened | the FIXED_BBOX property, which Magic sets from prBoundary |
+| GDS | bola/gds.tcl reads the drawn purposes only (li1 67/20, mcon 67/44, met1 68/20, via1 68/44, met2 69/20, via2 69/44, met3 70/20, via3 70/44, met4 71/20, via4 71/44, met5 72/20, nwell 64/20), placed through every SREF and AREF | Magic reads the GDS, and the cell is saved alone, not flattened, so only its own port labels count | the cell's own prBoundary shapes (235/4) |
 
-Magic's GDS input turns a pin shape (GDS purpose 16) into metal of its layer, so a label moved off its metal would still sit on metal, its own pin shape (design review B2). For a GDS layout, bola/gds.tcl therefore reads the drawn shapes (purpose 20) of li1, met1 to met5 and nwell again, flattened through every SREF and AREF, and each net keeps only the metal that is drawn. A GDS shape that cannot be cut into rectangles (a slanted polygon, a round-ended path, a rotation other than a multiple of 90 degrees) is reported by the pins check as not judged, and the nets then keep Magic's metal.
+The kit's sky130A technology reads a GDS pin shape (68/16 and the like) as metal, so a label moved off its wire would become an island of metal the size of its pin, and a pin shape stretched over a gap would join two nets. The drawn shapes of a GDS therefore never come from Magic's types (design review DR15).
+
+The connectivity pass works on these rules:
+- Shapes of one layer join where they overlap or share an edge of positive length. Shapes that meet only at a corner stay apart.
+- A cut joins every shape of its two layers that it overlaps with positive area. In a .mag, a contact type (viali for mcon, via1 to via4) is material of both its layers and joins them. Magic's local-interconnect contacts (polycont, ndiffc and the like) are li1 only.
+- The material of a layer in a .mag is every type on its plane that the technology's connect section joins to it, so li1 is locali, corelocali and every contact that carries locali. Obstruction, fill and metal-resistor types (rmetal1, rm5 and the like) are left out, because Magic does not join across a resistor either.
+- Diffusion, poly, wells and the substrate join nothing. An n-well or p-well label names the piece of its own well layer only.
+- Each port label names the piece of its layer under its centre. Pieces that carry the same name form that net.
+
+The shapes go into square bins of 1 um and only shapes that share a bin are compared, so the pass grows with the number of shapes, not with its square. The pieces stay in the namespace bola::connect until the next cell, and a check asks for the rectangles of a net that reach a region, which keeps the work near a pin even on a macro's supply net.
+
+Shapes that are not rectangles are kept out of the pieces and each is reported once by the pins check, with its layer, where it is first placed and how many times it is placed:
+- Magic's triangles (`tri` lines of a flattened .mag);
+- a GDS polygon with a slanted edge, a path with round or custom ends, and a placement with magnification or an angle that is no multiple of 90 degrees.
+
+The rest of the cell is judged. A metal resistor in a GDS is drawn metal, so the nets on its two sides join there.
+
+Every cell of a list is judged as if alone. Before each cell, Magic's cells are deleted, its GDS input style is loaded again and its snap is set to internal units. The GDS shapes are kept in 0.1 nm, so a GDS of 0.5 nm database units is read exactly. Magic's file locking is disabled in Bola's session, so a .mag that the user has open in another Magic session is read, and that session's lock is left alone.
+
+A port label whose centre lies outside every shape of the cell, the boundary included, names nothing that can be judged, and the cell is an input error.
 
 ## Checks
 
@@ -79,10 +103,14 @@ Each fault is a patch in tests/cases/faults/ and a `[[fault]]` of signoff/slices
 | pin_half_grid | pin A moved 0.0025 um in the LEF | `grid dp_and2 A/met2: RECT 3.3125 0.835 3.5925 1.205 has 3.3125 3.5925 off the 0.005 um grid` |
 | pin_under_area | pin A cut to 0.28 x 0.24 um in the LEF | `area dp_and2 A/met2: pin piece of 0.0672 um² is under the met2 AREA of 0.0676 um²` |
 
+## Speed
+
+`make bench` times Bola against Magic's own load and `lef write` of the same input, and doc/speed.md keeps the figures with the commit they ran on. The bounds are 1.5 times Magic on one kit cell, 3 times on the whole kit as one list, and 3 times and 4 GB on each SRAM macro from GDS.
+
 ## Runs
 
 - `make` runs Bola on every slice (from its .mag and from its GDS) and on every array (from its GDS) against the committed LEFs. It fails on any finding.
-- `make kit` runs Bola on every cell of sky130_fd_sc_hd, each read in place from the kit's .mag and library LEF, and writes doc/kit_findings.md. Findings there are reported, not required to be zero, and a cell that cannot be judged fails the run.
+- `make kit` runs Bola on every cell of sky130_fd_sc_hd, each read in place from the kit's .mag and library LEF, and on the four macros of sky130_sram_macros from GDS (`make sram`), and writes doc/kit_findings.md. Findings there are reported, not required to be zero, and a cell that cannot be judged fails the run.
 - `make kit-ci`, part of `make test`, runs the twenty kit cells of tests/cases/kit_cells.txt in the same way.
 
 On the kit, most findings come from the kit's labelling, which differs from ours. Most kit cells mark a pin with 0.17 um square labels on li1, and their PINs cover the whole li1 of the net, so the pins check reports PIN area past the labels. Some cells carry li1 labels for a pin that the LEF gives on met1 only, The probe cells (probe_p_8, probec_p_8) label pins on vias and hold met5 pin pieces under the met5 AREA, and tapvgnd_1 and tapvgnd2_1 have a met1 piece of VPB under the met1 AREA.
