@@ -151,7 +151,7 @@ if {[llength $macros]} {
         }
     }
     puts ""
-    puts "Findings by kind over the four macros:"
+    puts "Findings by kind over these macros:"
     puts ""
     kinds $all_kinds $all_examples
 }

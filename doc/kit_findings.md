@@ -7,23 +7,23 @@ It comes from one run of Bola over every cell of sky130_fd_sc_hd, each read in p
 
 | | |
 |---|---|
-| run | `make kit` on 0322705, 2026-12-19 |
+| run | `make kit` on dc8d99f with uncommitted changes, 2026-12-20 |
 | cells | 437 |
-| time | 71 s in one Magic session |
+| time | 26 s in one Magic session |
 | cells with a finding | 437 |
 | cells not judged (input error) | 0 |
 
 Last line of the report:
 
 ```
-bola: 3031 findings in 437 cells; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)
+bola: 3061 findings in 437 cells; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)
 ```
 
 ## Findings by check
 
 | check | findings |
 |---|---|
-| pins | 3025 |
+| pins | 3055 |
 | boundary | 0 |
 | class | 0 |
 | grid | 0 |
@@ -36,4 +36,41 @@ bola: 3031 findings in 437 cells; run: pins, boundary, class, grid, area; not ru
 | pins | 2585 | `sky130_fd_sc_hd__a2111o_1 A1/li1: PIN reaches 0.4258 um² past the port labels of A1 on li1 at (2.985, 0.285)` |
 | pins | 380 | `sky130_fd_sc_hd__a211oi_4 B1/li1: no PIN shape on li1 covers the label at (6.675, 1.47)` |
 | pins | 60 | `sky130_fd_sc_hd__probe_p_8 X: port label on via4, which is no LEF layer at (3.56, 1.27)` |
+| pins | 10 | `sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 VPB/nwell: PIN has 9.1126 um² off the drawn nwell of net VPB at (-0.19, 1.305)` |
+| pins | 9 | `sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 VGND/pwell: PIN has 7.48645 um² off the drawn pwell of net VGND at (3.005, 0.16)` |
 | area | 6 | `sky130_fd_sc_hd__probe_p_8 X/met5: pin piece of 0.6342 um² is under the met5 AREA of 4 um² at (1.25, 1.95)` |
+| pins | 4 | `sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 LOWLVPWR/nwell: PIN has 2.9998 um² off the drawn nwell of net LOWLVPWR at (1.92, 1.305)` |
+| pins | 3 | `sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 VPWRIN/nwell: PIN has 2.9998 um² off the drawn nwell of net VPWRIN at (1.92, 1.305)` |
+| pins | 2 | `sky130_fd_sc_hd__tap_1 VNB/pwell: PIN has 0.33755 um² off the drawn pwell of net VNB at (0.015, 0.19)` |
+| pins | 1 | `sky130_fd_sc_hd__a31oi_2 A1/li1: PIN has 0.0561 um² off the drawn li1 of net A1 at (2.905, 0.995)` |
+| pins | 1 | `sky130_fd_sc_hd__tapvpwrvgnd_1 VPWR/nwell: PIN has 1.3482 um² off the drawn nwell of net VPWR at (-0.19, 1.305)` |
+
+## SRAM macros
+
+Each macro of sky130_sram_macros is read from its GDS with its own LEF, in a Bola run of its own.
+
+| macro | time | last line of the report |
+|---|---|---|
+| sky130_sram_1kbyte_1rw1r_32x256_8 | 114 s | `bola: 6 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)` |
+| sky130_sram_1kbyte_1rw1r_8x1024_8 | 120 s | `bola: 6 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)` |
+| sky130_sram_2kbyte_1rw1r_32x512_8 | 257 s | `bola: 6 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)` |
+
+Findings by kind over these macros:
+
+| check | findings | example |
+|---|---|---|
+| pins | 6 | `sky130_sram_1kbyte_1rw1r_32x256_8 met1: sky130_fd_bd_sram__openram_dp_cell 68/20: polygon with a slanted edge at (2.4, 1.475), placed 8192 times, is not judged and joins no net at (142.955, 210.675)` |
+| pins | 6 | `sky130_sram_1kbyte_1rw1r_32x256_8 met1: sky130_fd_bd_sram__openram_dp_cell_dummy 68/20: polygon with a slanted edge at (2.4, 1.475), placed 130 times, is not judged and joins no net at (138.155, 340.025)` |
+| pins | 6 | `sky130_sram_1kbyte_1rw1r_32x256_8 met1: sky130_fd_bd_sram__openram_dp_cell_replica 68/20: polygon with a slanted edge at (2.4, 1.475), placed 258 times, is not judged and joins no net at (138.155, 210.675)` |
+
+## Changes from the last run
+
+The run before this one was `make kit` on 0322705, which found 3031 findings in the 437 cells with nets read through Magic's `select net`. Bola of 2f0b799 gives the same 3031 on the same list, and its report was compared line by line with one of this Bola. This Bola reads every net in one connectivity pass over drawn shapes, in which diffusion, poly, wells and the substrate join nothing. Every finding of the earlier report is found again, and 30 are new:
+- 18 on nwell and 11 on pwell, in tap_1, tap_2, tapvgnd_1, tapvgnd2_1, tapvpwrvgnd_1 and the six lpflow_lsbuf isowell cells. Their PINs on a well cover two or more well regions that only taps and metal join. Magic's `select net` followed the taps, and the pass does not, so the regions away from the label are off the drawn well of the pin's net (`tap_1 VPB/nwell: PIN has 1.3482 um² off the drawn nwell of net VPB`).
+- 1 on li1 in a31oi_2, where the li1 of A1 is two pieces that only the poly gate joins (`A1/li1: PIN has 0.0561 um² off the drawn li1 of net A1`).
+
+These are disagreements of the kit's LEF with the rule that a pin lies on the metal of its own net, and the rule is kept. A LEF pin on a well is a bias connection, and a router takes its PORTs as joined inside the cell, which the well and its taps do provide. A reader who disagrees with the rule for wells can read these 29 findings as a known difference in the kit's labelling, not as faults of the cells.
+
+No kit cell has a shape that is not a rectangle, so no finding of that kind comes from the kit cells. On the SRAM macros above, the only findings are the two slanted met1 polygons of each of the three bitcells (dp_cell, its replica and its dummy), kept out of the pieces and reported once each with the number of placements.
+
+This run left out the fourth macro, sram_1rw1r_32_256_8_sky130 (`make kit SRAM_CELLS=...` naming the other three). Its LEF holds 445,000 OBS rects, and a `make sram` run of the same Bola was stopped unjudged after about 14 minutes at 2 GB (signoff/pending, bola:speed:sram_1rw1r_32_256_8).

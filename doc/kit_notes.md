@@ -1,1 +1,11 @@
 ## Changes from the last run
+
+The run before this one was `make kit` on 0322705, which found 3031 findings in the 437 cells with nets read through Magic's `select net`. Bola of 2f0b799 gives the same 3031 on the same list, and its report was compared line by line with one of this Bola. This Bola reads every net in one connectivity pass over drawn shapes, in which diffusion, poly, wells and the substrate join nothing. Every finding of the earlier report is found again, and 30 are new:
+- 18 on nwell and 11 on pwell, in tap_1, tap_2, tapvgnd_1, tapvgnd2_1, tapvpwrvgnd_1 and the six lpflow_lsbuf isowell cells. Their PINs on a well cover two or more well regions that only taps and metal join. Magic's `select net` followed the taps, and the pass does not, so the regions away from the label are off the drawn well of the pin's net (`tap_1 VPB/nwell: PIN has 1.3482 um² off the drawn nwell of net VPB`).
+- 1 on li1 in a31oi_2, where the li1 of A1 is two pieces that only the poly gate joins (`A1/li1: PIN has 0.0561 um² off the drawn li1 of net A1`).
+
+These are disagreements of the kit's LEF with the rule that a pin lies on the metal of its own net, and the rule is kept. A LEF pin on a well is a bias connection, and a router takes its PORTs as joined inside the cell, which the well and its taps do provide. A reader who disagrees with the rule for wells can read these 29 findings as a known difference in the kit's labelling, not as faults of the cells.
+
+No kit cell has a shape that is not a rectangle, so no finding of that kind comes from the kit cells. On the SRAM macros above, the only findings are the two slanted met1 polygons of each of the three bitcells (dp_cell, its replica and its dummy), kept out of the pieces and reported once each with the number of placements.
+
+This run left out the fourth macro, sram_1rw1r_32_256_8_sky130 (`make kit SRAM_CELLS=...` naming the other three). Its LEF holds 445,000 OBS rects, and a `make sram` run of the same Bola was stopped unjudged after about 14 minutes at 2 GB (signoff/pending, bola:speed:sram_1rw1r_32_256_8).
