@@ -405,7 +405,6 @@ proc bola::layout::read_cell {path cell work} {
             magic::load bola__empty
             set labels [dict get [read_mag $own.mag] labels]
             file delete $own.mag
-            reset
         }
         default {
             input_error "layout: $path is neither a .mag nor a GDS file"

@@ -773,16 +773,15 @@ proc bola::lef::chunks {data wanted} {
             set stop [string length $segment]
         }
         set last [string range $segment [string last \n $segment $at] $stop]
-        if {[lrange [regexp -all -inline {[^\s#]+} [lindex [split $last #] 0]] 0 end] ne [list END $macro]} continue
+        if {[regexp -all -inline {[^\s#]+} [lindex [split $last #] 0]] ne [list END $macro]} continue
         set body [string range $segment 0 [expr {$stop - 1}]]
         if {[string first \" $body] >= 0 || ![nested $body]} continue
-        set end [list 0 [expr {$stop - 1}]]
 
         set before [string range $data $kept [expr {$start - 1}]]
         lappend chunks [list $line $before]
         set text $before$body
         incr line [expr {[string length $text] - [string length [string map {\n {}} $text]]}]
-        set kept [expr {$start + [lindex $end 1] + 1}]
+        set kept [expr {$start + $stop}]
     }
     lappend chunks [list $line [string range $data $kept end]]
     return $chunks
