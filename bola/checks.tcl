@@ -86,6 +86,16 @@ proc bola::checks::inside {rect set} {
     return 0
 }
 
+# Area of a set whose rects do not overlap, such as a normalized one
+proc bola::checks::disjoint_area {set} {
+    set total 0
+    foreach rect $set {
+        lassign $rect x1 y1 x2 y2
+        set total [expr {$total + ($x2 - $x1) * ($y2 - $y1)}]
+    }
+    return $total
+}
+
 proc bola::checks::centre {rect} {
     lassign $rect x1 y1 x2 y2
     return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
@@ -175,9 +185,10 @@ proc bola::checks::pins {cell macro tech layout} {
                 }
             }
             if {[llength $off]} {
+                set off [bola::rects::normalize $off]
                 lappend findings [finding pins $cell $name/$layer \
-                    "PIN has [um2 [bola::rects::area $off]] um² off the drawn $layer of net $name" \
-                    [bola::rects::point_of $off]]
+                    "PIN has [um2 [disjoint_area $off]] um² off the drawn $layer of net $name" \
+                    [lrange [lindex $off 0] 0 1]]
             }
             set labelled {}
             if {[dict exists $label_rects $layer]} {
@@ -190,9 +201,10 @@ proc bola::checks::pins {cell macro tech layout} {
                 }
             }
             if {[llength $past]} {
+                set past [bola::rects::normalize $past]
                 lappend findings [finding pins $cell $name/$layer \
-                    "PIN reaches [um2 [bola::rects::area $past]] um² past the port labels of $name on $layer" \
-                    [bola::rects::point_of $past]]
+                    "PIN reaches [um2 [disjoint_area $past]] um² past the port labels of $name on $layer" \
+                    [lrange [lindex $past 0] 0 1]]
             }
         }
 
@@ -207,11 +219,11 @@ proc bola::checks::pins {cell macro tech layout} {
                     "port label on [dict get $label type], which is no LEF layer" $point]
                 continue
             }
-            if {![bola::rects::contains [bola::layout::metal $layout $name $layer [list $x $y $x $y]] $x $y]} {
+            set run_x [net_run $layout $name $layer $x $y x]
+            if {[llength $run_x] == 0} {
                 lappend findings [finding pins $cell $object "label is not on drawn $layer" $point]
                 continue
             }
-            set run_x [net_run $layout $name $layer $x $y x]
             set run_y [net_run $layout $name $layer $x $y y]
             set across [expr {[length $run_x] >= [length $run_y] ? "y" : "x"}]
 
@@ -292,32 +304,60 @@ proc bola::checks::span {set rect across} {
     if {$low == $high} {
         return [bola::rects::run $set $x $y $across]
     }
-    set bounds [bola::rects::bbox $set]
-    if {[llength $bounds] == 0} {
+    if {$across eq "y"} {
+        lassign {0 2 1 3} along_lo along_hi across_lo across_hi
+    } else {
+        lassign {1 3 0 2} along_lo along_hi across_lo across_hi
+    }
+    set edges {}
+    foreach item $set {
+        lappend edges [lindex $item $across_lo] [lindex $item $across_hi]
+    }
+    if {[llength $edges] == 0} {
         return {}
     }
-    lassign $bounds bx1 by1 bx2 by2
-    if {$across eq "y"} {
-        set start $by1
-        set end $by2
-        set strip [list $low $by1 $high $by2]
-    } else {
-        set start $bx1
-        set end $bx2
-        set strip [list $bx1 $low $bx2 $high]
-    }
+    set edges [lsort -integer -unique $edges]
+    set start [lindex $edges 0]
+    set end [lindex $edges end]
     if {$middle < $start || $middle > $end} {
         return {}
     }
-    foreach hole [bola::rects::subtract [list $strip] $set] {
-        lassign $hole hx1 hy1 hx2 hy2
-        if {$across eq "y"} {
-            set from $hy1
-            set to $hy2
-        } else {
-            set from $hx1
-            set to $hx2
+
+    # The strip over the label is cut into slabs at every edge across. A slab
+    # is covered when the metal spanning it covers the label's whole length,
+    # and neighbouring slabs that are not covered make one hole.
+    set holes {}
+    set open 0
+    foreach bottom [lrange $edges 0 end-1] top [lrange $edges 1 end] {
+        set spans {}
+        foreach item $set {
+            if {[lindex $item $across_lo] <= $bottom && [lindex $item $across_hi] >= $top} {
+                lappend spans [list [lindex $item $along_lo] [lindex $item $along_hi]]
+            }
         }
+        set covered 0
+        foreach interval [bola::rects::merge $spans] {
+            if {[lindex $interval 0] <= $low && [lindex $interval 1] >= $high} {
+                set covered 1
+                break
+            }
+        }
+        if {!$covered} {
+            if {!$open} {
+                set from $bottom
+                set open 1
+            }
+            set to $top
+        } elseif {$open} {
+            lappend holes [list $from $to]
+            set open 0
+        }
+    }
+    if {$open} {
+        lappend holes [list $from $to]
+    }
+    foreach hole $holes {
+        lassign $hole from to
         if {$to <= $middle} {
             set start [expr {max($start, $to)}]
         } elseif {$from >= $middle} {

@@ -4,7 +4,7 @@ namespace eval bola::connect {
     variable first {}               ;# layer -> index of its first rect
     variable rects                  ;# layer -> rects
     variable roots                  ;# layer -> piece of every rect
-    variable bins                   ;# "layer,bx,by" -> indices of rects that reach the bin
+    variable bins                   ;# "layer,bx,by" -> rects that reach the bin, each with its index
     array set rects {}
     array set roots {}
     array set bins {}
@@ -35,40 +35,31 @@ proc bola::connect::unite {i j} {
 
 # BINS
 
-proc bola::connect::span {low high} {
-    variable bin
-    return [list [expr {$low / $bin}] [expr {$high / $bin}]]
-}
-
 # Indices (global) of the rects of LAYER that reach the closed region.
 proc bola::connect::near {layer region} {
     variable bins
-    variable rects
-    variable first
-    if {![info exists rects($layer)]} {
-        return {}
-    }
+    variable bin
     lassign $region x1 y1 x2 y2
-    lassign [span $x1 $x2] bx1 bx2
-    lassign [span $y1 $y2] by1 by2
+    set bx1 [expr {$x1 / $bin}]
+    set bx2 [expr {$x2 / $bin}]
+    set by1 [expr {$y1 / $bin}]
+    set by2 [expr {$y2 / $bin}]
     set found {}
     for {set by $by1} {$by <= $by2} {incr by} {
         for {set bx $bx1} {$bx <= $bx2} {incr bx} {
-            if {[info exists bins($layer,$bx,$by)]} {
-                lappend found {*}$bins($layer,$bx,$by)
+            if {![info exists bins($layer,$bx,$by)]} continue
+            foreach box $bins($layer,$bx,$by) {
+                lassign $box a b c d index
+                if {$a <= $x2 && $x1 <= $c && $b <= $y2 && $y1 <= $d} {
+                    lappend found $index
+                }
             }
         }
     }
-    set base [dict get $first $layer]
-    set list $rects($layer)
-    set result {}
-    foreach index [lsort -integer -unique $found] {
-        lassign [lindex $list [expr {$index - $base}]] a b c d
-        if {$a <= $x2 && $x1 <= $c && $b <= $y2 && $y1 <= $d} {
-            lappend result $index
-        }
+    if {$bx1 == $bx2 && $by1 == $by2} {
+        return $found
     }
-    return $result
+    return [lsort -integer -unique $found]
 }
 
 # PASS
@@ -97,31 +88,33 @@ proc bola::connect::pass {layers cuts} {
         foreach rect $list {
             lappend parent $count
             lassign $rect x1 y1 x2 y2
+            set box [list $x1 $y1 $x2 $y2 $count]
             set bx1 [expr {$x1 / $bin}]
             set bx2 [expr {$x2 / $bin}]
             set by2 [expr {$y2 / $bin}]
             for {set by [expr {$y1 / $bin}]} {$by <= $by2} {incr by} {
                 for {set bx $bx1} {$bx <= $bx2} {incr bx} {
-                    lappend bins($layer,$bx,$by) $count
+                    lappend bins($layer,$bx,$by) $box
                 }
             }
             incr count
         }
 
-        # Every pair that shares a bin is tried once in each bin it shares.
+        # Every pair that shares a bin is tried in each bin it shares. In a
+        # bin the rects go by left edge, so the search for a rect's
+        # neighbours stops at the first one that starts right of it.
         foreach key [array names bins "$layer,*"] {
-            set members $bins($key)
-            set size [llength $members]
+            set size [llength $bins($key)]
             if {$size < 2} continue
-            set boxes [lmap index $members {lindex $list [expr {$index - $base}]}]
+            set boxes [lsort -integer -index 0 $bins($key)]
             for {set i 0} {$i < $size - 1} {incr i} {
-                lassign [lindex $boxes $i] ax1 ay1 ax2 ay2
-                set a [lindex $members $i]
+                lassign [lindex $boxes $i] ax1 ay1 ax2 ay2 a
                 for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
-                    lassign [lindex $boxes $j] bx1 by1 bx2 by2
-                    if {$ax1 > $bx2 || $bx1 > $ax2 || $ay1 > $by2 || $by1 > $ay2} continue
-                    if {($ax1 == $bx2 || $bx1 == $ax2) && ($ay1 == $by2 || $by1 == $ay2)} continue
-                    unite $a [lindex $members $j]
+                    lassign [lindex $boxes $j] bx1 by1 bx2 by2 b
+                    if {$bx1 > $ax2} break
+                    if {$ay1 > $by2 || $by1 > $ay2} continue
+                    if {($ax2 == $bx1 || $ax1 == $bx2) && ($ay1 == $by2 || $by1 == $ay2)} continue
+                    unite $a $b
                 }
             }
         }

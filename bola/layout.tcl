@@ -150,6 +150,8 @@ proc bola::layout::read_mag {path} {
     set triangles {}
     set labels {}
     set properties {}
+    set uses 0
+    set tech ""
     set number 0
     set painted 1
     foreach line $lines {
@@ -171,7 +173,15 @@ proc bola::layout::read_mag {path} {
         }
         set word [lindex $line 0]
         switch -- $word {
-            magic - tech - timestamp - use - transform - box - parent - array {
+            use {
+                incr uses
+                continue
+            }
+            tech {
+                set tech [lindex $line 1]
+                continue
+            }
+            magic - timestamp - transform - box - parent - array {
                 continue
             }
             magscale {
@@ -222,7 +232,8 @@ proc bola::layout::read_mag {path} {
     if {$section ne "end"} {
         input_error "layout: $path ends before << end >>"
     }
-    return [dict create scale $scale shapes $shapes triangles $triangles labels $labels properties $properties]
+    return [dict create scale $scale shapes $shapes triangles $triangles labels $labels \
+        properties $properties uses $uses tech $tech]
 }
 
 proc bola::layout::to_units {path number values scale} {
@@ -338,30 +349,16 @@ proc bola::layout::read_cell {path cell work} {
             }
             set cell [file rootname [file tail $path]]
             check_mag $path
-            if {[catch {magic::load [file normalize $path]} message]} {
-                input_error "layout: Magic cannot load $path: $message"
-            }
-            if {[magic::cellname list self] ne $cell} {
-                input_error "layout: Magic did not load $cell from $path"
-            }
 
-            # Magic turns a prBoundary shape into the FIXED_BBOX property,
-            # which flatten does not copy.
-            set fixed [magic::property FIXED_BBOX]
-            magic::drc off
-            magic::flatten bola__flat
-            magic::load bola__flat
-            if {[llength $fixed] == 4} {
-                magic::property FIXED_BBOX $fixed
+            # A cell that places no subcell is read from its own file, which
+            # is what Magic's flatten and save would write again.
+            set flat [read_mag $path]
+            if {[dict get $flat uses] > 0 || [dict get $flat tech] ne [magic::tech name]} {
+                set flat [flattened $path $cell $own]
             }
-            magic::save $own
-            magic::load bola__empty
-            set flat [read_mag $own.mag]
-            file delete $own.mag
-
             set boundary {}
             if {[dict exists $flat properties FIXED_BBOX]} {
-                set boundary [to_units $own.mag 0 [dict get $flat properties FIXED_BBOX] [dict get $flat scale]]
+                set boundary [to_units $path 0 [dict get $flat properties FIXED_BBOX] [dict get $flat scale]]
             }
             lassign [mag_shapes $flat] layers cuts unjudged
             set labels [dict get $flat labels]
@@ -457,6 +454,32 @@ proc bola::layout::outside {cell labels layers cuts boundary} {
             input_error "layout: $cell: port label [dict get $label text] at ([bola::rects::to_microns $x], [bola::rects::to_microns $y]) lies outside every shape of the cell"
         }
     }
+}
+
+# Loads a .mag that places subcells in Magic, flattens it into a scratch
+# cell and reads that back from the file saved as OWN.
+proc bola::layout::flattened {path cell own} {
+    if {[catch {magic::load [file normalize $path]} message]} {
+        input_error "layout: Magic cannot load $path: $message"
+    }
+    if {[magic::cellname list self] ne $cell} {
+        input_error "layout: Magic did not load $cell from $path"
+    }
+
+    # Magic turns a prBoundary shape into the FIXED_BBOX property, which
+    # flatten does not copy.
+    set fixed [magic::property FIXED_BBOX]
+    magic::drc off
+    magic::flatten bola__flat
+    magic::load bola__flat
+    if {[llength $fixed] == 4} {
+        magic::property FIXED_BBOX $fixed
+    }
+    magic::save $own
+    magic::load bola__empty
+    set flat [read_mag $own.mag]
+    file delete $own.mag
+    return $flat
 }
 
 # Splits the shapes of a flattened .mag into layers and cuts. A contact type

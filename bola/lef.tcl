@@ -216,7 +216,20 @@ proc bola::lef::number {keyword token places} {
     return [set known($places,$token) $digits]
 }
 
+# A length read before is taken from the cache without the two calls, as
+# most coordinates of a library repeat.
 proc bola::lef::length {keyword} {
+    variable tokens
+    variable lines
+    variable count
+    variable at
+    variable line
+    variable known
+    if {$at < $count && [info exists known(4,[set token [lindex $tokens $at]])]} {
+        set line [lindex $lines $at]
+        incr at
+        return $known(4,$token)
+    }
     return [number $keyword [take] 4]
 }
 

@@ -112,7 +112,10 @@ namespace eval bola::rects {
     proc merge {intervals} {
         set result {}
         set started 0
-        foreach interval [sorted $intervals 0] {
+        if {[catch {lsort -integer -index 0 $intervals} ordered]} {
+            set ordered [sorted $intervals 0]
+        }
+        foreach interval $ordered {
             lassign $interval xlo xhi
             if {$started && $xlo <= $hi} {
                 if {$xhi > $hi} {
@@ -257,7 +260,11 @@ namespace eval bola::rects {
     # SETS
 
     proc normalize {set} {
-        sweep [check $set] {} union
+        set set [check $set]
+        if {[llength $set] == 1} {
+            return $set
+        }
+        sweep $set {} union
     }
 
     proc area {set} {
@@ -269,8 +276,21 @@ namespace eval bola::rects {
         return $total
     }
 
+    # A single rect that one rect of B holds leaves nothing, and the sweep is
+    # spared.
     proc subtract {a b} {
-        sweep [check $a] [check $b] minus
+        set a [check $a]
+        set b [check $b]
+        if {[llength $a] == 1} {
+            lassign [lindex $a 0] x1 y1 x2 y2
+            foreach rect $b {
+                lassign $rect left bottom right top
+                if {$left <= $x1 && $bottom <= $y1 && $x2 <= $right && $y2 <= $top} {
+                    return {}
+                }
+            }
+        }
+        sweep $a $b minus
     }
 
     proc intersect {a b} {

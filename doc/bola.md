@@ -45,7 +45,7 @@ bola/layout.tcl reads the cell's boundary, its labels and the drawn shapes of ev
 
 | input | shapes | labels | boundary |
 |---|---|---|---|
-| .mag | Magic loads the cell, flattens it into a scratch cell and saves it; bola/layout.tcl reads that file | the scratch cell's labels; labels of subcells are no ports once flattened | the FIXED_BBOX property, which Magic sets from prBoundary |
+| .mag | a cell that places no subcell is read from its own file; otherwise Magic loads the cell, flattens it into a scratch cell and saves it, and bola/layout.tcl reads that file | the cell's own labels; labels of subcells are no ports once flattened | the FIXED_BBOX property, which Magic sets from prBoundary |
 | GDS | bola/gds.tcl reads the drawn purposes only (li1 67/20, mcon 67/44, met1 68/20, via1 68/44, met2 69/20, via2 69/44, met3 70/20, via3 70/44, met4 71/20, via4 71/44, met5 72/20, nwell 64/20), placed through every SREF and AREF | Magic reads the GDS, and the cell is saved alone, not flattened, so only its own port labels count | the cell's own prBoundary shapes (235/4) |
 
 The kit's sky130A technology reads a GDS pin shape (68/16 and the like) as metal, so a label moved off its wire would become an island of metal the size of its pin, and a pin shape stretched over a gap would join two nets. The drawn shapes of a GDS therefore never come from Magic's types (design review DR15).
@@ -65,7 +65,7 @@ Shapes that are not rectangles are kept out of the pieces and each is reported o
 
 The rest of the cell is judged. A metal resistor in a GDS is drawn metal, so the nets on its two sides join there.
 
-Every cell of a list is judged as if alone. Before each cell, Magic's cells are deleted, its GDS input style is loaded again and its snap is set to internal units. The GDS shapes are kept in 0.1 nm, so a GDS of 0.5 nm database units is read exactly. Magic's file locking is disabled in Bola's session, so a .mag that the user has open in another Magic session is read, and that session's lock is left alone.
+Every cell of a list is judged as if alone. Before each cell, Magic's cells are deleted, its GDS input style is loaded again and its snap is set to internal units. The GDS shapes are kept in 0.1 nm, so a GDS of 0.5 nm database units is read exactly. Magic's file locking is disabled in Bola's session, so a .mag that the user has open in another Magic session is read, and that session's lock is left alone. A flat .mag is read without Magic at all, which also leaves any lock alone.
 
 A port label whose centre lies outside every shape of the cell, the boundary included, names nothing that can be judged, and the cell is an input error.
 
