@@ -348,6 +348,50 @@ test bola-locked-control {the same .mag with no other session gives the same rep
     bola_case::last [bola_case::bola $mag lef/dp_and2.lef]
 } -result [list 0 "bola: 0 findings in 1 cell; $bola_case::summary"]
 
+# A flat .mag is read from its file, so the case above does not reach
+# Magic's load. A parent that places dp_and2 goes through Magic, and the
+# holder locks both files. The parent has no labels of its own, so its
+# report has findings, and it must be the same held and not held.
+proc bola_case::locked_parent {} {
+    variable work
+    set folder [file join $work locked_parent]
+    file mkdir $folder
+    file copy -force [file join $::root build mag dp_and2.mag] [file join $folder dp_and2.mag]
+    set channel [open [file join $folder dp_parent.mag] w]
+    puts $channel "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\nuse dp_and2 dp_and2_0\ntransform 1 0 0 0 1 0\nbox 0 0 1564 544\n<< properties >>\nstring FIXED_BBOX 0 0 1564 544\n<< end >>"
+    close $channel
+    set channel [open [file join $::root lef dp_and2.lef]]
+    set text [string map {dp_and2 dp_parent} [read $channel]]
+    close $channel
+    set channel [open [file join $folder dp_parent.lef] w]
+    puts -nonewline $channel $text
+    close $channel
+    return $folder
+}
+
+test bola-locked-parent {a parent .mag held open in another Magic session gives the report it gives when free} -body {
+    set folder [bola_case::locked_parent]
+    set mag [file join $folder dp_parent.mag]
+    set lef [file join $folder dp_parent.lef]
+    set free [bola_case::bola $mag $lef]
+    set script [file join $folder hold.tcl]
+    set channel [open $script w]
+    puts $channel "load $mag\nputs \"held \[locking\]\"\nflush stdout"
+    close $channel
+    set holder [open [list | magic -dnull -noconsole \
+        -rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] $script 2>@1] r+]
+    try {
+        while {[gets $holder line] >= 0 && ![string match "held *" $line]} {}
+        set held [bola_case::bola $mag $lef]
+        set alive [expr {[catch {exec kill -0 [pid $holder]}] == 0}]
+    } finally {
+        catch {exec kill [pid $holder]}
+        catch {close $holder}
+    }
+    list [lindex $free 0] [expr {$held eq $free}] $alive \
+        [regexp {PIN has no labelled port} [lindex $free 1]]
+} -result {1 1 1 1}
+
 # A GDS of 0.5 nm database units, none of whose coordinates lie on 1 nm,
 # makes Magic rescale its units. The cells after it must be judged as alone.
 proc bola_case::pair_list {name first} {
