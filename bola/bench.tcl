@@ -154,13 +154,20 @@ proc bench::main {arguments} {
         lappend cases "$cell (GDS)" 1 3 [list [list $gds [file join $sram lef $cell.lef] $cell]]
     }
 
+    # The file is written again after every input, so that a bench stopped
+    # early still leaves the inputs it finished.
     set rows {}
     set index 0
+    set left [expr {[llength $cases] / 4}]
     foreach {name repeats bound jobs} $cases {
         set result [compare $name $jobs $repeats [file join $work [incr index]]]
         lappend rows [row $name $repeats $result $bound]
+        write $output $rows [incr left -1]
     }
+}
 
+proc bench::write {output rows left} {
+    variable root
     set commit [string trim [exec git -C $root rev-parse --short HEAD]]
     set dirty [expr {[string trim [exec git -C $root status --porcelain -- bola bin]] eq "" ? "" : " with uncommitted changes to bola/ or bin/"}]
     set channel [open $output w]
@@ -172,6 +179,10 @@ proc bench::main {arguments} {
     puts $channel "|---|---|---|---|---|---|---|"
     foreach row $rows {
         puts $channel $row
+    }
+    if {$left > 0} {
+        puts $channel ""
+        puts $channel "The bench had $left more input[expr {$left == 1 ? {} : {s}}] to run when this file was written."
     }
     close $channel
 }
