@@ -114,7 +114,22 @@ proc bola::connect::pass {layers cuts} {
                     if {$bx1 > $ax2} break
                     if {$ay1 > $by2 || $by1 > $ay2} continue
                     if {($ax2 == $bx1 || $ax1 == $bx2) && ($ay1 == $by2 || $by1 == $ay2)} continue
-                    unite $a $b
+
+                    # Union of the two pieces, written out because a proc
+                    # call for every touching pair costs more than the test.
+                    set ra $a
+                    while {[set up [lindex $parent $ra]] != $ra} {
+                        set ra $up
+                    }
+                    set rb $b
+                    while {[set up [lindex $parent $rb]] != $rb} {
+                        set rb $up
+                    }
+                    set root [expr {min($ra, $rb)}]
+                    lset parent $ra $root
+                    lset parent $rb $root
+                    lset parent $a $root
+                    lset parent $b $root
                 }
             }
         }
@@ -143,8 +158,14 @@ proc bola::connect::pass {layers cuts} {
 
     dict for {layer base} $first {
         set list {}
-        for {set index $base} {$index < $base + [llength $rects($layer)]} {incr index} {
-            lappend list [find $index]
+        set stop [expr {$base + [llength $rects($layer)]}]
+        for {set index $base} {$index < $stop} {incr index} {
+            set root $index
+            while {[set up [lindex $parent $root]] != $root} {
+                set root $up
+            }
+            lset parent $index $root
+            lappend list $root
         }
         set roots($layer) $list
     }

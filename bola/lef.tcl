@@ -800,10 +800,14 @@ proc bola::lef::chunks {data wanted} {
     return $chunks
 }
 
+# A line that is no plain list, or a block word glued to its ;, is not
+# read here, so the MACRO is parsed in full.
 proc bola::lef::nested {body} {
     set stack {}
     foreach text [lsearch -all -inline -glob [lrange [split $body \n] 1 end-1] {*[PEOD][IONB]*}] {
-        set words [regexp -all -inline {[^\s;]+} [lindex [split $text #] 0]]
+        if {[catch {lrange [lindex [split $text #] 0] 0 1} words]} {
+            return 0
+        }
         switch -- [lindex $words 0] {
             PIN {
                 lappend stack [lindex $words 1]

@@ -7,9 +7,9 @@ It comes from one run of Bola over every cell of sky130_fd_sc_hd, each read in p
 
 | | |
 |---|---|
-| run | `make kit` on dc8d99f with uncommitted changes, 2026-12-20 |
+| run | `make kit` on 1d7e68b with uncommitted changes, 2026-12-20 |
 | cells | 437 |
-| time | 26 s in one Magic session |
+| time | 20 s in one Magic session |
 | cells with a finding | 437 |
 | cells not judged (input error) | 0 |
 
@@ -51,17 +51,21 @@ Each macro of sky130_sram_macros is read from its GDS with its own LEF, in a Bol
 
 | macro | time | last line of the report |
 |---|---|---|
-| sky130_sram_1kbyte_1rw1r_32x256_8 | 114 s | `bola: 6 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)` |
-| sky130_sram_1kbyte_1rw1r_8x1024_8 | 120 s | `bola: 6 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)` |
-| sky130_sram_2kbyte_1rw1r_32x512_8 | 257 s | `bola: 6 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)` |
+| sky130_sram_1kbyte_1rw1r_32x256_8 | 117 s | `bola: 6 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)` |
+| sky130_sram_1kbyte_1rw1r_8x1024_8 | 115 s | `bola: 6 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)` |
+| sky130_sram_2kbyte_1rw1r_32x512_8 | 276 s | `bola: 6 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)` |
+| sram_1rw1r_32_256_8_sky130 | 189 s | `bola: 10670 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)` |
 
 Findings by kind over these macros:
 
 | check | findings | example |
 |---|---|---|
-| pins | 6 | `sky130_sram_1kbyte_1rw1r_32x256_8 met1: sky130_fd_bd_sram__openram_dp_cell 68/20: polygon with a slanted edge at (2.4, 1.475), placed 8192 times, is not judged and joins no net at (142.955, 210.675)` |
-| pins | 6 | `sky130_sram_1kbyte_1rw1r_32x256_8 met1: sky130_fd_bd_sram__openram_dp_cell_dummy 68/20: polygon with a slanted edge at (2.4, 1.475), placed 130 times, is not judged and joins no net at (138.155, 340.025)` |
-| pins | 6 | `sky130_sram_1kbyte_1rw1r_32x256_8 met1: sky130_fd_bd_sram__openram_dp_cell_replica 68/20: polygon with a slanted edge at (2.4, 1.475), placed 258 times, is not judged and joins no net at (138.155, 210.675)` |
+| pins | 5331 | `sram_1rw1r_32_256_8_sky130 din0[0]/m4: layer m4 is not defined in the technology LEF at (58.21, 0.33)` |
+| pins | 5331 | `sram_1rw1r_32_256_8_sky130 din0[0]/met4: no PIN shape on met4 covers the label at (58.36, 0.48)` |
+| pins | 8 | `sky130_sram_1kbyte_1rw1r_32x256_8 met1: sky130_fd_bd_sram__openram_dp_cell 68/20: polygon with a slanted edge at (2.4, 1.475), placed 8192 times, is not judged and joins no net at (142.955, 210.675)` |
+| pins | 8 | `sky130_sram_1kbyte_1rw1r_32x256_8 met1: sky130_fd_bd_sram__openram_dp_cell_dummy 68/20: polygon with a slanted edge at (2.4, 1.475), placed 130 times, is not judged and joins no net at (138.155, 340.025)` |
+| pins | 8 | `sky130_sram_1kbyte_1rw1r_32x256_8 met1: sky130_fd_bd_sram__openram_dp_cell_replica 68/20: polygon with a slanted edge at (2.4, 1.475), placed 258 times, is not judged and joins no net at (138.155, 210.675)` |
+| pins | 2 | `sram_1rw1r_32_256_8_sky130 rbl_bl1: labelled port on metal3 has no PIN in the LEF at (376.48, 401.71)` |
 
 ## Changes from the last run
 
@@ -71,6 +75,6 @@ The run before this one was `make kit` on 0322705, which found 3031 findings in 
 
 These are disagreements of the kit's LEF with the rule that a pin lies on the metal of its own net, and the rule is kept. A LEF pin on a well is a bias connection, and a router takes its PORTs as joined inside the cell, which the well and its taps do provide. A reader who disagrees with the rule for wells can read these 29 findings as a known difference in the kit's labelling, not as faults of the cells.
 
-No kit cell has a shape that is not a rectangle, so no finding of that kind comes from the kit cells. On the SRAM macros above, the only findings are the two slanted met1 polygons of each of the three bitcells (dp_cell, its replica and its dummy), kept out of the pieces and reported once each with the number of placements.
+No kit cell has a shape that is not a rectangle, so no finding of that kind comes from the kit cells.
 
-This run left out the fourth macro, sram_1rw1r_32_256_8_sky130 (`make kit SRAM_CELLS=...` naming the other three). Its LEF holds 445,000 OBS rects, and a `make sram` run of the same Bola was stopped unjudged after about 14 minutes at 2 GB (signoff/pending, bola:speed:sram_1rw1r_32_256_8).
+On the SRAM macros, two slanted met1 polygons in each of the three bitcells (dp_cell, its replica and its dummy) are kept out of the pieces and reported once each with the number of placements. They are the only findings on the three sky130_sram macros. The fourth, sram_1rw1r_32_256_8_sky130, is an older OpenRAM macro whose LEF names its layers m1 to m4, which the kit's technology LEF does not define. Its 5331 pin shapes are reported as on an undefined layer, and its 5331 port labels on metal3 and metal4 as covered by no PIN shape on their layer. Two labelled ports, rbl_bl0 and rbl_bl1, have no PIN in its LEF. These are disagreements between that LEF and the kit, and the macro is judged with them.

@@ -6,6 +6,6 @@ The run before this one was `make kit` on 0322705, which found 3031 findings in 
 
 These are disagreements of the kit's LEF with the rule that a pin lies on the metal of its own net, and the rule is kept. A LEF pin on a well is a bias connection, and a router takes its PORTs as joined inside the cell, which the well and its taps do provide. A reader who disagrees with the rule for wells can read these 29 findings as a known difference in the kit's labelling, not as faults of the cells.
 
-No kit cell has a shape that is not a rectangle, so no finding of that kind comes from the kit cells. On the SRAM macros above, the only findings are the two slanted met1 polygons of each of the three bitcells (dp_cell, its replica and its dummy), kept out of the pieces and reported once each with the number of placements.
+No kit cell has a shape that is not a rectangle, so no finding of that kind comes from the kit cells.
 
-This run left out the fourth macro, sram_1rw1r_32_256_8_sky130 (`make kit SRAM_CELLS=...` naming the other three). Its LEF holds 445,000 OBS rects, and a `make sram` run of the same Bola was stopped unjudged after about 14 minutes at 2 GB (signoff/pending, bola:speed:sram_1rw1r_32_256_8).
+On the SRAM macros, two slanted met1 polygons in each of the three bitcells (dp_cell, its replica and its dummy) are kept out of the pieces and reported once each with the number of placements. They are the only findings on the three sky130_sram macros. The fourth, sram_1rw1r_32_256_8_sky130, is an older OpenRAM macro whose LEF names its layers m1 to m4, which the kit's technology LEF does not define. Its 5331 pin shapes are reported as on an undefined layer, and its 5331 port labels on metal3 and metal4 as covered by no PIN shape on their layer. Two labelled ports, rbl_bl0 and rbl_bl1, have no PIN in its LEF. These are disagreements between that LEF and the kit, and the macro is judged with them.
