@@ -102,7 +102,7 @@ kit-ci:
 	$(call kit_run,kit-ci,$(KIT_CI_CELLS))
 
 # Bola against Magic's own load and lef write, with doc/speed.md as the
-# result. It takes about half an hour and is not part of the tests.
+# result. It takes more than an hour and is not part of the tests.
 bench:
 	@mkdir -p $(BUILD)/bench
 	tclsh bola/bench.tcl $(abspath $(BUILD))/bench $(BUILD)/bench/speed.md

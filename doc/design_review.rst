@@ -121,7 +121,7 @@ Each finding below is a failing case worked through the plan, with its severity,
      - On sky130_sram_1kbyte_1rw1r_8x1024_8 from GDS the reader stopped on Magic's first ``tri`` line with exit 2, and with those lines skipped it was still running after 20 minutes at 4.4 GB, on the vccd1 net.
      - high
      - No flattening in Magic for a GDS. Shapes that are not rectangles are kept out of the pieces and reported once each, with their count of placements. Checks ask for a net's metal near a region through 1 um bins.
-     - Run: ``make kit`` on this commit, the four SRAM macros judged (doc/kit_findings.md); ``make bench`` for time and memory (doc/speed.md). Tests ``gds-unjudged-counted`` and ``checks-pins-unjudged``.
+     - Run: ``make kit`` on d0927d7, where the four SRAM macros are judged in 110 to 273 s each (doc/kit_findings.md), and ``make bench`` for time and memory against Magic (doc/speed.md). Tests ``gds-unjudged-counted`` and ``checks-pins-unjudged``.
    * - B6
      - A .mag that another Magic session holds open is locked, and Bola's ``load`` of it failed with exit 2.
      - medium

@@ -107,6 +107,10 @@ Each fault is a patch in tests/cases/faults/ and a `[[fault]]` of signoff/slices
 
 `make bench` times Bola against Magic's own load and `lef write` of the same input, and doc/speed.md keeps the figures with the commit they ran on. The bounds are 1.5 times Magic on one kit cell, 3 times on the whole kit as one list, and 3 times and 4 GB on each SRAM macro from GDS.
 
+In a profiled run of the 437-cell list, most of Bola's time was Tcl: the pins check (about 40% on the kit, most of it the rectangle operations of bola/rects.tcl), the connectivity pass (about 20%), reading each .mag (about 10%) and the library LEF (about 12%). Magic's own part is only its start and, for a cell with subcells, the flatten. Measured times on this machine vary by a quarter from run to run, so the bench alternates the two tools and takes medians.
+
+The bench of d0927d7 was stopped on its last input, sram_1rw1r_32_256_8_sky130, after Magic's own `gds read` and `lef write -hide` of it had used 36 minutes of CPU time without ending. Bola judged that macro in 125 s at 2.3 GB in one run under GNU time on the same commit, and in 189 s in `make kit` (doc/kit_findings.md), so it stays well inside both bounds.
+
 ## Runs
 
 - `make` runs Bola on every slice (from its .mag and from its GDS) and on every array (from its GDS) against the committed LEFs. It fails on any finding.
