@@ -174,14 +174,15 @@ proc bola::checks::pins {cell macro tech layout} {
             }
             dict lappend pin_layers $layer {*}$rects
         }
+        # The rects are taken as the LEF gives them: what is off or past is
+        # the same set whichever way the pin is cut into rects, and it is
+        # normalized before it is reported.
         dict for {layer rects} $pin_layers {
-            set rects [bola::rects::normalize $rects]
-            dict set pin_layers $layer $rects
             set off {}
             foreach rect $rects {
                 set metal [bola::layout::metal $layout $name $layer $rect]
                 if {![inside $rect $metal]} {
-                    lappend off {*}[bola::rects::subtract [list $rect] $metal]
+                    lappend off {*}[bola::rects::cut $rect $metal]
                 }
             }
             if {[llength $off]} {
@@ -197,7 +198,7 @@ proc bola::checks::pins {cell macro tech layout} {
             set past {}
             foreach rect $rects {
                 if {![inside $rect $labelled]} {
-                    lappend past {*}[bola::rects::subtract [list $rect] $labelled]
+                    lappend past {*}[bola::rects::cut $rect $labelled]
                 }
             }
             if {[llength $past]} {
@@ -219,12 +220,11 @@ proc bola::checks::pins {cell macro tech layout} {
                     "port label on [dict get $label type], which is no LEF layer" $point]
                 continue
             }
-            set run_x [net_run $layout $name $layer $x $y x]
+            lassign [runs_at $layout $name $layer $x $y] window metal run_x run_y
             if {[llength $run_x] == 0} {
                 lappend findings [finding pins $cell $object "label is not on drawn $layer" $point]
                 continue
             }
-            set run_y [net_run $layout $name $layer $x $y y]
             set across [expr {[length $run_x] >= [length $run_y] ? "y" : "x"}]
 
             # Only metal over the label along the wire and within the run
@@ -235,7 +235,14 @@ proc bola::checks::pins {cell macro tech layout} {
             } else {
                 set region [list [lindex $run_x 0] $y1 [lindex $run_x 1] $y2]
             }
-            set drawn [span [bola::layout::metal $layout $name $layer $region] [dict get $label rect] $across]
+            lassign $window wx1 wy1 wx2 wy2
+            lassign $region rx1 ry1 rx2 ry2
+            if {$wx1 <= $rx1 && $wy1 <= $ry1 && $rx2 <= $wx2 && $ry2 <= $wy2} {
+                set metal [reaching $metal $region]
+            } else {
+                set metal [bola::layout::metal $layout $name $layer $region]
+            }
+            set drawn [span $metal [dict get $label rect] $across]
             if {[llength $drawn] == 0} {
                 lappend findings [finding pins $cell $object "label reaches past its drawn $layer" $point]
                 continue
@@ -244,7 +251,7 @@ proc bola::checks::pins {cell macro tech layout} {
             if {[dict exists $pin_layers $layer]} {
                 set shapes [dict get $pin_layers $layer]
             }
-            if {![bola::rects::contains $shapes $x $y]} {
+            if {![holds $shapes $x $y]} {
                 lappend findings [finding pins $cell $object "no PIN shape on $layer covers the label" $point]
                 continue
             }
@@ -260,29 +267,52 @@ proc bola::checks::pins {cell macro tech layout} {
     return $findings
 }
 
-# The run of drawn metal of a net through a point along AXIS. The window is
-# widened until the run ends inside it, so that a long wire is read only as
-# far as it goes.
-proc bola::checks::net_run {layout name layer x y axis} {
+# The runs of drawn metal of a net through a point along x and along y, read
+# from the net's metal in a square window around the point, with the window
+# and that metal. The window is widened until both runs end inside it, so
+# that a long wire is read only as far as it goes. The runs are empty when
+# the point is on no metal of the net.
+proc bola::checks::runs_at {layout name layer x y} {
     set reach 20000
     while 1 {
-        if {$axis eq "x"} {
-            set region [list [expr {$x - $reach}] $y [expr {$x + $reach}] $y]
-            set position $x
-        } else {
-            set region [list $x [expr {$y - $reach}] $x [expr {$y + $reach}]]
-            set position $y
+        set window [list [expr {$x - $reach}] [expr {$y - $reach}] [expr {$x + $reach}] [expr {$y + $reach}]]
+        set metal [bola::layout::metal $layout $name $layer $window]
+        set run_x [bola::rects::run_of $metal $x $y x]
+        if {[llength $run_x] == 0} {
+            return [list $window $metal {} {}]
         }
-        set run [bola::rects::run [bola::layout::metal $layout $name $layer $region] $x $y $axis]
-        if {[llength $run] == 0} {
-            return {}
-        }
-        lassign $run low high
-        if {$low > $position - $reach && $high < $position + $reach} {
-            return $run
+        set run_y [bola::rects::run_of $metal $x $y y]
+        lassign $run_x left right
+        lassign $run_y bottom top
+        if {$left > $x - $reach && $right < $x + $reach && $bottom > $y - $reach && $top < $y + $reach} {
+            return [list $window $metal $run_x $run_y]
         }
         set reach [expr {$reach * 4}]
     }
+}
+
+# The rects of SET that reach the closed region
+proc bola::checks::reaching {set region} {
+    lassign $region x1 y1 x2 y2
+    set result {}
+    foreach rect $set {
+        lassign $rect a b c d
+        if {$a <= $x2 && $x1 <= $c && $b <= $y2 && $y1 <= $d} {
+            lappend result $rect
+        }
+    }
+    return $result
+}
+
+# 1 when a rect of SET holds the point, edges included
+proc bola::checks::holds {set x y} {
+    foreach rect $set {
+        lassign $rect a b c d
+        if {$a <= $x && $x <= $c && $b <= $y && $y <= $d} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # The extent across the wire of the widest rectangle in SET that runs the
@@ -504,12 +534,15 @@ proc bola::checks::area {cell macro tech layout} {
             }
             # AREA is in 1e-6 um², and one of those is 100 units of (0.1 nm)².
             set least [expr {[dict get $tech layers $layer area] * 100}]
-            foreach piece [bola::rects::pieces $rects] {
-                set size [bola::rects::area $piece]
+            # The rects are normalized, so each piece is as well: its area
+            # is the sum of its rects', and its first rect is its lowest and
+            # leftmost.
+            foreach piece [bola::rects::pieces_of $rects] {
+                set size [disjoint_area $piece]
                 if {$size < $least} {
                     lappend findings [finding area $cell $name/$layer \
                         "pin piece of [um2 $size] um² is under the $layer AREA of [um2 $least] um²" \
-                        [bola::rects::point_of $piece]]
+                        [lrange [lindex $piece 0] 0 1]]
                 }
             }
         }

@@ -5,9 +5,12 @@ namespace eval bola::connect {
     variable rects                  ;# layer -> rects
     variable roots                  ;# layer -> piece of every rect
     variable bins                   ;# "layer,bx,by" -> rects that reach the bin, each with its index
+    variable members                ;# "layer,piece" -> the piece's rects on the layer
+    variable few 256                ;# a net with at most this many rects on a layer is read whole
     array set rects {}
     array set roots {}
     array set bins {}
+    array set members {}
 }
 
 # UNION-FIND
@@ -67,8 +70,12 @@ proc bola::connect::near {layer region} {
 # Joins the rects of every layer into connected pieces. Rects of one layer
 # join when they overlap or share an edge of positive length, and a cut joins
 # every rect of its two layers that it overlaps with positive area. LAYERS is
-# a dict layer -> rects, CUTS a list of {lower upper rects}. The pieces stay
-# in the namespace until the next pass, and roots() gives each rect's piece.
+# a dict layer -> rects, CUTS a list of {lower upper rects ?lower_at upper_at?}.
+# A cut whose rects are also material of both its layers, as a contact of a
+# .mag is, gives where they start in each layer's list: each of its rects
+# then joins its own copy on the other layer, which every rect that overlaps
+# it on either layer already touches. The pieces stay in the namespace until
+# the next pass, and roots() gives each rect's piece.
 proc bola::connect::pass {layers cuts} {
     variable parent {}
     variable first {}
@@ -76,25 +83,31 @@ proc bola::connect::pass {layers cuts} {
     variable roots
     variable bins
     variable bin
+    variable members
     array unset rects
     array unset roots
     array unset bins
+    array unset members
 
     set count 0
     dict for {layer list} $layers {
         dict set first $layer $count
         set rects($layer) $list
-        set base $count
         foreach rect $list {
             lappend parent $count
             lassign $rect x1 y1 x2 y2
-            set box [list $x1 $y1 $x2 $y2 $count]
+            lappend rect $count
             set bx1 [expr {$x1 / $bin}]
             set bx2 [expr {$x2 / $bin}]
+            set by1 [expr {$y1 / $bin}]
             set by2 [expr {$y2 / $bin}]
-            for {set by [expr {$y1 / $bin}]} {$by <= $by2} {incr by} {
-                for {set bx $bx1} {$bx <= $bx2} {incr bx} {
-                    lappend bins($layer,$bx,$by) $box
+            if {$bx1 == $bx2 && $by1 == $by2} {
+                lappend bins($layer,$bx1,$by1) $rect
+            } else {
+                for {set by $by1} {$by <= $by2} {incr by} {
+                    for {set bx $bx1} {$bx <= $bx2} {incr bx} {
+                        lappend bins($layer,$bx,$by) $rect
+                    }
                 }
             }
             incr count
@@ -104,13 +117,14 @@ proc bola::connect::pass {layers cuts} {
         # bin the rects go by left edge, so the search for a rect's
         # neighbours stops at the first one that starts right of it.
         foreach key [array names bins "$layer,*"] {
-            set size [llength $bins($key)]
-            if {$size < 2} continue
-            set boxes [lsort -integer -index 0 $bins($key)]
-            for {set i 0} {$i < $size - 1} {incr i} {
-                lassign [lindex $boxes $i] ax1 ay1 ax2 ay2 a
-                for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
-                    lassign [lindex $boxes $j] bx1 by1 bx2 by2 b
+            set boxes $bins($key)
+            if {[llength $boxes] < 2} continue
+            set boxes [lsort -integer -index 0 $boxes]
+            set i 0
+            foreach abox [lrange $boxes 0 end-1] {
+                lassign $abox ax1 ay1 ax2 ay2 a
+                foreach bbox [lrange $boxes [incr i] end] {
+                    lassign $bbox bx1 by1 bx2 by2 b
                     if {$bx1 > $ax2} break
                     if {$ay1 > $by2 || $by1 > $ay2} continue
                     if {($ax2 == $bx1 || $ax1 == $bx2) && ($ay1 == $by2 || $by1 == $ay2)} continue
@@ -125,6 +139,15 @@ proc bola::connect::pass {layers cuts} {
                     while {[set up [lindex $parent $rb]] != $rb} {
                         set rb $up
                     }
+                    if {$ra == $rb} {
+                        if {$ra != $a} {
+                            lset parent $a $ra
+                        }
+                        if {$rb != $b} {
+                            lset parent $b $rb
+                        }
+                        continue
+                    }
                     set root [expr {min($ra, $rb)}]
                     lset parent $ra $root
                     lset parent $rb $root
@@ -136,7 +159,17 @@ proc bola::connect::pass {layers cuts} {
     }
 
     foreach cut $cuts {
-        lassign $cut lower upper list
+        lassign $cut lower upper list lower_at upper_at
+        if {$lower_at ne "" && [info exists rects($lower)] && [info exists rects($upper)]} {
+            set a [expr {[dict get $first $lower] + $lower_at}]
+            set b [expr {[dict get $first $upper] + $upper_at}]
+            foreach rect $list {
+                unite $a $b
+                incr a
+                incr b
+            }
+            continue
+        }
         foreach rect $list {
             lassign $rect x1 y1 x2 y2
             set joined {}
@@ -187,19 +220,45 @@ proc bola::connect::piece_at {layer x y} {
     return [lindex [lsort -integer $pieces] 0]
 }
 
+# The rects of LAYER in PIECE, found when first asked
+proc bola::connect::members {layer piece} {
+    variable members
+    variable roots
+    variable rects
+    if {![info exists members($layer,$piece)]} {
+        set list {}
+        foreach index [lsearch -all -exact -integer $roots($layer) $piece] {
+            lappend list [lindex $rects($layer) $index]
+        }
+        set members($layer,$piece) $list
+    }
+    return $members($layer,$piece)
+}
+
 # Rects of LAYER in any of PIECES (a dict piece -> anything) that reach the
-# closed region, or every such rect when REGION is empty.
+# closed region, or every such rect when REGION is empty. A net with few
+# rects on the layer is read whole and the bins are spared.
 proc bola::connect::rects_of {layer pieces {region {}}} {
     variable rects
     variable roots
     variable first
+    variable few
     if {![info exists rects($layer)]} {
         return {}
     }
-    set result {}
+    set list {}
+    foreach piece [dict keys $pieces] {
+        lappend list {*}[members $layer $piece]
+    }
     if {[llength $region] == 0} {
-        foreach rect $rects($layer) root $roots($layer) {
-            if {[dict exists $pieces $root]} {
+        return $list
+    }
+    set result {}
+    if {[llength $list] <= $few} {
+        lassign $region x1 y1 x2 y2
+        foreach rect $list {
+            lassign $rect a b c d
+            if {$a <= $x2 && $x1 <= $c && $b <= $y2 && $y1 <= $d} {
                 lappend result $rect
             }
         }
@@ -220,7 +279,9 @@ proc bola::connect::clear {} {
     variable rects
     variable roots
     variable bins
+    variable members
     array unset rects
     array unset roots
     array unset bins
+    array unset members
 }

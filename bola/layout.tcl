@@ -134,15 +134,19 @@ proc bola::layout::read_tech {path} {
 
 # MAG FILES
 
-# Reads a .mag file that Magic wrote. Lengths are returned in 0.1 nm: a file
-# unit is a lambda of 0.01 um times the magscale ratio.
-proc bola::layout::read_mag {path} {
-    if {![file readable $path]} {
-        input_error "layout: cannot read $path"
+# Reads a .mag file that Magic wrote, or its TEXT when that has been read
+# already. Lengths are returned in 0.1 nm: a file unit is a lambda of
+# 0.01 um times the magscale ratio.
+proc bola::layout::read_mag {path {text ""}} {
+    if {$text eq ""} {
+        if {![file readable $path]} {
+            input_error "layout: cannot read $path"
+        }
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
     }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split $text \n]
 
     set scale 100
     set section ""
@@ -242,16 +246,34 @@ proc bola::layout::to_units {path number values scale} {
     }
     set result {}
     foreach value $values {
-        if {![string is integer -strict $value]} {
+        # A leading zero is read as decimal, as Magic reads it, not octal.
+        set whole [bola::rects::decimal $value]
+        if {$whole eq ""} {
             input_error "layout: $path:$number: $value is not a whole number"
         }
-        lappend result [expr {$value * $scale}]
+        lappend result [expr {$whole * $scale}]
     }
     return $result
 }
 
 proc bola::layout::read_label {path number line scale} {
     variable label_layer
+
+    # The form Magic writes is read with scan, and anything else word by
+    # word below.
+    if {([scan $line "%s %s s %d %d %d %d%n" kind type x1 y1 x2 y2 end] == 7
+            || [scan $line "%s %s %d %d %d %d%n" kind type x1 y1 x2 y2 end] == 7)
+            && $kind in {rlabel flabel}} {
+        set rest [string range $line $end end]
+        set skip [expr {$kind eq "rlabel" ? " %*s %n" : " %*s %*s %*s %*s %*s %*s %n"}]
+        if {[scan $rest $skip start] == 1 && $start < [string length $rest]} {
+            set layer [expr {[dict exists $label_layer $type] ? [dict get $label_layer $type] : ""}]
+            return [dict create text [string range $rest $start end] type $type layer $layer \
+                rect [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] [expr {$x2 * $scale}] [expr {$y2 * $scale}]] \
+                port 0 index ""]
+        }
+    }
+
     set words [regexp -all -inline {\S+} $line]
     set type [lindex $words 1]
     set at 2
@@ -277,17 +299,22 @@ proc bola::layout::read_label {path number line scale} {
 }
 
 # Magic loads an empty cell from a file that is no layout, with only a
-# message, so the file's first and last lines are checked first.
+# message, so the file's first and last lines are checked first. Returns the
+# file's text.
 proc bola::layout::check_mag {path} {
     if {[catch {open $path} channel]} {
         input_error "layout: cannot read $path"
     }
     set text [::read $channel]
     close $channel
-    set lines [split [string trim $text] \n]
-    if {[string trim [lindex $lines 0]] ne "magic" || [string trim [lindex $lines end]] ne "<< end >>"} {
+    set trimmed [string trim $text]
+    set first [string first \n $trimmed]
+    set head [expr {$first < 0 ? $trimmed : [string range $trimmed 0 $first-1]}]
+    set tail [string range $trimmed [string last \n $trimmed]+1 end]
+    if {[string trim $head] ne "magic" || [string trim $tail] ne "<< end >>"} {
         input_error "layout: $path is not a whole Magic layout (it must begin with magic and end with << end >>)"
     }
+    return $text
 }
 
 # READING A LAYOUT IN MAGIC
@@ -348,11 +375,12 @@ proc bola::layout::read_cell {path cell work} {
                 input_error "layout: $path holds the cell [file rootname [file tail $path]], not $cell"
             }
             set cell [file rootname [file tail $path]]
-            check_mag $path
+            set text [check_mag $path]
 
             # A cell that places no subcell is read from its own file, which
             # is what Magic's flatten and save would write again.
-            set flat [read_mag $path]
+            set flat [read_mag $path $text]
+            unset text
             if {[dict get $flat uses] > 0 || [dict get $flat tech] ne [magic::tech name]} {
                 set flat [flattened $path $cell $own]
             }
@@ -419,6 +447,24 @@ proc bola::layout::read_cell {path cell work} {
 # A port label that lies outside every shape of the cell names nothing that
 # can be judged, so the cell is an input error.
 proc bola::layout::outside {cell labels layers cuts boundary} {
+    # The boundary counts among the shapes, so labels inside it are inside.
+    if {[llength $boundary] == 4} {
+        lassign $boundary left bottom right top
+        set inside 1
+        foreach label $labels {
+            if {![dict get $label port]} continue
+            lassign [dict get $label rect] x1 y1 x2 y2
+            set x [expr {($x1 + $x2) / 2}]
+            set y [expr {($y1 + $y2) / 2}]
+            if {$x < $left || $x > $right || $y < $bottom || $y > $top} {
+                set inside 0
+                break
+            }
+        }
+        if {$inside} {
+            return
+        }
+    }
     set lists [lmap cut $cuts {lindex $cut 2}]
     dict for {layer list} $layers {
         lappend lists $list
@@ -483,26 +529,34 @@ proc bola::layout::flattened {path cell own} {
 }
 
 # Splits the shapes of a flattened .mag into layers and cuts. A contact type
-# is material of both its layers and also joins them. Triangles are kept out
+# is material of both its layers and also joins them, and its cut entry says
+# where its rects lie in each layer's list. Triangles are kept out
 # and returned as not judged.
 proc bola::layout::mag_shapes {flat} {
     variable material
     variable cuts
     set shapes [dict get $flat shapes]
     set layers {}
+    set at {}
     dict for {layer types} $material {
         set rects {}
         foreach type $types {
             if {[dict exists $shapes $type]} {
+                dict set at $type,$layer [llength $rects]
                 lappend rects {*}[dict get $shapes $type]
             }
         }
         dict set layers $layer $rects
     }
+
+    # A contact's rects are material of both its layers, so the pass joins
+    # each to its own copy.
     set joins {}
     dict for {type pair} $cuts {
         if {[dict exists $shapes $type]} {
-            lappend joins [list {*}$pair [dict get $shapes $type]]
+            lassign $pair lower upper
+            lappend joins [list $lower $upper [dict get $shapes $type] \
+                [dict get $at $type,$lower] [dict get $at $type,$upper]]
         }
     }
     set unjudged {}

@@ -70,7 +70,11 @@ proc bola::lef::tokenize {chunks} {
       incr number -1
       foreach text [split $data \n] {
         incr number
-        if {[string first # $text] < 0 && [string first \" $text] < 0} {
+        if {![regexp {[^ -~\t]|[^\s];|;[^\s]|[{}\\\[\]$"#]} $text]} {
+            # Plain ASCII with every ; apart from its neighbours and nothing
+            # that a Tcl list quotes splits as a list does.
+            set words $text
+        } elseif {[string first # $text] < 0 && [string first \" $text] < 0} {
             set words [regexp -all -inline {;|[^\s;]+} $text]
         } else {
             set words {}
@@ -285,7 +289,38 @@ proc bola::lef::orientation {keyword} {
 # takes neither.
 proc bola::lef::shape {word layer extras} {
     variable line
+    variable tokens
+    variable lines
+    variable at
+    variable known
     set start $line
+
+    # Most shapes are a RECT of four lengths that the file has given before,
+    # and these are taken at once.
+    if {$word eq "RECT" && $layer ne ""} {
+        lassign [lrange $tokens $at [expr {$at + 4}]] a b c d end
+        if {$end eq ";" && [info exists known(4,$a)] && [info exists known(4,$b)]
+                && [info exists known(4,$c)] && [info exists known(4,$d)]} {
+            set x1 $known(4,$a)
+            set y1 $known(4,$b)
+            set x2 $known(4,$c)
+            set y2 $known(4,$d)
+            incr at 5
+            set line [lindex $lines [expr {$at - 1}]]
+            set rects {}
+            if {$x1 != $x2 && $y1 != $y2} {
+                set rects [list [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+                    [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]]
+            }
+            set shape [dict create layer $layer kind rect line $start \
+                points [list $x1 $y1 $x2 $y2] rects $rects slanted 0]
+            if {[llength $extras]} {
+                set shape [dict merge $shape $extras]
+            }
+            return $shape
+        }
+    }
+
     if {$word eq "VIA"} {
         set layer ""
         set extras {}

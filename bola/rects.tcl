@@ -293,6 +293,44 @@ namespace eval bola::rects {
         sweep $a $b minus
     }
 
+    # RECT less every rect of SET, as rects that do not overlap but are not
+    # normalized. Each rect of SET cuts every piece left that it overlaps
+    # into at most four, so a set that covers the rect leaves nothing and the
+    # sweep is spared. Both are taken to be whole numbers already.
+    proc cut {rect set} {
+        set pieces [list $rect]
+        foreach other $set {
+            lassign $other a b c d
+            set next {}
+            foreach piece $pieces {
+                lassign $piece x1 y1 x2 y2
+                if {$a >= $x2 || $c <= $x1 || $b >= $y2 || $d <= $y1} {
+                    lappend next $piece
+                    continue
+                }
+                if {$b > $y1} {
+                    lappend next [list $x1 $y1 $x2 $b]
+                }
+                if {$d < $y2} {
+                    lappend next [list $x1 $d $x2 $y2]
+                }
+                set low [expr {max($b, $y1)}]
+                set high [expr {min($d, $y2)}]
+                if {$a > $x1} {
+                    lappend next [list $x1 $low $a $high]
+                }
+                if {$c < $x2} {
+                    lappend next [list $c $low $x2 $high]
+                }
+            }
+            set pieces $next
+            if {[llength $pieces] == 0} {
+                break
+            }
+        }
+        return $pieces
+    }
+
     proc intersect {a b} {
         sweep [check $a] [check $b] both
     }
@@ -341,7 +379,11 @@ namespace eval bola::rects {
     }
 
     proc pieces {set} {
-        set rects [normalize $set]
+        pieces_of [normalize $set]
+    }
+
+    # The pieces of a set that is already normalized
+    proc pieces_of {rects} {
         set parents {}
         set tops {}
         set bottoms {}
@@ -405,6 +447,12 @@ namespace eval bola::rects {
     proc run {set x y axis} {
         set rects [check $set]
         lassign [point $x $y] x y
+        run_of $rects $x $y $axis
+    }
+
+    # The run of a set whose rects and point are already whole numbers, as
+    # the connectivity pass and the LEF reader give them
+    proc run_of {rects x y axis} {
         switch -- $axis {
             x {
                 lassign {0 2 1 3} along_lo along_hi across_lo across_hi
