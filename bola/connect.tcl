@@ -6,11 +6,13 @@ namespace eval bola::connect {
     variable roots                  ;# layer -> piece of every rect
     variable bins                   ;# "layer,bx,by" -> rects that reach the bin, each with its index
     variable members                ;# "layer,piece" -> the piece's rects on the layer
+    variable where                  ;# layer -> for each rect given, the merged rect that holds it
     variable few 256                ;# a net with at most this many rects on a layer is read whole
     array set rects {}
     array set roots {}
     array set bins {}
     array set members {}
+    array set where {}
 }
 
 # UNION-FIND
@@ -65,6 +67,60 @@ proc bola::connect::near {layer region} {
     return [lsort -integer -unique $found]
 }
 
+# MERGING
+
+# Rects of one band (the same bottom and top) that overlap or touch are one
+# rect, and so are rects of one column (the same left and right) after that.
+# The union and the connectivity are the same, and a layout drawn in Magic's
+# horizontal strips, with a contact cutting most strips of li1, comes out
+# with a quarter of its rects. Returns {rects where}: the merged rects, and
+# for each rect given the index of the merged rect that holds it.
+proc bola::connect::merged {list} {
+    set where {}
+    set keyed {}
+    set index 0
+    foreach rect $list {
+        lappend where $index
+        lappend keyed [lappend rect $index]
+        incr index
+    }
+
+    # First bands, joined along x, then columns, joined along y. Each group
+    # is sorted by the two sides it shares and then along the other axis,
+    # so that its rects follow one another.
+    foreach {along_lo along_hi side_lo side_hi} {0 2 1 3 1 3 0 2} {
+        set sorted [lsort -integer -index $side_lo [lsort -integer -index $side_hi \
+            [lsort -integer -index $along_lo $keyed]]]
+        set result {}
+        set moved [lrepeat [llength $keyed] 0]
+        set count -1
+        set low ""
+        set high ""
+        foreach item $sorted {
+            set a [lindex $item $along_lo]
+            set b [lindex $item $along_hi]
+            set c [lindex $item $side_lo]
+            set d [lindex $item $side_hi]
+            if {$c == $low && $d == $high && $a <= $end} {
+                if {$b > $end} {
+                    set end $b
+                    lset result $count $along_hi $end
+                }
+            } else {
+                incr count
+                set end $b
+                set low $c
+                set high $d
+                lappend result [lreplace $item 4 4 $count]
+            }
+            lset moved [lindex $item 4] $count
+        }
+        set where [lmap i $where {lindex $moved $i}]
+        set keyed $result
+    }
+    return [list [lmap item $keyed {lrange $item 0 3}] $where]
+}
+
 # PASS
 
 # Joins the rects of every layer into connected pieces. Rects of one layer
@@ -75,7 +131,8 @@ proc bola::connect::near {layer region} {
 # .mag is, gives where they start in each layer's list: each of its rects
 # then joins its own copy on the other layer, which every rect that overlaps
 # it on either layer already touches. The pieces stay in the namespace until
-# the next pass, and roots() gives each rect's piece.
+# the next pass: rects() holds each layer's merged rects, roots() the piece
+# of each, and where() the merged rect of each rect given.
 proc bola::connect::pass {layers cuts} {
     variable parent {}
     variable first {}
@@ -84,14 +141,17 @@ proc bola::connect::pass {layers cuts} {
     variable bins
     variable bin
     variable members
+    variable where
     array unset rects
     array unset roots
     array unset bins
     array unset members
+    array unset where
 
     set count 0
     dict for {layer list} $layers {
         dict set first $layer $count
+        lassign [merged $list] list where($layer)
         set rects($layer) $list
         foreach rect $list {
             lappend parent $count
@@ -161,12 +221,11 @@ proc bola::connect::pass {layers cuts} {
     foreach cut $cuts {
         lassign $cut lower upper list lower_at upper_at
         if {$lower_at ne "" && [info exists rects($lower)] && [info exists rects($upper)]} {
-            set a [expr {[dict get $first $lower] + $lower_at}]
-            set b [expr {[dict get $first $upper] + $upper_at}]
-            foreach rect $list {
-                unite $a $b
-                incr a
-                incr b
+            set a [dict get $first $lower]
+            set b [dict get $first $upper]
+            foreach i [lrange $where($lower) $lower_at [expr {$lower_at + [llength $list] - 1}]] \
+                    j [lrange $where($upper) $upper_at [expr {$upper_at + [llength $list] - 1}]] {
+                unite [expr {$a + $i}] [expr {$b + $j}]
             }
             continue
         }
@@ -280,6 +339,8 @@ proc bola::connect::clear {} {
     variable roots
     variable bins
     variable members
+    variable where
+    array unset where
     array unset rects
     array unset roots
     array unset bins

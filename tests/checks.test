@@ -148,6 +148,39 @@ test checks-pins-across-y {a wire along y is measured across x} -body {
         $layout
 } -result {{pins CLK/met1 {PIN is 0.27 um across the wire at the label, the drawn wire 0.28 um}}}
 
+# The runs through a label are read in a window of 2 um each way, widened
+# four times over until both runs end inside it.
+test checks-pins-long-wire {a wire 30 um long is measured across, narrow PIN and equal PIN} -body {
+    set layout [checks_case::layout [list [checks_case::label CLK metal1 met1 15 1.39 15.5 1.67]] \
+        [dict create CLK [dict create met1 [list [checks_case::box 0 1.39 30 1.67]]]]]
+    list [checks_case::run pins \
+            [checks_case::macro pins [dict create CLK [checks_case::pin CLK [checks_case::shape met1 15 1.40 15.5 1.67]]]] \
+            $layout] \
+        [checks_case::run pins \
+            [checks_case::macro pins [dict create CLK [checks_case::pin CLK [checks_case::shape met1 15 1.39 15.5 1.67]]]] \
+            $layout]
+} -result {{{pins CLK/met1 {PIN is 0.27 um across the wire at the label, the drawn wire 0.28 um}}} {}}
+
+test checks-pins-long-label {a label longer than the window is measured over its whole length} -body {
+    set layout [checks_case::layout [list [checks_case::label CLK metal1 met1 1 1.39 6 1.67]] \
+        [dict create CLK [dict create met1 [list [checks_case::box 0 1.39 7.82 1.67] [checks_case::box 5.5 1.2 5.7 1.39]]]]]
+    list [checks_case::run pins \
+            [checks_case::macro pins [dict create CLK [checks_case::pin CLK [checks_case::shape met1 1 1.39 6 1.67]]]] \
+            $layout] \
+        [checks_case::run pins \
+            [checks_case::macro pins [dict create CLK [checks_case::pin CLK [checks_case::shape met1 1 1.39 5.9 1.67]]]] \
+            $layout]
+} -result {{} {{pins CLK/met1 {PIN covers only part of the label}}}}
+
+test checks-pins-cut-rects {a PIN given as overlapping rects, in either order, is judged as their union} -body {
+    set layout [checks_case::layout [list [checks_case::label A metal2 met2 3.31 0.835 3.59 1.205]] \
+        [dict create A [dict create met2 [list [checks_case::box 3.31 0.835 3.59 1.205]]]]]
+    set one [checks_case::shape met2 3.31 0.835 3.59 1.1]
+    set two [checks_case::shape met2 3.31 1.0 3.60 1.205]
+    list [checks_case::run pins [checks_case::macro pins [dict create A [checks_case::pin A $one $two]]] $layout] \
+        [checks_case::run pins [checks_case::macro pins [dict create A [checks_case::pin A $two $one]]] $layout]
+} -result {{{pins A/met2 {PIN has 0.00205 um² off the drawn met2 of net A}} {pins A/met2 {PIN reaches 0.00205 um² past the port labels of A on met2}}} {{pins A/met2 {PIN has 0.00205 um² off the drawn met2 of net A}} {pins A/met2 {PIN reaches 0.00205 um² past the port labels of A on met2}}}}
+
 test checks-pins-slanted {a slanted polygon is named as not judged} -body {
     set slanted [dict create layer met2 kind polygon line 0 points [checks_case::box 3.31 0.835 3.59 0.835 3.59 1.205] rects {} slanted 1 problem {polygon with a slanted edge}]
     checks_case::run pins \
@@ -306,6 +339,22 @@ test checks-mag-garbled {a rect with a word for a number fails} -body {
 test checks-mag-unknown {an unknown line fails} -body {
     bola::layout::read_mag [checks_case::mag "magic\n<< metal1 >>\nbox2 0 136 2 272\n<< end >>\n"]
 } -returnCodes error -match glob -result {layout: *case.mag:3: cannot read: box2 0 136 2 272}
+
+test checks-mag-label-spaces {a label with more than one space between its words reads as Magic's own form} -body {
+    set one [bola::layout::read_mag [checks_case::mag "magic\ntech sky130A\nmagscale 1 2\n<< labels >>\nflabel metal2 s 662 167 718 241 0 FreeSans 160 0 0 0 A B\nrlabel metal1 0 -48 1380 48 8 VGND\n<< end >>\n"]]
+    set two [bola::layout::read_mag [checks_case::mag "magic\ntech sky130A\nmagscale 1 2\n<< labels >>\nflabel  metal2 s 662  167 718 241 0 FreeSans 160 0 0 0  A B\nrlabel metal1  0 -48 1380 48 8   VGND\n<< end >>\n"]]
+    list [expr {[dict get $one labels] eq [dict get $two labels]}] [lmap label [dict get $one labels] {dict get $label text}] \
+        [dict get [lindex [dict get $one labels] 1] rect]
+} -result {1 {{A B} VGND} {0 -2400 69000 2400}}
+
+test checks-mag-label-leading-zero {a coordinate with a leading zero reads as decimal, not octal} -body {
+    set data [bola::layout::read_mag [checks_case::mag "magic\ntech sky130A\n<< labels >>\nrlabel metal1 010 0 020 010 1 A\nrlabel  metal1 010 0 020 010 1 B\n<< end >>\n"]]
+    lmap label [dict get $data labels] {dict get $label rect}
+} -result {{1000 0 2000 1000} {1000 0 2000 1000}}
+
+test checks-mag-label-no-text {a label without text fails} -body {
+    bola::layout::read_mag [checks_case::mag "magic\n<< labels >>\nrlabel metal1 0 0 10 10 1\n<< end >>\n"]
+} -returnCodes error -match glob -result {layout: *case.mag:3: a label without text}
 
 test checks-tech-map {met1 is metal1 with mcon and via1, li1 takes the local interconnect contacts} -body {
     set material [bola::layout::read_tech [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]]

@@ -10,8 +10,8 @@ proc connect_case {layers {cuts {}}} {
     set pieces {}
     dict for {layer rects} $layers {
         set index 0
-        foreach root $bola::connect::roots($layer) {
-            dict lappend pieces $root [list $layer $index]
+        foreach merged $bola::connect::where($layer) {
+            dict lappend pieces [lindex $bola::connect::roots($layer) $merged] [list $layer $index]
             incr index
         }
     }
@@ -78,7 +78,50 @@ test connect-piece-at {the piece under a point, the lower one where two meet, an
 } -result {0 1 0 -1 -1}
 
 test connect-rects-of {rects of the named pieces, all or those that reach a region} -body {
-    bola::connect::pass {met1 {{0 0 100 100} {100 0 200 100} {500 0 600 100}}} {}
-    list [bola::connect::rects_of met1 {0 1}] [bola::connect::rects_of met1 {0 1} {150 50 150 50}] \
-        [bola::connect::rects_of met1 {2 1} {0 0 1000 1000}]
-} -result {{{0 0 100 100} {100 0 200 100}} {{100 0 200 100}} {{500 0 600 100}}}
+    bola::connect::pass {met1 {{0 0 100 100} {100 0 200 50} {500 0 600 100}}} {}
+    set near [bola::connect::piece_at met1 50 50]
+    set far [bola::connect::piece_at met1 550 50]
+    list [bola::connect::rects_of met1 [list $near 1]] [bola::connect::rects_of met1 [list $near 1] {150 25 150 25}] \
+        [bola::connect::rects_of met1 [list $far 1] {0 0 1000 1000}]
+} -result {{{0 0 100 100} {100 0 200 50}} {{100 0 200 50}} {{500 0 600 100}}}
+
+# MERGING
+
+test connect-merged-band {strips of one band that touch or overlap are one rect, and then one column} -body {
+    list [bola::connect::merged {{0 0 100 100} {100 0 200 100} {0 100 200 200}}] \
+        [bola::connect::merged {{100 0 200 100} {0 0 150 100}}]
+} -result {{{{0 0 200 200}} {0 0 0}} {{{0 0 200 100}} {0 0}}}
+
+test connect-merged-apart {strips one unit apart, or of other bands or columns, stay apart} -body {
+    list [bola::connect::merged {{0 0 100 100} {101 0 200 100}}] \
+        [bola::connect::merged {{0 0 100 100} {100 0 200 50} {0 101 100 200}}]
+} -result {{{{0 0 100 100} {101 0 200 100}} {0 1}} {{{0 0 100 100} {0 101 100 200} {100 0 200 50}} {0 2 1}}}
+
+test connect-merged-pieces {merging leaves the pieces as they were: an L, a corner and a gap} -body {
+    connect_case {li1 {{0 0 100 50} {100 0 200 50} {0 50 50 100} {200 50 300 100} {0 150 100 200}}}
+} -result {{{li1 0} {li1 1} {li1 2}} {{li1 3}} {{li1 4}}}
+
+# A contact of a .mag is material of both its layers, and its cut entry says
+# where its rects start in each layer's list.
+test connect-cut-copies {a cut given by its copies joins as one found by overlap, merged or not} -body {
+    set layers {li1 {{0 0 100 100} {100 0 200 100} {300 0 400 100}} met1 {{0 0 50 100} {100 0 200 100} {250 0 450 100}}}
+    list [connect_case $layers {{li1 met1 {{100 0 200 100}} 1 1}}] \
+        [connect_case $layers {{li1 met1 {{100 0 200 100}}}}]
+} -result {{{{li1 0} {li1 1} {met1 1}} {{li1 2}} {{met1 0}} {{met1 2}}} {{{li1 0} {li1 1} {met1 1}} {{li1 2}} {{met1 0}} {{met1 2}}}}
+
+# A net of at most bola::connect::few rects on a layer is read whole, and a
+# larger one through the bins. Both must give the same rects.
+proc connect_ladder {count} {
+    set rects {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend rects [list [expr {$i * 100}] [expr {($i % 2) * 50}] [expr {$i * 100 + 100}] [expr {($i % 2) * 50 + 100}]]
+    }
+    bola::connect::pass [list met1 $rects] {}
+    set piece [bola::connect::piece_at met1 50 50]
+    return [list [llength [bola::connect::rects_of met1 [list $piece 1]]] \
+        [bola::connect::rects_of met1 [list $piece 1] {10050 120 10150 130}]]
+}
+
+test connect-few {a net at the limit and one rect past it give the same rects of a region} -body {
+    list $bola::connect::few [connect_ladder $bola::connect::few] [connect_ladder [expr {$bola::connect::few + 1}]]
+} -result {256 {256 {{10100 50 10200 150}}} {257 {{10100 50 10200 150}}}}

@@ -376,6 +376,44 @@ END LIBRARY
 "
 }
 
+# TOKENS
+# A plain line is split as a Tcl list, and any other by the word pattern;
+# both must give the same tokens and lines.
+
+test lef-tokens-forms {plain lines, a ; against a word, a tab, a comment, a string and braces} -body {
+    bola::lef::tokenize [list [list 7 "RECT 1 2 3 4 ;\nEND;\n\tLAYER  met1 ;\nSIZE 1 BY 2 ; # note\nPROPERTY a \"b c\" ;\nX {y} \\z ;"]]
+    list $bola::lef::tokens $bola::lef::lines
+} -result {{RECT 1 2 3 4 {;} END {;} LAYER met1 {;} SIZE 1 BY 2 {;} PROPERTY a {"b c"} {;} X {{y}} {\z} {;}} {7 7 7 7 7 7 8 8 9 9 9 10 10 10 10 10 11 11 11 11 12 12 12 12}}
+
+# Most RECTs repeat lengths read before, and are taken at once.
+test lef-rect-repeated {a RECT of lengths read before reads as the first did, with its own line} -body {
+    set path [lef_text rect_repeated {MACRO dp_one
+  CLASS BLOCK ;
+  SIZE 7.820 BY 2.720 ;
+  OBS
+    LAYER met1 ;
+      RECT 3.59 1.205 3.31 0.835 ;
+      RECT 3.59 1.205 3.31 0.835 ;
+      RECT MASK 1 3.59 1.205 3.31 0.835 ;
+  END
+END dp_one
+}]
+    lmap shape [lef_obs $path dp_one] {list [dict get $shape line] [dict get $shape points] [dict get $shape rects] [dict exists $shape mask]}
+} -result {{6 {35900 12050 33100 8350} {{33100 8350 35900 12050}} 0} {7 {35900 12050 33100 8350} {{33100 8350 35900 12050}} 0} {8 {35900 12050 33100 8350} {{33100 8350 35900 12050}} 1}}
+
+test lef-rect-repeated-open {a RECT of lengths read before without its ; is refused} -body {
+    bola::lef::read [lef_text rect_repeated_open {MACRO dp_one
+  CLASS BLOCK ;
+  SIZE 7.820 BY 2.720 ;
+  OBS
+    LAYER met1 ;
+      RECT 3.59 1.205 3.31 0.835 ;
+      RECT 3.59 1.205 3.31 0.835
+  END
+END dp_one
+}]
+} -returnCodes error -match glob -result {lef: */rect_repeated_open.lef:8: RECT: found END where ; was expected}
+
 test lef-skip-only-asked {a MACRO not asked for is skipped, and the one asked keeps its line numbers} -body {
     set path [lef_two skip_good "MACRO dp_one\n  CLASS BLOCK ;\n  SIZE 7.820 BY 2.720 ;\nEND dp_one"]
     set lef [bola::lef::read $path dp_two]

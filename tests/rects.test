@@ -293,6 +293,30 @@ test rects-run-axis {an axis other than x or y is refused} -body {
     bola::rects::run $rects_wire 2000 700 z
 } -returnCodes error -errorCode {BOLA INPUT} -result {rects: bad axis {z}}
 
+test rects-run-of {the run of whole numbers read without the checks is the run} -body {
+    list [bola::rects::run_of $rects_wire 10000 700 y] [bola::rects::run_of $rects_wire 2000 700 x] \
+        [bola::rects::run_of $rects_wire 2000 1800 y]
+} -result {{-700 2100} {0 20000} {}}
+
+# CUT
+
+test rects-cut-covered {a rect that the set covers, by one rect or by two, leaves nothing} -body {
+    list [bola::rects::cut {0 0 10 10} {{-5 -5 15 15}}] [bola::rects::cut {0 0 10 10} {{0 0 6 10} {5 0 10 10}}]
+} -result {{} {}}
+
+test rects-cut-apart {a set that misses the rect, or only touches it, leaves the rect} -body {
+    list [bola::rects::cut {0 0 10 10} {{20 0 30 10}}] [bola::rects::cut {0 0 10 10} {{10 0 20 10}}]
+} -result {{{0 0 10 10}} {{0 0 10 10}}}
+
+test rects-cut-same {what is left is what subtract leaves, with the set in either order} -body {
+    set set {{2 2 4 12} {-1 5 11 6}}
+    list [expr {[bola::rects::normalize [bola::rects::cut {0 0 10 10} $set]]
+            eq [bola::rects::subtract {{0 0 10 10}} $set]}] \
+        [expr {[bola::rects::normalize [bola::rects::cut {0 0 10 10} [lreverse $set]]]
+            eq [bola::rects::subtract {{0 0 10 10}} $set]}] \
+        [bola::rects::area [bola::rects::cut {0 0 10 10} $set]]
+} -result {1 1 76}
+
 # BBOX AND POINT
 
 test rects-bbox-orders {the box takes each extreme from a different rect} -body {
