@@ -220,7 +220,7 @@ proc bola::checks::pins {cell macro tech layout} {
                     "port label on [dict get $label type], which is no LEF layer" $point]
                 continue
             }
-            lassign [runs_at $layout $name $layer $x $y] window metal run_x run_y
+            lassign [runs_at $layout $name $layer $x $y] whole metal run_x run_y
             if {[llength $run_x] == 0} {
                 lappend findings [finding pins $cell $object "label is not on drawn $layer" $point]
                 continue
@@ -235,9 +235,7 @@ proc bola::checks::pins {cell macro tech layout} {
             } else {
                 set region [list [lindex $run_x 0] $y1 [lindex $run_x 1] $y2]
             }
-            lassign $window wx1 wy1 wx2 wy2
-            lassign $region rx1 ry1 rx2 ry2
-            if {$wx1 <= $rx1 && $wy1 <= $ry1 && $rx2 <= $wx2 && $ry2 <= $wy2} {
+            if {$whole} {
                 set metal [reaching $metal $region]
             } else {
                 set metal [bola::layout::metal $layout $name $layer $region]
@@ -267,25 +265,47 @@ proc bola::checks::pins {cell macro tech layout} {
     return $findings
 }
 
-# The runs of drawn metal of a net through a point along x and along y, read
-# from the net's metal in a square window around the point, with the window
-# and that metal. The window is widened until both runs end inside it, so
-# that a long wire is read only as far as it goes. The runs are empty when
-# the point is on no metal of the net.
+# The runs of drawn metal of a net through a point along x and along y, as
+# {whole metal run_x run_y}. A net of at most bola::connect::few rects on the
+# layer is read whole (WHOLE is 1 and METAL holds it). A larger one, such as
+# a macro's supply net, is read along the two lines through the point
+# (WHOLE is 0). The runs are empty when the point is on no metal of the net.
 proc bola::checks::runs_at {layout name layer x y} {
-    set reach 20000
-    while 1 {
-        set window [list [expr {$x - $reach}] [expr {$y - $reach}] [expr {$x + $reach}] [expr {$y + $reach}]]
-        set metal [bola::layout::metal $layout $name $layer $window]
+    if {[bola::layout::metal_count $layout $name $layer] <= $bola::connect::few} {
+        set metal [bola::layout::metal $layout $name $layer]
         set run_x [bola::rects::run_of $metal $x $y x]
         if {[llength $run_x] == 0} {
-            return [list $window $metal {} {}]
+            return [list 1 $metal {} {}]
         }
-        set run_y [bola::rects::run_of $metal $x $y y]
-        lassign $run_x left right
-        lassign $run_y bottom top
-        if {$left > $x - $reach && $right < $x + $reach && $bottom > $y - $reach && $top < $y + $reach} {
-            return [list $window $metal $run_x $run_y]
+        return [list 1 $metal $run_x [bola::rects::run_of $metal $x $y y]]
+    }
+    set run_x [net_run $layout $name $layer $x $y x]
+    if {[llength $run_x] == 0} {
+        return {0 {} {} {}}
+    }
+    return [list 0 {} $run_x [net_run $layout $name $layer $x $y y]]
+}
+
+# The run of drawn metal of a net through a point along AXIS. The line is
+# read 2 um each way and widened four times over until the run ends inside
+# it, so that a long wire is read only as far as it goes.
+proc bola::checks::net_run {layout name layer x y axis} {
+    set reach 20000
+    while 1 {
+        if {$axis eq "x"} {
+            set region [list [expr {$x - $reach}] $y [expr {$x + $reach}] $y]
+            set position $x
+        } else {
+            set region [list $x [expr {$y - $reach}] $x [expr {$y + $reach}]]
+            set position $y
+        }
+        set run [bola::rects::run_of [bola::layout::metal $layout $name $layer $region] $x $y $axis]
+        if {[llength $run] == 0} {
+            return {}
+        }
+        lassign $run low high
+        if {$low > $position - $reach && $high < $position + $reach} {
+            return $run
         }
         set reach [expr {$reach * 4}]
     }

@@ -5,7 +5,7 @@ namespace eval bola::connect {
     variable rects                  ;# layer -> rects
     variable roots                  ;# layer -> piece of every rect
     variable bins                   ;# "layer,bx,by" -> rects that reach the bin, each with its index
-    variable members                ;# "layer,piece" -> the piece's rects on the layer
+    variable members                ;# "layer,piece" -> the piece's rects on the layer, and "layer" once they are filled
     variable where                  ;# layer -> for each rect given, the merged rect that holds it
     variable few 256                ;# a net with at most this many rects on a layer is read whole
     array set rects {}
@@ -279,19 +279,36 @@ proc bola::connect::piece_at {layer x y} {
     return [lindex [lsort -integer $pieces] 0]
 }
 
-# The rects of LAYER in PIECE, found when first asked
+# The rects of LAYER in PIECE. The first call for a layer sorts every rect of
+# the layer by its piece, once, so that a macro's thousands of labels cost
+# one pass over the layer and not one each.
 proc bola::connect::members {layer piece} {
     variable members
     variable roots
     variable rects
-    if {![info exists members($layer,$piece)]} {
-        set list {}
-        foreach index [lsearch -all -exact -integer $roots($layer) $piece] {
-            lappend list [lindex $rects($layer) $index]
+    if {![info exists members($layer)]} {
+        set members($layer) 1
+        foreach rect $rects($layer) root $roots($layer) {
+            lappend members($layer,$root) $rect
         }
-        set members($layer,$piece) $list
+    }
+    if {![info exists members($layer,$piece)]} {
+        return {}
     }
     return $members($layer,$piece)
+}
+
+# How many rects of LAYER the PIECES (a dict piece -> anything) hold
+proc bola::connect::count_of {layer pieces} {
+    variable rects
+    if {![info exists rects($layer)]} {
+        return 0
+    }
+    set count 0
+    foreach piece [dict keys $pieces] {
+        incr count [llength [members $layer $piece]]
+    }
+    return $count
 }
 
 # Rects of LAYER in any of PIECES (a dict piece -> anything) that reach the

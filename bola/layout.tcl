@@ -588,6 +588,14 @@ proc bola::layout::nets {labels} {
     return $nets
 }
 
+# How many rects of drawn metal net NAME has on LAYER
+proc bola::layout::metal_count {layout name layer} {
+    if {![dict exists $layout nets $name]} {
+        return 0
+    }
+    return [bola::connect::count_of $layer [dict get $layout nets $name]]
+}
+
 # Drawn metal of net NAME on LAYER that reaches REGION, or all of it when
 # REGION is empty.
 proc bola::layout::metal {layout name layer {region {}}} {

@@ -161,6 +161,23 @@ test checks-pins-long-wire {a wire 30 um long is measured across, narrow PIN and
             $layout]
 } -result {{{pins CLK/met1 {PIN is 0.27 um across the wire at the label, the drawn wire 0.28 um}}} {}}
 
+# A net of more than bola::connect::few rects on the layer is read along the
+# lines through the label, widened until the run ends inside them; a smaller
+# one is read whole. Both give the same width.
+proc checks_case::comb {stubs} {
+    set rects [list [box 0 1.39 30 1.67]]
+    for {set i 0} {$i < $stubs} {incr i} {
+        lappend rects [list [expr {$i * 1000}] [u 1.2] [expr {$i * 1000 + 500}] [u 1.39]]
+    }
+    set layout [layout [list [label CLK metal1 met1 15 1.39 15.5 1.67]] [dict create CLK [dict create met1 $rects]]]
+    return [list [bola::layout::metal_count $layout CLK met1] [run pins \
+        [macro pins [dict create CLK [pin CLK [shape met1 15 1.40 15.5 1.67]]]] $layout]]
+}
+
+test checks-pins-big-net {a wire of a net at the limit of rects and one past it are measured alike} -body {
+    list [checks_case::comb [expr {$bola::connect::few - 1}]] [checks_case::comb $bola::connect::few]
+} -result {{256 {{pins CLK/met1 {PIN is 0.27 um across the wire at the label, the drawn wire 0.28 um}}}} {257 {{pins CLK/met1 {PIN is 0.27 um across the wire at the label, the drawn wire 0.28 um}}}}}
+
 test checks-pins-long-label {a label longer than the window is measured over its whole length} -body {
     set layout [checks_case::layout [list [checks_case::label CLK metal1 met1 1 1.39 6 1.67]] \
         [dict create CLK [dict create met1 [list [checks_case::box 0 1.39 7.82 1.67] [checks_case::box 5.5 1.2 5.7 1.39]]]]]
