@@ -173,7 +173,7 @@ proc bench::write {output rows left} {
     set channel [open $output w]
     puts $channel "# Speed"
     puts $channel ""
-    puts $channel "`make bench` ran on commit $commit$dirty, on [exec nproc] cores, each run on one core at a time. Bola and Magic's own load and `lef write` of the same input alternate. Each time is the median of its runs, and each memory figure the largest resident size of any of them. Magic writes a cell's LEF in its default mode and a macro's with `-hide`, after `gds read`. A run whose status is 1 had findings, which are reported in doc/kit_findings.md."
+    puts $channel "`make bench` ran on commit $commit$dirty, with [set cores [exec nproc]] core[expr {$cores == 1 ? {} : {s}}] to run on, each run on one core at a time. Bola and Magic's own load and `lef write` of the same input alternate. Each time is the median of its runs, and each memory figure the largest resident size of any of them. Magic writes a cell's LEF in its default mode and a macro's with `-hide`, after `gds read`. A run whose status is 1 had findings, which are reported in doc/kit_findings.md."
     puts $channel ""
     puts $channel "| input | runs | Bola | Magic | ratio | bound | Bola's status |"
     puts $channel "|---|---|---|---|---|---|---|"

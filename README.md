@@ -79,7 +79,7 @@ Every slice is drawn in a frame 2.72 um high (doc/template.md), in which nsdm, p
 
 ## Bola runs
 
-`make` ends by running Bola on every slice, read from its .mag and from its GDS, and on every array, read from its GDS, each against its committed LEF. Any finding fails it. `make kit` runs Bola on all 437 cells of sky130_fd_sc_hd in one Magic session and on the four macros of sky130_sram_macros from GDS (`make sram`, side by side), and rewrites doc/kit_findings.md with the time of each run. The kit's findings are reported, not required to be zero, and only a cell that Bola cannot read fails the run. `make kit-ci` runs the twenty cells of tests/cases/kit_cells.txt in the same way. `make bench` times Bola against Magic's own load and `lef write` of the same inputs and writes doc/speed.md. It takes more than an hour, most of it Magic on the largest SRAM macro, and is not part of the tests.
+`make` ends by running Bola on every slice, read from its .mag and from its GDS, and on every array, read from its GDS, each against its committed LEF. Any finding fails it. `make kit` runs Bola on all 437 cells of sky130_fd_sc_hd in one Magic session and on the four macros of sky130_sram_macros from GDS (`make sram`, side by side), and rewrites doc/kit_findings.md with the time of each run. The kit's findings are reported, not required to be zero, and only a cell that Bola cannot read fails the run. `make kit-ci` runs the twenty cells of tests/cases/kit_cells.txt in the same way. `make bench` times Bola against Magic's own load and `lef write` of the same inputs and writes doc/speed.md. It is not part of the tests. Up to its last input it takes about fifteen minutes; on that input, sram_1rw1r_32_256_8_sky130, Magic's own `lef write -hide` has not been seen to end (doc/bola.md, Speed), so the bench is stopped there and doc/speed.md keeps the table written before it.
 
 ## Tests
 

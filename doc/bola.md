@@ -37,7 +37,9 @@ bola/lef.tcl reads LEF in Tcl and keeps every number exact. Lengths become integ
 
 Magic's own `lef read` is not used, because it puts shapes on Magic's internal grid and would hide a half-grid shift.
 
-Only the MACROs asked for are parsed. Every other MACRO is passed over up to its own `END name` line, and its PIN, PORT, OBS and DENSITY blocks must nest. A skipped MACRO that holds a quoted string, or whose blocks do not nest, is parsed in full, and one that never ends leaves the file cut off, which is an input error as before. Line numbers in messages stay those of the file. One cell of the kit's 1.4 MB library LEF reads in about 0.2 s this way, against 2.2 s for the whole file.
+Only the MACROs asked for are parsed. Every other MACRO is passed over up to its own `END name` line, and its PIN, PORT, OBS and DENSITY blocks must nest. A skipped MACRO that holds a quoted string, or whose blocks do not nest, is parsed in full, and one that never ends leaves the file cut off, which is an input error as before. Line numbers in messages stay those of the file. In a timed read on 792b105 (tclsh, one core, the mean of three reads), one MACRO of the kit's 1.4 MB library LEF took 0.13 s this way, and all 437 of them 1.15 s.
+
+A line of plain ASCII whose every `;` stands apart from its neighbours, and which holds nothing that a Tcl list quotes, is split as a Tcl list; any other line is split by the word pattern, with comments and quoted strings kept whole. A RECT of four lengths that the file has given before is read at once from the cache of converted lengths. Both are only faster paths: tests/lef.test compares their tokens and shapes with those of the full path.
 
 ## Reading the layout
 
@@ -57,7 +59,9 @@ The connectivity pass works on these rules:
 - Diffusion, poly, wells and the substrate join nothing. An n-well or p-well label names the piece of its own well layer only.
 - Each port label names the piece of its layer under its centre. Pieces that carry the same name form that net.
 
-The shapes go into square bins of 1 um and only shapes that share a bin are compared, so the pass grows with the number of shapes, not with its square. The pieces stay in the namespace bola::connect until the next cell, and a check asks for the rectangles of a net that reach a region, which keeps the work near a pin even on a macro's supply net.
+Before the pass, the rectangles of one layer that share a band (the same bottom and top) and overlap or touch are merged into one, and then those that share a column (the same left and right). The union of the layer and its connectivity stay the same. Magic writes a plane as horizontal strips, and every contact cuts the strips of li1 it sits in, so the kit's 437 cells come out with about a quarter of their li1 and met1 rectangles. A contact of a .mag is given to the pass with the place of its rectangles in both layers' lists, and each joins its own copy on the other layer.
+
+The merged shapes go into square bins of 1 um and only shapes that share a bin are compared, so the pass grows with the number of shapes, not with its square. The pieces stay in the namespace bola::connect until the next cell, and a check asks for the rectangles of a net that reach a region. A net of at most 256 rectangles on a layer is read whole and filtered, and a larger one, such as a macro's supply net, is read through the bins, which keeps the work near a pin.
 
 Shapes that are not rectangles are kept out of the pieces and each is reported once by the pins check, with its layer, where it is first placed and how many times it is placed:
 - Magic's triangles (`tri` lines of a flattened .mag);
@@ -107,9 +111,14 @@ Each fault is a patch in tests/cases/faults/ and a `[[fault]]` of signoff/slices
 
 `make bench` times Bola against Magic's own load and `lef write` of the same input, and doc/speed.md keeps the figures with the commit they ran on. The bounds are 1.5 times Magic on one kit cell, 3 times on the whole kit as one list, and 3 times and 4 GB on each SRAM macro from GDS.
 
-In a profiled run of the 437-cell list, most of Bola's time was Tcl: the pins check (about 40% on the kit, most of it the rectangle operations of bola/rects.tcl), the connectivity pass (about 20%), reading each .mag (about 10%) and the library LEF (about 12%). Magic's own part is only its start and, for a cell with subcells, the flatten. Measured times on this machine vary by a quarter from run to run, so the bench alternates the two tools and takes medians.
+Nearly all of Bola's time on the kit is Tcl. The 437-cell list was run in tclsh with Magic's few commands stubbed and each step timed, on one core, alternating two commits: 11.16 s and 12.70 s on d0927d7, 4.89 s and 4.80 s on 792b105. In the second run on 792b105, reading each .mag took 0.96 s, the connectivity pass 0.85 s, the pins check 1.01 s, the library LEF 0.82 s and every other step under 0.25 s. The time fell where the work fell:
+- the pass merges the strips of a layer before it compares them, and joins a .mag contact to its own copy instead of searching for the shapes under it;
+- the pins check reads a net of at most 256 rectangles on the layer whole, once for each label, and cuts a PIN rectangle by the metal under it without a sweep. A larger net, such as a macro's supply net, is still read along the two lines through the label and through the bins, and the pieces of a layer are sorted once, so that a macro's thousands of labels stay cheap;
+- labels and plain LEF lines are read by `scan` and as Tcl lists, and a RECT of lengths read before at once.
 
-The bench of d0927d7 was stopped on its last input, sram_1rw1r_32_256_8_sky130, after Magic's own `gds read` and `lef write -hide` of it had used 36 minutes of CPU time without ending. Bola judged that macro in 125 s at 2.3 GB in one run under GNU time on the same commit, and in 189 s in `make kit` (doc/kit_findings.md), so it stays well inside both bounds.
+Measured times on this machine vary by a quarter and more from run to run, and by as much between two runs of the same command minutes apart, so the bench alternates the two tools and takes medians. The instruction counts of valgrind's callgrind on every eleventh cell of the list (40 cells) in the same tclsh run, which do not vary, fell from 4.39 billion on d0927d7 to 2.27 billion on 792b105; about 0.80 billion of either is the start, the technology files and the 397 skipped MACROs.
+
+The bench of 792b105 ran every input but the last to its end, and doc/speed.md keeps the table it wrote. On the last, sram_1rw1r_32_256_8_sky130, Magic's own `gds read` of the macro took 12 s, and its `lef write -hide` had used more than @CPU@ minutes of CPU time without ending, in a run of the bench's reference commands started by hand on the same day; the bench's own Magic run of that macro was stopped as well. Bola judged the macro in 97.7 s at 2.1 GB under GNU time, on one core, on 792b105, and in 108 s in `make kit` (doc/kit_findings.md). However long Magic's run would take, Bola's time on this macro is under @RATIO@ of it, well inside both bounds.
 
 ## Runs
 

@@ -7,9 +7,9 @@ It comes from one run of Bola over every cell of sky130_fd_sc_hd, each read in p
 
 | | |
 |---|---|
-| run | `make kit` on d0927d7, 2026-12-20 |
+| run | `make kit` on 792b105 with uncommitted changes, 2026-12-20 |
 | cells | 437 |
-| time | 19 s in one Magic session |
+| time | 6 s in one Magic session |
 | cells with a finding | 437 |
 | cells not judged (input error) | 0 |
 
@@ -51,10 +51,10 @@ Each macro of sky130_sram_macros is read from its GDS with its own LEF, in a Bol
 
 | macro | time | last line of the report |
 |---|---|---|
-| sky130_sram_1kbyte_1rw1r_32x256_8 | 110 s | `bola: 6 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)` |
-| sky130_sram_1kbyte_1rw1r_8x1024_8 | 116 s | `bola: 6 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)` |
-| sky130_sram_2kbyte_1rw1r_32x512_8 | 273 s | `bola: 6 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)` |
-| sram_1rw1r_32_256_8_sky130 | 189 s | `bola: 10670 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)` |
+| sky130_sram_1kbyte_1rw1r_32x256_8 | 43 s | `bola: 6 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)` |
+| sky130_sram_1kbyte_1rw1r_8x1024_8 | 46 s | `bola: 6 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)` |
+| sky130_sram_2kbyte_1rw1r_32x512_8 | 86 s | `bola: 6 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)` |
+| sram_1rw1r_32_256_8_sky130 | 108 s | `bola: 10670 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)` |
 
 Findings by kind over these macros:
 
