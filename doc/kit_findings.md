@@ -7,9 +7,9 @@ It comes from one run of Bola over every cell of sky130_fd_sc_hd, each read in p
 
 | | |
 |---|---|
-| run | `make kit` on 792b105 with uncommitted changes, 2026-12-20 |
+| run | `make kit` on ed0b756, 2026-12-20 |
 | cells | 437 |
-| time | 6 s in one Magic session |
+| time | 5 s in one Magic session |
 | cells with a finding | 437 |
 | cells not judged (input error) | 0 |
 
@@ -52,9 +52,9 @@ Each macro of sky130_sram_macros is read from its GDS with its own LEF, in a Bol
 | macro | time | last line of the report |
 |---|---|---|
 | sky130_sram_1kbyte_1rw1r_32x256_8 | 43 s | `bola: 6 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)` |
-| sky130_sram_1kbyte_1rw1r_8x1024_8 | 46 s | `bola: 6 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)` |
-| sky130_sram_2kbyte_1rw1r_32x512_8 | 86 s | `bola: 6 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)` |
-| sram_1rw1r_32_256_8_sky130 | 108 s | `bola: 10670 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)` |
+| sky130_sram_1kbyte_1rw1r_8x1024_8 | 42 s | `bola: 6 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)` |
+| sky130_sram_2kbyte_1rw1r_32x512_8 | 97 s | `bola: 6 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)` |
+| sram_1rw1r_32_256_8_sky130 | 114 s | `bola: 10670 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)` |
 
 Findings by kind over these macros:
 
@@ -69,7 +69,9 @@ Findings by kind over these macros:
 
 ## Changes from the last run
 
-The run before this one was `make kit` on 0322705, which found 3031 findings in the 437 cells with nets read through Magic's `select net`. Bola of 2f0b799 gives the same 3031 on the same list, and its report was compared line by line with one of this Bola. This Bola reads every net in one connectivity pass over drawn shapes, in which diffusion, poly, wells and the substrate join nothing. Every finding of the earlier report is found again, and 30 are new:
+The run before this one was `make kit` on d0927d7. This run's Bola merges the strips of each layer before the connectivity pass and reads small nets whole, which changes no verdict: the report on the 437 cells is byte for byte the one that d0927d7's Bola gives on the same list (compared with `cmp`), and the four SRAM macros give the same last lines and the same counts by kind as in d0927d7's run. Only the times differ.
+
+The run before that was `make kit` on 0322705, which found 3031 findings in the 437 cells with nets read through Magic's `select net`. Bola of 2f0b799 gives the same 3031 on the same list, and its report was compared line by line with one of d0927d7's Bola. That Bola, like this one, reads every net in one connectivity pass over drawn shapes, in which diffusion, poly, wells and the substrate join nothing. Every finding of the earlier report is found again, and 30 are new:
 - 18 on nwell and 11 on pwell, in tap_1, tap_2, tapvgnd_1, tapvgnd2_1, tapvpwrvgnd_1 and the six lpflow_lsbuf isowell cells. Their PINs on a well cover two or more well regions that only taps and metal join. Magic's `select net` followed the taps, and the pass does not, so the regions away from the label are off the drawn well of the pin's net (`tap_1 VPB/nwell: PIN has 1.3482 um² off the drawn nwell of net VPB`).
 - 1 on li1 in a31oi_2, where the li1 of A1 is two pieces that only the poly gate joins (`A1/li1: PIN has 0.0561 um² off the drawn li1 of net A1`).
 
