@@ -249,7 +249,7 @@ proc bola::checks::pins {cell macro tech layout} {
             if {[dict exists $pin_layers $layer]} {
                 set shapes [dict get $pin_layers $layer]
             }
-            if {![holds $shapes $x $y]} {
+            if {![bola::rects::contains_of $shapes $x $y]} {
                 lappend findings [finding pins $cell $object "no PIN shape on $layer covers the label" $point]
                 continue
             }
@@ -322,17 +322,6 @@ proc bola::checks::reaching {set region} {
         }
     }
     return $result
-}
-
-# 1 when a rect of SET holds the point, edges included
-proc bola::checks::holds {set x y} {
-    foreach rect $set {
-        lassign $rect a b c d
-        if {$a <= $x && $x <= $c && $b <= $y && $y <= $d} {
-            return 1
-        }
-    }
-    return 0
 }
 
 # The extent across the wire of the widest rectangle in SET that runs the

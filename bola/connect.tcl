@@ -322,20 +322,21 @@ proc bola::connect::rects_of {layer pieces {region {}}} {
     if {![info exists rects($layer)]} {
         return {}
     }
-    set list {}
-    foreach piece [dict keys $pieces] {
-        lappend list {*}[members $layer $piece]
-    }
-    if {[llength $region] == 0} {
-        return $list
-    }
     set result {}
-    if {[llength $list] <= $few} {
+    if {[llength $region] == 0} {
+        foreach piece [dict keys $pieces] {
+            lappend result {*}[members $layer $piece]
+        }
+        return $result
+    }
+    if {[count_of $layer $pieces] <= $few} {
         lassign $region x1 y1 x2 y2
-        foreach rect $list {
-            lassign $rect a b c d
-            if {$a <= $x2 && $x1 <= $c && $b <= $y2 && $y1 <= $d} {
-                lappend result $rect
+        foreach piece [dict keys $pieces] {
+            foreach rect [members $layer $piece] {
+                lassign $rect a b c d
+                if {$a <= $x2 && $x1 <= $c && $b <= $y2 && $y1 <= $d} {
+                    lappend result $rect
+                }
             }
         }
         return $result

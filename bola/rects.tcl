@@ -435,6 +435,11 @@ namespace eval bola::rects {
     proc contains {set x y} {
         set rects [check $set]
         lassign [point $x $y] x y
+        contains_of $rects $x $y
+    }
+
+    # The same for a set whose rects and point are already whole numbers
+    proc contains_of {rects x y} {
         foreach rect $rects {
             lassign $rect xlo ylo xhi yhi
             if {$xlo <= $x && $x <= $xhi && $ylo <= $y && $y <= $yhi} {

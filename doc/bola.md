@@ -118,7 +118,7 @@ Nearly all of Bola's time on the kit is Tcl. The 437-cell list was run in tclsh 
 
 Measured times on this machine vary by a quarter and more from run to run, and by as much between two runs of the same command minutes apart, so the bench alternates the two tools and takes medians. The instruction counts of valgrind's callgrind on every eleventh cell of the list (40 cells) in the same tclsh run, which do not vary, fell from 4.39 billion on d0927d7 to 2.27 billion on 792b105; about 0.80 billion of either is the start, the technology files and the 397 skipped MACROs.
 
-The bench of 792b105 ran every input but the last to its end, and doc/speed.md keeps the table it wrote. On the last, sram_1rw1r_32_256_8_sky130, Magic's own `gds read` of the macro took 12 s, and its `lef write -hide` had used more than 81 minutes of CPU time without ending, in a run of the bench's reference commands started by hand on the same day; the bench's own Magic run of that macro was stopped as well. Bola judged the macro in 97.7 s at 2.1 GB under GNU time, on one core, on 792b105, and in 114 s in `make kit` on ed0b756 (doc/kit_findings.md). However long Magic's run would take, Bola's time on this macro is under a fiftieth of it, well inside both bounds.
+The bench of 792b105 ran every input but the last to its end, and doc/speed.md keeps the table it wrote. On the last, sram_1rw1r_32_256_8_sky130, Magic's own `gds read` of the macro took 12 s, and its `lef write -hide` had used more than 81 minutes of CPU time without ending, in a separate run of the bench's reference commands on the same day; the bench's own Magic run of that macro was stopped as well. Bola judged the macro in 97.7 s at 2.1 GB under GNU time, on one core, on 792b105, and in 114 s in `make kit` on ed0b756 (doc/kit_findings.md). However long Magic's run would take, Bola's time on this macro is under a fiftieth of it, well inside both bounds.
 
 ## Runs
 
