@@ -148,8 +148,7 @@ test checks-pins-across-y {a wire along y is measured across x} -body {
         $layout
 } -result {{pins CLK/met1 {PIN is 0.27 um across the wire at the label, the drawn wire 0.28 um}}}
 
-# The runs through a label are read in a window of 2 um each way, widened
-# four times over until both runs end inside it.
+# A long wire is read whole, however far it runs from the label.
 test checks-pins-long-wire {a wire 30 um long is measured across, narrow PIN and equal PIN} -body {
     set layout [checks_case::layout [list [checks_case::label CLK metal1 met1 15 1.39 15.5 1.67]] \
         [dict create CLK [dict create met1 [list [checks_case::box 0 1.39 30 1.67]]]]]
