@@ -295,32 +295,6 @@ proc bola::lef::shape {word layer extras} {
     variable known
     set start $line
 
-    # Most shapes are a RECT of four lengths that the file has given before,
-    # and these are taken at once.
-    if {$word eq "RECT" && $layer ne ""} {
-        lassign [lrange $tokens $at [expr {$at + 4}]] a b c d end
-        if {$end eq ";" && [info exists known(4,$a)] && [info exists known(4,$b)]
-                && [info exists known(4,$c)] && [info exists known(4,$d)]} {
-            set x1 $known(4,$a)
-            set y1 $known(4,$b)
-            set x2 $known(4,$c)
-            set y2 $known(4,$d)
-            incr at 5
-            set line [lindex $lines [expr {$at - 1}]]
-            set rects {}
-            if {$x1 != $x2 && $y1 != $y2} {
-                set rects [list [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-                    [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]]
-            }
-            set shape [dict create layer $layer kind rect line $start \
-                points [list $x1 $y1 $x2 $y2] rects $rects slanted 0]
-            if {[llength $extras]} {
-                set shape [dict merge $shape $extras]
-            }
-            return $shape
-        }
-    }
-
     if {$word eq "VIA"} {
         set layer ""
         set extras {}
@@ -343,11 +317,21 @@ proc bola::lef::shape {word layer extras} {
 
     switch -- $word {
         RECT {
-            set points {}
-            foreach corner {1 2 3 4} {
-                lappend points [length RECT]
+            # Most RECTs are four lengths that the file has given before, and
+            # these are taken at once.
+            lassign [lrange $tokens $at [expr {$at + 4}]] a b c d end
+            if {$end eq ";" && [info exists known(4,$a)] && [info exists known(4,$b)]
+                    && [info exists known(4,$c)] && [info exists known(4,$d)]} {
+                set points [list $known(4,$a) $known(4,$b) $known(4,$c) $known(4,$d)]
+                incr at 5
+                set line [lindex $lines [expr {$at - 1}]]
+            } else {
+                set points {}
+                foreach corner {1 2 3 4} {
+                    lappend points [length RECT]
+                }
+                expect RECT
             }
-            expect RECT
             lassign $points x1 y1 x2 y2
             set rects {}
             if {$x1 != $x2 && $y1 != $y2} {
