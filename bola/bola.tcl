@@ -141,11 +141,16 @@ proc bola::judge {layout_path lef_path cell tech checks work} {
         input_error "the LEF $lef_path has no MACRO $cell"
     }
     set macro [dict get $lef macros $cell]
-    set layout [bola::layout::read_cell $layout_path $cell $work]
+    if {[dict exists $macro error]} {
+        input_error [dict get $macro error]
+    }
+    set layout [bola::layout::read_cell $layout_path $cell $work [bola::checks::cut_pairs $macro $tech]]
 
     set findings {}
     foreach check $checks {
-        lappend findings {*}[bola::checks::$check $cell $macro $tech $layout]
+        foreach finding [bola::checks::$check $cell $macro $tech $layout] {
+            lappend findings [dict set finding layout $layout_path]
+        }
     }
     return $findings
 }
@@ -164,7 +169,7 @@ proc bola::read_tech {path} {
 # REPORT
 
 proc bola::line {finding} {
-    set text "[dict get $finding check] [dict get $finding cell] [dict get $finding object]: [dict get $finding message]"
+    set text "[dict get $finding layout]: [dict get $finding check] [dict get $finding cell] [dict get $finding object]: [dict get $finding message]"
     set point [dict get $finding point]
     if {[llength $point] == 2} {
         append text " at [bola::checks::point_text $point]"
@@ -174,6 +179,7 @@ proc bola::line {finding} {
 
 proc bola::json_line {finding} {
     set fields [list \
+        layout [json::write string [dict get $finding layout]] \
         check [json::write string [dict get $finding check]] \
         cell [json::write string [dict get $finding cell]] \
         object [json::write string [dict get $finding object]] \
@@ -264,13 +270,14 @@ proc bola::main {arguments {out stdout} {work ""}} {
         }
         if {[catch {judge $layout_path $lef_path $cell $tech $checks $work} findings options_out]} {
             if {[lindex [dict get $options_out -errorcode] 0] eq "BOLA"} {
-                set findings "$name: $findings"
+                set findings "$name ($layout_path): $findings"
             } else {
-                set findings "$name: Bola stopped: $findings"
+                set findings "$name ($layout_path): Bola stopped: $findings"
             }
             puts $out "bola: error: $findings"
             if {$json ne ""} {
-                puts $json [json::write object cell [json::write string $name] error [json::write string $findings]]
+                puts $json [json::write object layout [json::write string $layout_path] \
+                    cell [json::write string $name] error [json::write string $findings]]
             }
             incr failed
             set status 2

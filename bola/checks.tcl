@@ -61,6 +61,65 @@ proc bola::checks::pin_shapes {pin tech} {
     return [list $judged $unjudged]
 }
 
+# The routing layers below and above each cut layer, in the technology
+# LEF's order of layers
+proc bola::checks::cut_layers {tech} {
+    set result {}
+    set below ""
+    set open {}
+    dict for {name layer} [dict get $tech layers] {
+        if {![dict exists $layer type]} continue
+        switch -- [dict get $layer type] {
+            ROUTING {
+                foreach cut $open {
+                    dict set result $cut [list $below $name]
+                }
+                set open {}
+                set below $name
+            }
+            CUT {
+                if {$below ne ""} {
+                    lappend open $name
+                }
+            }
+        }
+    }
+    return $result
+}
+
+# The pairs of layers whose drawn cuts the pins check needs for MACRO
+proc bola::checks::cut_pairs {macro tech} {
+    set pairs {}
+    set cuts [cut_layers $tech]
+    dict for {name pin} [dict get $macro pins] {
+        foreach entry [lindex [pin_shapes $pin $tech] 0] {
+            set layer [lindex $entry 0]
+            if {[dict exists $cuts $layer] && [dict get $cuts $layer] ni $pairs} {
+                lappend pairs [dict get $cuts $layer]
+            }
+        }
+    }
+    return $pairs
+}
+
+# Drawn cuts of LAYER that overlap RECT and the metal of net NAME below them
+proc bola::checks::net_cuts {layout name layer rect tech} {
+    set pair [dict get [cut_layers $tech] $layer]
+    if {![dict exists $layout cuts $pair]} {
+        return {}
+    }
+    lassign $rect x1 y1 x2 y2
+    set result {}
+    foreach cut [dict get $layout cuts $pair] {
+        lassign $cut a b c d
+        if {$a < $x2 && $x1 < $c && $b < $y2 && $y1 < $d
+                && [llength [bola::layout::metal $layout $name [lindex $pair 0] $cut]]} {
+            lappend result $cut
+        }
+    }
+    return $result
+}
+
 proc bola::checks::union_by_layer {entries} {
     set result {}
     foreach entry $entries {
@@ -177,10 +236,18 @@ proc bola::checks::pins {cell macro tech layout} {
         # The rects are taken as the LEF gives them: what is off or past is
         # the same set whichever way the pin is cut into rects, and it is
         # normalized before it is reported.
+        # A cut of a PORT lies on drawn cuts of its layer on the net, and
+        # labels are on metal only.
+        set cut_layers [cut_layers $tech]
         dict for {layer rects} $pin_layers {
+            set is_cut [dict exists $cut_layers $layer]
             set off {}
             foreach rect $rects {
-                set metal [bola::layout::metal $layout $name $layer $rect]
+                if {$is_cut} {
+                    set metal [net_cuts $layout $name $layer $rect $tech]
+                } else {
+                    set metal [bola::layout::metal $layout $name $layer $rect]
+                }
                 if {![inside $rect $metal]} {
                     lappend off {*}[bola::rects::cut $rect $metal]
                 }
@@ -191,6 +258,7 @@ proc bola::checks::pins {cell macro tech layout} {
                     "PIN has [um2 [disjoint_area $off]] um² off the drawn $layer of net $name" \
                     [lrange [lindex $off 0] 0 1]]
             }
+            if {$is_cut} continue
             set labelled {}
             if {[dict exists $label_rects $layer]} {
                 set labelled [dict get $label_rects $layer]
@@ -324,10 +392,13 @@ proc bola::checks::reaching {set region} {
     return $result
 }
 
-# The extent across the wire of the widest rectangle in SET that runs the
-# whole length of the label along the wire and holds the label's centre line.
-# A pad or a contact landing that meets the wire over part of the label does
-# not widen it.
+# The extent across the wire at a label. The strip over the label is cut
+# into slabs at every edge across, and a slab is covered when metal spanning
+# it covers the label's whole length, so a contact landing that meets the
+# wire over part of the label does not widen it. Of the covered slabs around
+# the label's centre line, those that reach at least as far along the wire as
+# the metal within the label's own extent across are the wire. A branch that
+# leaves the wire under the label stops at the label's ends and is left out.
 proc bola::checks::span {set rect across} {
     lassign $rect x1 y1 x2 y2
     lassign [centre $rect] x y
@@ -335,10 +406,14 @@ proc bola::checks::span {set rect across} {
         set low $x1
         set high $x2
         set middle $y
+        set side_lo $y1
+        set side_hi $y2
     } else {
         set low $y1
         set high $y2
         set middle $x
+        set side_lo $x1
+        set side_hi $x2
     }
     if {$low == $high} {
         return [bola::rects::run $set $x $y $across]
@@ -356,17 +431,12 @@ proc bola::checks::span {set rect across} {
         return {}
     }
     set edges [lsort -integer -unique $edges]
-    set start [lindex $edges 0]
-    set end [lindex $edges end]
-    if {$middle < $start || $middle > $end} {
+    if {$middle < [lindex $edges 0] || $middle > [lindex $edges end]} {
         return {}
     }
 
-    # The strip over the label is cut into slabs at every edge across. A slab
-    # is covered when the metal spanning it covers the label's whole length,
-    # and neighbouring slabs that are not covered make one hole.
-    set holes {}
-    set open 0
+    # Each slab's reach along the wire, or {} where it is not covered
+    set slabs {}
     foreach bottom [lrange $edges 0 end-1] top [lrange $edges 1 end] {
         set spans {}
         foreach item $set {
@@ -374,36 +444,63 @@ proc bola::checks::span {set rect across} {
                 lappend spans [list [lindex $item $along_lo] [lindex $item $along_hi]]
             }
         }
-        set covered 0
+        set reach {}
         foreach interval [bola::rects::merge $spans] {
             if {[lindex $interval 0] <= $low && [lindex $interval 1] >= $high} {
-                set covered 1
+                set reach $interval
                 break
             }
         }
-        if {!$covered} {
-            if {!$open} {
-                set from $bottom
-                set open 1
-            }
-            set to $top
-        } elseif {$open} {
-            lappend holes [list $from $to]
-            set open 0
-        }
+        lappend slabs [list $bottom $top $reach]
     }
-    if {$open} {
-        lappend holes [list $from $to]
+
+    # The slab that holds the centre line, the lower one on an edge
+    set at -1
+    foreach slab $slabs {
+        incr at
+        lassign $slab bottom top reach
+        if {$bottom <= $middle && $middle <= $top} break
     }
-    foreach hole $holes {
-        lassign $hole from to
-        if {$to <= $middle} {
-            set start [expr {max($start, $to)}]
-        } elseif {$from >= $middle} {
-            set end [expr {min($end, $from)}]
+    if {[llength [lindex $slabs $at 2]] == 0} {
+        if {$middle == [lindex $slabs $at 1] && $at + 1 < [llength $slabs]
+                && [llength [lindex $slabs $at+1 2]]} {
+            incr at
         } else {
             return {}
         }
+    }
+
+    # The least reach of the covered slabs within the label's extent across
+    set first $at
+    while {$first > 0 && [llength [lindex $slabs $first-1 2]]} {
+        incr first -1
+    }
+    set last $at
+    while {$last + 1 < [llength $slabs] && [llength [lindex $slabs $last+1 2]]} {
+        incr last
+    }
+    lassign [lindex $slabs $at 2] reach_lo reach_hi
+    for {set i $first} {$i <= $last} {incr i} {
+        lassign [lindex $slabs $i] bottom top reach
+        if {$top > $side_lo && $bottom < $side_hi} {
+            lassign $reach lo hi
+            set reach_lo [expr {max($reach_lo, $lo)}]
+            set reach_hi [expr {min($reach_hi, $hi)}]
+        }
+    }
+
+    # Out from the centre while the slabs reach as far
+    set start [lindex $slabs $at 0]
+    for {set i [expr {$at - 1}]} {$i >= $first} {incr i -1} {
+        lassign [lindex $slabs $i] bottom top reach
+        if {[lindex $reach 0] > $reach_lo || [lindex $reach 1] < $reach_hi} break
+        set start $bottom
+    }
+    set end [lindex $slabs $at 1]
+    for {set i [expr {$at + 1}]} {$i <= $last} {incr i} {
+        lassign [lindex $slabs $i] bottom top reach
+        if {[lindex $reach 0] > $reach_lo || [lindex $reach 1] < $reach_hi} break
+        set end $top
     }
     return [list $start $end]
 }
@@ -446,6 +543,35 @@ proc bola::checks::boundary {cell macro tech layout} {
         lappend findings [finding boundary $cell ORIGIN \
             "ORIGIN [um $ox] [um $oy] puts the boundary's lower-left corner at [point_text [list [expr {$ox + $x1}] [expr {$oy + $y1}]]], not (0, 0)" \
             [list $x1 $y1]]
+    }
+    lappend findings {*}[foreign $cell $macro $layout]
+    return $findings
+}
+
+# The pins and the boundary are judged with the layout's own coordinates
+# taken as the LEF's, which is where a FOREIGN of no point, or of (0, 0) in
+# N, places the structure. Stream-out places the structure that FOREIGN names.
+proc bola::checks::foreign {cell macro layout} {
+    if {![dict exists $macro foreign]} {
+        return {}
+    }
+    set drawn [dict get $layout cell]
+    set findings {}
+    foreach statement [dict get $macro foreign] {
+        set name [dict get $statement name]
+        if {$name ne $drawn} {
+            lappend findings [finding boundary $cell FOREIGN \
+                "FOREIGN names the structure $name, but the layout's cell is $drawn"]
+        }
+        set point [dict get $statement point]
+        set orient [dict get $statement orient]
+        if {[llength $point] == 0} {
+            set point {0 0}
+        }
+        if {$point ne {0 0} || $orient ne "N"} {
+            lappend findings [finding boundary $cell FOREIGN \
+                "FOREIGN places the structure at [point_text $point] in $orient, not at (0, 0) in N where its shapes meet the pins"]
+        }
     }
     return $findings
 }

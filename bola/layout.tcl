@@ -356,7 +356,7 @@ proc bola::layout::port_labels {labels} {
 # nets and the shapes that are not judged. The connected pieces of every
 # layer stay in bola::connect for the checks. WORK is a folder that this
 # reader alone writes.
-proc bola::layout::read_cell {path cell work} {
+proc bola::layout::read_cell {path cell work {keep {}}} {
     variable material
     if {[llength $material] == 0} {
         read_tech [magic::tech filename]
@@ -436,12 +436,21 @@ proc bola::layout::read_cell {path cell work} {
         }
     }
 
+    # The drawn cuts between the pairs of layers in KEEP, by pair
+    set kept {}
+    foreach cut $cuts {
+        lassign $cut lower upper rects
+        if {[list $lower $upper] in $keep} {
+            dict lappend kept [list $lower $upper] {*}$rects
+        }
+    }
+
     set labels [port_labels $labels]
     outside $cell $labels $layers $cuts $boundary
     bola::connect::pass $layers $cuts
     unset layers cuts
     return [dict create cell $cell file $path boundary $boundary labels $labels \
-        nets [nets $labels] unjudged $unjudged]
+        nets [nets $labels] unjudged $unjudged cuts $kept]
 }
 
 # A port label that lies outside every shape of the cell names nothing that

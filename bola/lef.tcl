@@ -24,7 +24,7 @@ namespace eval bola::lef {
     # A skipped statement that runs into one of these has lost its ;
     variable top_stops {MACRO LAYER VIA VIARULE SITE NONDEFAULTRULE UNITS
         PROPERTYDEFINITIONS MANUFACTURINGGRID BEGINEXT END}
-    variable macro_stops {CLASS FOREIGN ORIGIN SIZE SYMMETRY SITE PROPERTY PIN OBS END}
+    variable macro_stops {CLASS FOREIGN ORIGIN EEQ FIXEDMASK SIZE SYMMETRY SITE DENSITY PROPERTY PIN OBS END}
     variable pin_stops {DIRECTION USE SHAPE MUSTJOIN PROPERTY PORT END}
 }
 
@@ -70,7 +70,7 @@ proc bola::lef::tokenize {chunks} {
       incr number -1
       foreach text [split $data \n] {
         incr number
-        if {![regexp {[^ -~\t]|[^\s];|;[^\s]|[{}\\\[\]$"#]} $text]} {
+        if {![regexp {[^ -~\t]|[^\s];|;[^\s]|[{}\\\[\]$"#()]} $text]} {
             # Plain ASCII with every ; apart from its neighbours and nothing
             # that a Tcl list quotes splits as a list does.
             set words $text
@@ -88,6 +88,10 @@ proc bola::lef::tokenize {chunks} {
                 }
                 lappend words $word
             }
+        }
+        # A point may stand in parentheses, which carry nothing.
+        if {[string first ( $text] >= 0 || [string first ) $text] >= 0} {
+            set words [lsearch -all -inline -not -regexp $words {^[()]$}]
         }
         if {[llength $words]} {
             lappend tokens {*}$words
@@ -206,9 +210,16 @@ proc bola::lef::number {keyword token places} {
         set digits [string range $digits 0 $dot-1]
     }
     if {[string length $fraction] > $places} {
+        # Zeros past the last place are exact, as the kit writes six decimals.
+        set extra [string range $fraction $places end]
+        if {[string trimright $extra 0] eq ""} {
+            set fraction [string range $fraction 0 [expr {$places - 1}]]
+        }
+    }
+    if {[string length $fraction] > $places} {
         set kind [expr {$places == 4 ? "length" : "area"}]
-        set most [expr {$places == 4 ? "four" : "six"}]
-        fail $line "$keyword: $kind $token has more than $most decimals"
+        set most [expr {$places == 4 ? "fourth" : "sixth"}]
+        fail $line "$keyword: $kind $token has a digit other than zero past the $most decimal"
     }
     append digits $fraction [string repeat 0 [expr {$places - [string length $fraction]}]]
     set digits [string trimleft $digits 0]
@@ -284,9 +295,9 @@ proc bola::lef::orientation {keyword} {
 
 # GEOMETRY
 
-# RECT, POLYGON or VIA after its keyword. EXTRAS holds what the last LAYER
-# and WIDTH statements set. A VIA belongs to no layer of the cell, so it
-# takes neither.
+# RECT, POLYGON, PATH or VIA after its keyword, as a list of shapes: one, or
+# one for each step of an ITERATE. EXTRAS holds what the last LAYER and WIDTH
+# statements set. A VIA belongs to no layer of the cell, so it takes neither.
 proc bola::lef::shape {word layer extras} {
     variable line
     variable tokens
@@ -303,16 +314,19 @@ proc bola::lef::shape {word layer extras} {
     }
     set shape [dict create layer $layer kind [string tolower $word] line $start]
 
-    # ITERATE comes before MASK in a VIA and after it in a RECT or POLYGON.
+    # ITERATE comes before MASK in a VIA and after it in the others.
+    set iterate 0
     if {[peek] eq "ITERATE"} {
-        fail $start "$word ITERATE is not supported"
+        take
+        set iterate 1
     }
     if {[peek] eq "MASK"} {
         take
         dict set shape mask [whole MASK]
     }
-    if {[peek] eq "ITERATE"} {
-        fail $start "$word ITERATE is not supported"
+    if {!$iterate && [peek] eq "ITERATE"} {
+        take
+        set iterate 1
     }
 
     switch -- $word {
@@ -320,63 +334,103 @@ proc bola::lef::shape {word layer extras} {
             # Most RECTs are four lengths that the file has given before, and
             # these are taken at once.
             lassign [lrange $tokens $at [expr {$at + 4}]] a b c d end
-            if {$end eq ";" && [info exists known(4,$a)] && [info exists known(4,$b)]
+            if {!$iterate && $end eq ";" && [info exists known(4,$a)] && [info exists known(4,$b)]
                     && [info exists known(4,$c)] && [info exists known(4,$d)]} {
                 set points [list $known(4,$a) $known(4,$b) $known(4,$c) $known(4,$d)]
-                incr at 5
+                incr at 4
                 set line [lindex $lines [expr {$at - 1}]]
             } else {
                 set points {}
                 foreach corner {1 2 3 4} {
                     lappend points [length RECT]
                 }
-                expect RECT
             }
-            lassign $points x1 y1 x2 y2
-            set rects {}
-            if {$x1 != $x2 && $y1 != $y2} {
-                set rects [list [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-                    [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]]
-            }
-            set slanted 0
         }
-        POLYGON {
+        POLYGON - PATH {
             set points {}
-            while {[peek] ne ";"} {
-                lappend points [length POLYGON]
+            while {[peek] ni {; DO}} {
+                lappend points [length $word]
             }
-            take
             if {[llength $points] % 2} {
-                fail $start "POLYGON has an odd number of coordinates"
+                fail $start "$word has an odd number of coordinates"
             }
-            if {[llength $points] < 8} {
-                fail $start "POLYGON has [expr {[llength $points] / 2}] points, at least 4 are needed"
+            set least [expr {$word eq "POLYGON" ? 3 : 1}]
+            if {[llength $points] < 2 * $least} {
+                fail $start "$word has [expr {[llength $points] / 2}] points, at least $least [expr {$least == 1 ? {is} : {are}}] needed"
             }
-            lassign [bola::rects::polygon $points] rects problem
-            set slanted [expr {$problem ne ""}]
         }
         VIA {
             set points [list [length VIA] [length VIA]]
             set via [take]
-            if {$via eq ";"} {
+            if {$via in {; DO}} {
                 fail $line "VIA: via name missing"
             }
-            expect VIA
-            set rects {}
-            set slanted 0
+            dict set shape via $via
         }
     }
 
+    # DO columns BY rows STEP dx dy places copies of the shape.
+    set steps {{0 0}}
+    if {$iterate} {
+        expect $word DO
+        set columns [whole DO]
+        expect $word BY
+        set rows [whole BY]
+        expect $word STEP
+        set dx [length STEP]
+        set dy [length STEP]
+        set steps {}
+        for {set row 0} {$row < $rows} {incr row} {
+            for {set column 0} {$column < $columns} {incr column} {
+                lappend steps [list [expr {$column * $dx}] [expr {$row * $dy}]]
+            }
+        }
+    }
+    expect $word
+
+    set shapes {}
+    foreach step $steps {
+        lassign $step dx dy
+        set moved $points
+        if {$dx != 0 || $dy != 0} {
+            set moved {}
+            foreach {x y} $points {
+                lappend moved [expr {$x + $dx}] [expr {$y + $dy}]
+            }
+        }
+        lappend shapes [dict merge [geometry_of $shape $moved $extras] $extras]
+    }
+    return $shapes
+}
+
+# The rects of one shape at POINTS. A PATH without a WIDTH of its own takes
+# the layer's width, which only the technology LEF gives, so its rects are
+# left empty here and the checks fill them.
+proc bola::lef::geometry_of {shape points extras} {
+    set rects {}
+    set problem ""
+    switch -- [dict get $shape kind] {
+        rect {
+            lassign $points x1 y1 x2 y2
+            if {$x1 != $x2 && $y1 != $y2} {
+                set rects [list [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+                    [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]]
+            }
+        }
+        polygon {
+            lassign [bola::rects::polygon $points] rects problem
+        }
+        path {
+            if {[dict exists $extras width]} {
+                lassign [bola::rects::path $points [dict get $extras width]] rects problem
+            }
+        }
+    }
     dict set shape points $points
     dict set shape rects $rects
-    dict set shape slanted $slanted
-    if {$word eq "POLYGON"} {
-        dict set shape problem $problem
-    }
-    if {$word eq "VIA"} {
-        dict set shape via $via
-    }
-    return [dict merge $shape $extras]
+    dict set shape slanted [expr {$problem ne ""}]
+    dict set shape problem $problem
+    return $shape
 }
 
 # Statements of a PORT or OBS up to its END. Returns {class shapes}.
@@ -402,8 +456,8 @@ proc bola::lef::geometry {kind} {
                 }
                 expect LAYER
             }
-            RECT - POLYGON - VIA {
-                lappend shapes [shape $word $layer $extras]
+            RECT - POLYGON - PATH - VIA {
+                lappend shapes {*}[shape $word $layer $extras]
             }
             WIDTH {
                 dict set extras width [length WIDTH]
@@ -415,9 +469,6 @@ proc bola::lef::geometry {kind} {
                 }
                 set class [take]
                 expect CLASS
-            }
-            PATH {
-                fail $line "PATH is not supported in [where]"
             }
             END {
                 return [list $class $shapes]
@@ -513,7 +564,7 @@ proc bola::lef::via {name start} {
                 expect LAYER
             }
             RECT - POLYGON {
-                lappend shapes [shape $word $layer {}]
+                lappend shapes {*}[shape $word $layer {}]
             }
             END {
                 close_block $name
@@ -527,6 +578,40 @@ proc bola::lef::via {name start} {
 }
 
 # MACROS
+
+# Density values are read to the END of the block and not kept.
+proc bola::lef::density {} {
+    variable line
+    set layer ""
+    while 1 {
+        set word [take]
+        switch -- $word {
+            LAYER {
+                set layer [take]
+                expect LAYER
+            }
+            RECT {
+                if {$layer eq ""} {
+                    fail $line "RECT before any LAYER in [where]"
+                }
+                foreach corner {1 2 3 4} {
+                    length RECT
+                }
+                set value [take]
+                if {![string is double -strict $value]} {
+                    fail $line "RECT: density $value is not a number"
+                }
+                expect RECT
+            }
+            END {
+                return
+            }
+            default {
+                fail $line "unknown statement $word in [where]"
+            }
+        }
+    }
+}
 
 proc bola::lef::class {} {
     variable classes
@@ -626,15 +711,38 @@ proc bola::lef::macro {name start} {
                 dict set macro class [class]
             }
             FOREIGN {
-                set foreign [list [take]]
+                set structure [take]
+                if {$structure eq ";"} {
+                    fail $here "FOREIGN: structure name missing"
+                }
+                set point {}
+                set orient N
                 if {[peek] ne ";"} {
-                    lappend foreign [length FOREIGN] [length FOREIGN]
+                    set x [length FOREIGN]
+                    if {[peek] eq ";"} {
+                        fail $here "FOREIGN: the point has one coordinate"
+                    }
+                    set point [list $x [length FOREIGN]]
                     if {[peek] ne ";"} {
-                        lappend foreign [orientation FOREIGN]
+                        set orient [orientation FOREIGN]
                     }
                 }
                 expect FOREIGN
-                dict set macro foreign $foreign
+                dict lappend macro foreign [dict create name $structure point $point \
+                    orient $orient line $here]
+            }
+            EEQ {
+                dict set macro eeq [take]
+                expect EEQ
+            }
+            FIXEDMASK {
+                expect FIXEDMASK
+                dict set macro fixedmask 1
+            }
+            DENSITY {
+                push DENSITY
+                density
+                pop
             }
             ORIGIN {
                 set origin [list [length ORIGIN] [length ORIGIN]]
@@ -674,12 +782,18 @@ proc bola::lef::macro {name start} {
                 lappend properties [words PROPERTY $macro_stops]
             }
             PIN {
+                # A PIN given twice leaves only this MACRO unjudged.
                 set pin_name [take]
+                set pin [pin $pin_name $here]
                 if {[dict exists $pins $pin_name]} {
-                    set first [dict get $pins $pin_name line]
-                    fail $here "PIN $pin_name is defined again in MACRO $name (first at line $first)"
+                    if {![dict exists $macro error]} {
+                        variable path
+                        set first [dict get $pins $pin_name line]
+                        dict set macro error "lef: $path:$here: PIN $pin_name is defined again in MACRO $name (first at line $first)"
+                    }
+                    continue
                 }
-                dict set pins $pin_name [pin $pin_name $here]
+                dict set pins $pin_name $pin
             }
             OBS {
                 push OBS

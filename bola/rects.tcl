@@ -614,3 +614,28 @@ proc bola::rects::polygon {points} {
     }
     return [list $rects {}]
 }
+
+# PATHS
+
+# Rects of a LEF PATH of WIDTH through POINTS. Every segment reaches half the
+# width past both of its ends, so the ends are square and the corners filled.
+# Returns {rects problem}.
+proc bola::rects::path {points width} {
+    if {$width <= 0 || $width % 2} {
+        return [list {} "path of width [to_microns $width] um, which has no half on the 0.1 nm grid"]
+    }
+    set half [expr {$width / 2}]
+    if {[llength $points] == 2} {
+        lassign $points x y
+        return [list [list [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]] {}]
+    }
+    set rects {}
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x1 != $x2 && $y1 != $y2} {
+            return {{} {path with a slanted segment}}
+        }
+        lappend rects [list [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]]
+    }
+    return [list $rects {}]
+}

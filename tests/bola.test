@@ -74,8 +74,8 @@ test bola-dr2-default {a default-mode lef write of dp_and2 is reported by the pi
     bola_case::magic "load [file join $::root build mag dp_and2.mag]\nlef write [file join $bola_case::work dp_and2]"
     set result [bola_case::bola build/gds/dp_and2.gds [file join $bola_case::work dp_and2.lef]]
     list [lindex $result 0] \
-        [regexp -line {^pins dp_and2 A/met1: PIN reaches 0.0832 um² past the port labels of A on met1} [lindex $result 1]] \
-        [regexp -line {^pins dp_and2 A/li1: PIN reaches} [lindex $result 1]]
+        [regexp -line {^\S+: pins dp_and2 A/met1: PIN reaches 0.0832 um² past the port labels of A on met1} [lindex $result 1]] \
+        [regexp -line {^\S+: pins dp_and2 A/li1: PIN reaches} [lindex $result 1]]
 } -result {1 1 1}
 
 test bola-dr2-pinonly {the -pinonly lef write of dp_and2 is clean} -body {
@@ -86,7 +86,7 @@ test bola-no-boundary {a layout without a drawn boundary is a boundary finding} 
     bola_case::copy_without [file join $::root build mag dp_and2.mag] "string FIXED_BBOX*" \
         [file join $bola_case::work dp_and2.mag]
     bola_case::bola [file join $bola_case::work dp_and2.mag] lef/dp_and2.lef
-} -result [list 1 "boundary dp_and2 boundary: the layout has no drawn boundary (neither prBoundary nor FIXED_BBOX)\nbola: 1 finding in 1 cell; $bola_case::summary"]
+} -result [list 1 "[file join $bola_case::work dp_and2.mag]: boundary dp_and2 boundary: the layout has no drawn boundary (neither prBoundary nor FIXED_BBOX)\nbola: 1 finding in 1 cell; $bola_case::summary"]
 
 test bola-json {--json writes one line for each finding} -body {
     package require json
@@ -96,10 +96,11 @@ test bola-json {--json writes one line for each finding} -body {
     set lines [lsearch -all -inline -not [split [read $channel] \n] {}]
     close $channel
     set first [json::json2dict [lindex $lines 0]]
-    set count [llength [lsearch -all -regexp [split [lindex $result 1] \n] {^pins }]]
+    set count [llength [lsearch -all -regexp [split [lindex $result 1] \n] {^\S+: pins }]]
     list [expr {[llength $lines] == $count && $count > 0}] [lsort [dict keys $first]] \
-        [expr {[lindex [split [lindex $result 1] \n] 0] eq "pins dp_and2 [dict get $first object]: [dict get $first message] at ([dict get $first x], [dict get $first y])"}]
-} -result {1 {cell check message object x y} 1}
+        [expr {[lindex [split [lindex $result 1] \n] 0] eq "[dict get $first layout]: pins dp_and2 [dict get $first object]: [dict get $first message] at ([dict get $first x], [dict get $first y])"}] \
+        [dict get $first layout]
+} -result {1 {cell check layout message object x y} 1 build/gds/dp_and2.gds}
 
 test bola-checks-subset {--checks names the checks not asked in the last line} -body {
     bola_case::bola build/gds/dp_and2.gds lef/dp_and2.lef --checks boundary,grid
@@ -117,7 +118,7 @@ test bola-kit-or4 {the kit's or4_1 is judged from its .mag and the library LEF} 
 
 test bola-missing-layout {a missing layout exits 2} -body {
     bola_case::bola build/gds/dp_nothing.gds lef/dp_and2.lef
-} -result [list 2 "bola: error: dp_nothing: no layout file build/gds/dp_nothing.gds\nbola: 0 findings in 1 cell, 1 cell not judged (input error); $bola_case::summary"]
+} -result [list 2 "bola: error: dp_nothing (build/gds/dp_nothing.gds): no layout file build/gds/dp_nothing.gds\nbola: 0 findings in 1 cell, 1 cell not judged (input error); $bola_case::summary"]
 
 test bola-missing-lef {a missing LEF exits 2} -body {
     bola_case::last [bola_case::bola build/gds/dp_and2.gds lef/dp_nothing.lef]
@@ -125,17 +126,17 @@ test bola-missing-lef {a missing LEF exits 2} -body {
 
 test bola-cut-lef {a LEF cut off inside a MACRO exits 2 and names it} -body {
     set result [bola_case::bola build/gds/dp_and2.gds tests/cases/bola/dp_and2_cut.lef]
-    list [lindex $result 0] [regexp {bola: error: dp_and2: lef: \S+dp_and2_cut.lef:\d+: .*ends inside .*MACRO dp_and2} [lindex $result 1]]
+    list [lindex $result 0] [regexp {bola: error: dp_and2 \(\S+\): lef: \S+dp_and2_cut.lef:\d+: .*ends inside .*MACRO dp_and2} [lindex $result 1]]
 } -result {2 1}
 
 test bola-cell-not-in-lef {a cell that the LEF does not hold exits 2} -body {
     lindex [split [lindex [bola_case::bola build/gds/dp_tapend.gds lef/dp_and2.lef] 1] \n] 0
-} -result {bola: error: dp_tapend: the LEF lef/dp_and2.lef has no MACRO dp_tapend}
+} -result {bola: error: dp_tapend (build/gds/dp_tapend.gds): the LEF lef/dp_and2.lef has no MACRO dp_tapend}
 
 test bola-cell-not-in-gds {a --cell that the GDS does not hold exits 2} -body {
     set result [bola_case::bola build/gds/dp_tapend.gds lef/dp_and2.lef --cell dp_and2]
     list [lindex $result 0] [lindex [split [lindex $result 1] \n] 0]
-} -result {2 {bola: error: dp_and2: gds: build/gds/dp_tapend.gds: cell dp_and2 is not in the file}}
+} -result {2 {bola: error: dp_and2 (build/gds/dp_tapend.gds): gds: build/gds/dp_tapend.gds: cell dp_and2 is not in the file}}
 
 test bola-garbled-mag {a .mag that Magic cannot read as a cell exits 2} -body {
     set path [file join $bola_case::work dp_and2.mag]
@@ -186,7 +187,7 @@ test bola-list {a list goes on past a cell it cannot read and exits 2} -body {
     puts $channel "build/gds/dp_tapend.gds lef/dp_tapend.lef"
     close $channel
     bola_case::bola --list $list
-} -result [list 2 "bola: error: dp_and2: no layout file build/gds/dp_nothing.gds\nbola: 0 findings in 2 cells, 1 cell not judged (input error); $bola_case::summary"]
+} -result [list 2 "bola: error: dp_and2 (build/gds/dp_nothing.gds): no layout file build/gds/dp_nothing.gds\nbola: 0 findings in 2 cells, 1 cell not judged (input error); $bola_case::summary"]
 
 test bola-list-garbled {a list line with one word exits 2} -body {
     set list [file join $bola_case::work cells.list]
@@ -222,12 +223,12 @@ proc bola_case::moved_label {format} {
 
 test bola-mag-pin-only {a label moved off its metal is reported from the .mag} -body {
     set result [bola_case::bola [bola_case::moved_label mag] lef/dp_and2.lef]
-    list [lindex $result 0] [regexp -line {^pins dp_and2 A/met2: label is not on drawn met2 at \(4.05, 1.02\)$} [lindex $result 1]]
+    list [lindex $result 0] [regexp -line {^\S+dp_and2.(mag|gds): pins dp_and2 A/met2: label is not on drawn met2 at \(4.05, 1.02\)$} [lindex $result 1]]
 } -result {1 1}
 
 test bola-gds-pin-only {a label moved off its metal is reported from the GDS} -body {
     set result [bola_case::bola [bola_case::moved_label gds] lef/dp_and2.lef]
-    list [lindex $result 0] [regexp -line {^pins dp_and2 A/met2: label is not on drawn met2 at \(4.05, 1.02\)$} [lindex $result 1]]
+    list [lindex $result 0] [regexp -line {^\S+dp_and2.(mag|gds): pins dp_and2 A/met2: label is not on drawn met2 at \(4.05, 1.02\)$} [lindex $result 1]]
 } -result {1 1}
 
 test bola-interactive {the procedures load into a Magic session and give the same report} -body {
@@ -290,7 +291,7 @@ proc bola_case::bridge {name gap} {
 test bola-bridge {a pin shape over a gap joins no nets, so a RECT of PIN A on Y's wire is off A's metal} -body {
     set lef [bola_case::and2_lef bridge {{3.310 0.835 3.590 1.205} {3.750 0.835 3.800 1.205}}]
     set result [bola_case::bola [bola_case::bridge bridge open] $lef --cell dp_and2]
-    list [lindex $result 0] [regexp -line {^pins dp_and2 A/met2: PIN has 0.0185 um² off the drawn met2 of net A at \(3.75, 0.835\)$} [lindex $result 1]]
+    list [lindex $result 0] [regexp -line {^\S+: pins dp_and2 A/met2: PIN has 0.0185 um² off the drawn met2 of net A at \(3.75, 0.835\)$} [lindex $result 1]]
 } -result {1 1}
 
 test bola-bridge-drawn {a PIN over the same label on drawn met2 that joins A to the wire is clean} -body {
@@ -315,7 +316,7 @@ test bola-gds-met1-pin-only {a met1 pin box off its drawn wire is reported from 
         "select clear" \
         "gds write [file join $path dp_and2.gds]"] \n]
     set result [bola_case::bola [file join $path dp_and2.gds] lef/dp_and2.lef]
-    list [lindex $result 0] [regexp -line {^pins dp_and2 CLK/met1: label is not on drawn met1 at \(1.45, 0.54\)$} [lindex $result 1]]
+    list [lindex $result 0] [regexp -line {^\S+: pins dp_and2 CLK/met1: label is not on drawn met1 at \(1.45, 0.54\)$} [lindex $result 1]]
 } -result {1 1}
 
 # A second Magic session holds the .mag open, as the user's editing session
@@ -410,8 +411,8 @@ test bola-half-nm-list {a 0.5 nm GDS first leaves the findings of the cells afte
     bola_case::gds_edit edit [file join $::root build gds dp_and2.gds] $half dp_and2 --half
     set result [bola_case::bola --list [bola_case::pair_list half "$half lef/dp_and2.lef dp_and2\n"]]
     set lines [split [lindex $result 1] \n]
-    list [lindex $result 0] [llength [lsearch -all -regexp $lines {^\S+ dp_and2 }]] \
-        [lsearch -all -inline -regexp $lines {^\S+ dp_(or4|tapend) }] [lindex $lines end]
+    list [lindex $result 0] [llength [lsearch -all -regexp $lines {^\S+: \S+ dp_and2 }]] \
+        [lsearch -all -inline -regexp $lines {^\S+: \S+ dp_(or4|tapend) }] [lindex $lines end]
 } -result [list 1 13 {} "bola: 13 findings in 3 cells; $bola_case::summary"]
 
 test bola-half-nm-control {the correct pair alone is clean} -body {
@@ -433,7 +434,7 @@ test bola-label-outside {a port label outside every shape of the cell exits 2 an
         "save [file join $path dp_and2]"] \n]
     set result [bola_case::bola [file join $path dp_and2.mag] lef/dp_and2.lef]
     list [lindex $result 0] [lindex [split [lindex $result 1] \n] 0]
-} -result {2 {bola: error: dp_and2: layout: dp_and2: port label Z at (20.14, 20.185) lies outside every shape of the cell}}
+} -result [list 2 "bola: error: dp_and2 ([file join $bola_case::work outside dp_and2.mag]): layout: dp_and2: port label Z at (20.14, 20.185) lies outside every shape of the cell"]
 
 # Under a limit of 400 MB of address space, 2.25 million placed rects do
 # not fit. Magic stops, and the cell is named.
@@ -452,6 +453,6 @@ test bola-list-lef-once {a LEF that cannot be read fails every cell of the list 
     puts $channel "build/gds/dp_tapend.gds lef/dp_tapend.lef"
     close $channel
     set result [bola_case::bola --list $list]
-    list [lindex $result 0] [llength [lsearch -all -regexp [split [lindex $result 1] \n] {^bola: error: dp_and2: lef: }]] \
+    list [lindex $result 0] [llength [lsearch -all -regexp [split [lindex $result 1] \n] {^bola: error: dp_and2 \(\S+\): lef: }]] \
         [lindex [split [lindex $result 1] \n] end]
 } -result [list 2 2 "bola: 0 findings in 3 cells, 2 cells not judged (input error); $bola_case::summary"]

@@ -424,3 +424,51 @@ test checks-pins-unjudged {a shape that is not a rectangle is named once with it
         [checks_case::macro pins [dict create A [checks_case::pin A [checks_case::shape met2 3.31 0.835 3.59 1.205]]]] \
         $layout
 } -result {{pins met1 {leaf 68/20: polygon with a slanted edge at (0.1, 0.2), placed 8192 times, is not judged and joins no net}}}
+
+# WIRE WIDTH AT A BRANCH
+# The CLK line of dp_and2 (met1, y 1.39 to 1.67) with the stub that leaves it
+# downwards at x 0.60 to 0.93, to y 0.89.
+proc checks_case::junction {} {
+    return [list [checks_case::box 0 1.39 7.82 1.67] [checks_case::box 0.60 0.89 0.93 1.39]]
+}
+
+proc checks_case::span_um {set rect across} {
+    return [lmap value [bola::checks::span $set $rect $across] {expr {$value / 10000.0}}]
+}
+
+test checks-span-branch {a label square over the stub's junction gives the line's width} -body {
+    checks_case::span_um [checks_case::junction] [checks_case::box 0.60 1.39 0.93 1.67] y
+} -result {1.39 1.67}
+
+test checks-span-branch-narrow-label {a label narrower than the stub at the junction gives the line's width} -body {
+    checks_case::span_um [checks_case::junction] [checks_case::box 0.70 1.39 0.83 1.67] y
+} -result {1.39 1.67}
+
+test checks-span-branch-away {the same label 1 um away from the stub gives the line's width} -body {
+    checks_case::span_um [checks_case::junction] [checks_case::box 1.60 1.39 1.93 1.67] y
+} -result {1.39 1.67}
+
+test checks-span-branch-label-on-stub {a label on the stub below the line gives the stub's width} -body {
+    checks_case::span_um [checks_case::junction] [checks_case::box 0.60 1.00 0.93 1.30] x
+} -result {0.6 0.93}
+
+# A 0.28 um pad on a 0.14 um wire, centred and flush with the wire's top
+test checks-span-small-label-on-pad {a 0.17 um label inside a pad on a thinner wire gives the pad's width} -body {
+    set set [list [checks_case::box 0 1.00 2 1.14] [checks_case::box 1 0.93 1.28 1.21]]
+    checks_case::span_um $set [checks_case::box 1.055 0.985 1.225 1.155] y
+} -result {0.93 1.21}
+
+test checks-span-flush-pad {a label on a pad flush with the wire's top gives the pad's width} -body {
+    set set [list [checks_case::box 0 1.07 2 1.21] [checks_case::box 1 0.93 1.28 1.21]]
+    checks_case::span_um $set [checks_case::box 1.055 0.985 1.225 1.155] y
+} -result {0.93 1.21}
+
+test checks-span-landing {a landing under part of the label does not widen the wire} -body {
+    set set [list [checks_case::box 0 1.39 7.82 1.67] [checks_case::box 1.5 1.30 1.76 1.76]]
+    checks_case::span_um $set [checks_case::box 1.4 1.39 1.9 1.67] y
+} -result {1.39 1.67}
+
+test checks-span-hole {a label whose centre line is on no covering metal has no width} -body {
+    set set [list [checks_case::box 0 1.39 7.82 1.50] [checks_case::box 0 1.56 7.82 1.67]]
+    checks_case::span_um $set [checks_case::box 1 1.39 2 1.67] y
+} -result {}

@@ -104,11 +104,11 @@ test lef-dr1-diff-area {ANTENNADIFFAREA 0.437250 reads as 437250} -body {
 test lef-dr1-area-seven {an antenna area with seven decimals is refused} -body {
     set path [lef_pin_with dr1_seven "ANTENNAGATEAREA 0.0630001 ;"]
     bola::lef::read $path
-} -returnCodes error -match glob -result {lef: */dr1_seven.lef:6: ANTENNAGATEAREA: area 0.0630001 has more than six decimals}
+} -returnCodes error -match glob -result {lef: */dr1_seven.lef:6: ANTENNAGATEAREA: area 0.0630001 has a digit other than zero past the sixth decimal}
 
 test lef-dr1-length-five {a RECT corner with five decimals is refused} -body {
     bola::lef::read [lef_rect dr1_five "3.31005 0.835 3.59 1.205"]
-} -returnCodes error -match glob -result {lef: */dr1_five.lef:6: RECT: length 3.31005 has more than four decimals}
+} -returnCodes error -match glob -result {lef: */dr1_five.lef:6: RECT: length 3.31005 has a digit other than zero past the fourth decimal}
 
 # UNITS
 
@@ -124,9 +124,18 @@ test lef-units-half-grid {a half-grid corner of four decimals is kept as written
     dict get [lindex [lef_obs [lef_rect half_grid "3.3125 0.835 3.59 1.205"] dp_one] 0] points
 } -result {33125 8350 35900 12050}
 
-test lef-units-trailing-zero {a fifth decimal is refused even when it is a zero} -body {
-    bola::lef::read [lef_rect trailing_zero "1.23450 0.835 3.59 1.205"]
-} -returnCodes error -match glob -result {lef: */trailing_zero.lef:6: RECT: length 1.23450 has more than four decimals}
+test lef-units-trailing-zero {zeros past the fourth decimal are exact} -body {
+    dict get [lindex [lef_obs [lef_rect trailing_zero "1.23450 0.835000 3.590000000 1.2050"] dp_one] 0] points
+} -result {12345 8350 35900 12050}
+
+test lef-units-trailing-nonzero {a digit other than zero after zeros past the fourth decimal is refused} -body {
+    bola::lef::read [lef_rect trailing_nonzero "1.2345001 0.835 3.59 1.205"]
+} -returnCodes error -match glob -result {lef: */trailing_nonzero.lef:6: RECT: length 1.2345001 has a digit other than zero past the fourth decimal}
+
+test lef-units-area-trailing-zero {zeros past the sixth decimal of an area are exact} -body {
+    set path [lef_pin_with area_zero "ANTENNAGATEAREA 0.06300000 ;"]
+    dict get [bola::lef::read $path] macros dp_one pins A antenna
+} -result {{ANTENNAGATEAREA 63000 {}}}
 
 test lef-units-area-six {an area of six decimals converts to 1e-6 um2} -body {
     set path [lef_pin_with area_six "ANTENNAGATEAREA 0.000001 ;\n    ANTENNADIFFAREA 0.0561 ;"]
@@ -135,7 +144,7 @@ test lef-units-area-six {an area of six decimals converts to 1e-6 um2} -body {
 
 test lef-units-layer-area-seven {a layer AREA with seven decimals is refused} -body {
     bola::lef::read [lef_text layer_area "LAYER met1\n  TYPE ROUTING ;\n  AREA 0.0830001 ;\nEND met1\n"]
-} -returnCodes error -match glob -result {lef: */layer_area.lef:3: AREA: area 0.0830001 has more than six decimals}
+} -returnCodes error -match glob -result {lef: */layer_area.lef:3: AREA: area 0.0830001 has a digit other than zero past the sixth decimal}
 
 test lef-units-exponent {a length with an exponent is no number} -body {
     bola::lef::read [lef_rect exponent "1e-3 0 1 1"]
@@ -240,9 +249,11 @@ test lef-folder {a folder in place of a file cannot be read} -body {
     bola::lef::read [file join $::root tests cases lef]
 } -returnCodes error -result "lef: [file join $::root tests cases lef]: cannot be read"
 
-test lef-duplicate-pin {a PIN written twice in one MACRO is refused} -body {
-    bola::lef::read [lef_case duplicate_pin]
-} -returnCodes error -result "lef: [lef_case duplicate_pin]:11: PIN A is defined again in MACRO dp_bad (first at line 4)"
+test lef-duplicate-pin {a PIN written twice in one MACRO marks that MACRO and keeps the first} -body {
+    set macro [dict get [bola::lef::read [lef_case duplicate_pin]] macros dp_bad]
+    list [dict get $macro error] [dict keys [dict get $macro pins]] \
+        [dict get [lindex [dict get [lindex [dict get $macro pins A ports] 0] shapes] 0] points]
+} -result [list "lef: [lef_case duplicate_pin]:11: PIN A is defined again in MACRO dp_bad (first at line 4)" A {33100 8350 35900 12050}]
 
 test lef-duplicate-macro {a MACRO written twice is refused} -body {
     bola::lef::read [lef_case duplicate_macro]
@@ -256,9 +267,10 @@ test lef-skipped-semicolon {a skipped layer statement without its ; is refused a
     bola::lef::read [lef_text skipped "LAYER li1\n  TYPE ROUTING ;\n  THICKNESS 0.1\nEND li1\n"]
 } -returnCodes error -match glob -result {lef: */skipped.lef:4: THICKNESS: found END where ; was expected}
 
-test lef-path-in-obs {a PATH in OBS is refused by name} -body {
-    bola::lef::read [lef_case path_in_obs]
-} -returnCodes error -result "lef: [lef_case path_in_obs]:7: PATH is not supported in OBS of MACRO dp_bad"
+test lef-path-in-obs {a PATH in OBS of WIDTH 0.14 reaches 0.07 past both ends} -body {
+    set shape [lindex [lef_obs [lef_case path_in_obs] dp_bad] 0]
+    list [dict get $shape kind] [dict get $shape points] [dict get $shape rects] [dict get $shape slanted]
+} -result {path {5000 5000 25000 5000} {{4300 4300 25700 5700}} 0}
 
 test lef-open-string {a string without its closing quote is refused} -body {
     bola::lef::read [lef_text open_string "VERSION 5.7 ;\nBUSBITCHARS \"\[\] ;\n"]
@@ -304,9 +316,14 @@ test lef-polygon-mask {a POLYGON MASK keeps its mask and negative corners} -body
         [expr {[lef_area $rects] == [lef_shoelace [dict get $shape points]]}]
 } -result {met2 2 {{1000 -1000 3000 1000} {2000 1000 3000 3000}} 1}
 
-test lef-polygon-three {a polygon of three points is refused} -body {
-    bola::lef::read [lef_case polygon_three]
-} -returnCodes error -result "lef: [lef_case polygon_three]:6: POLYGON has 3 points, at least 4 are needed"
+test lef-polygon-three {a triangle is read and kept as a slanted shape} -body {
+    set shape [lindex [lef_obs [lef_case polygon_three] dp_bad] 0]
+    list [dict get $shape rects] [dict get $shape slanted] [dict get $shape problem]
+} -result {{} 1 {polygon with a slanted edge}}
+
+test lef-polygon-two {a polygon of two points is refused} -body {
+    bola::lef::read [lef_text polygon_two "MACRO dp_one\n  OBS\n    LAYER met1 ;\n      POLYGON 0 0 1 1 ;\n  END\nEND dp_one\n"]
+} -returnCodes error -match glob -result {lef: */polygon_two.lef:4: POLYGON has 2 points, at least 3 are needed}
 
 # TOKENS AND STATEMENTS
 
@@ -328,7 +345,7 @@ test lef-syntax-quoted {a quoted string holding ; and # is one token} -body {
 test lef-syntax-macro {FOREIGN, CLASS and both forms of SITE are kept} -body {
     set macro [dict get [bola::lef::read [lef_case syntax]] macros dp_syntax]
     list [dict get $macro foreign] [dict get $macro class] [dict get $macro sites]
-} -result {{dp_syntax 0 0 N} CORE {{unithd 20} {unithd 21}}}
+} -result {{{name dp_syntax point {0 0} orient N line 16}} CORE {{unithd 20} {unithd 21}}}
 
 test lef-syntax-pin {a pin keeps its direction list, antenna layer and port shapes} -body {
     set pin [dict get [bola::lef::read [lef_case syntax]] macros dp_syntax pins A]
