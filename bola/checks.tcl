@@ -214,11 +214,15 @@ proc bola::checks::pins {cell macro tech layout} {
                 "$reason, so the shape is not judged" [lrange [dict get $shape points] 0 1]]
         }
 
+        # A label without area bounds no PIN along its wire.
         set label_rects {}
+        set label_points {}
         foreach label [dict get $ported $name] {
             lassign [dict get $label rect] x1 y1 x2 y2
             if {$x1 < $x2 && $y1 < $y2} {
                 dict lappend label_rects [dict get $label layer] [dict get $label rect]
+            } else {
+                dict lappend label_points [dict get $label layer] [dict get $label rect]
             }
         }
 
@@ -263,8 +267,13 @@ proc bola::checks::pins {cell macro tech layout} {
             if {[dict exists $label_rects $layer]} {
                 set labelled [dict get $label_rects $layer]
             }
+            set points {}
+            if {[dict exists $label_points $layer]} {
+                set points [dict get $label_points $layer]
+            }
             set past {}
             foreach rect $rects {
+                if {[llength $points] && [bola::checks::reaching $points $rect] ne ""} continue
                 if {![inside $rect $labelled]} {
                     lappend past {*}[bola::rects::cut $rect $labelled]
                 }
@@ -287,6 +296,11 @@ proc bola::checks::pins {cell macro tech layout} {
                 lappend findings [finding pins $cell $name \
                     "port label on [dict get $label type], which is no LEF layer" $point]
                 continue
+            }
+            lassign [dict get $label rect] x1 y1 x2 y2
+            if {$x1 == $x2 || $y1 == $y2} {
+                lappend findings [finding pins $cell $object \
+                    "port label has no area, so the PIN's extent along the wire is not judged" $point]
             }
             lassign [runs_at $layout $name $layer $x $y] whole metal run_x run_y
             if {[llength $run_x] == 0} {

@@ -215,15 +215,18 @@ proc bola::gds::reference {kind child points strans angle magnification columns 
 
 # Reads every structure into STRUCTURES, keeping only shapes on the pairs of
 # WANTED (layer/datatype -> names).
-proc bola::gds::parse {data wanted} {
+proc bola::gds::parse {data wanted {text_pairs {}}} {
     variable records
     variable structures {}
     variable numerator
     variable denominator
 
     set size [string length $data]
+    if {$size == 0} {
+        fail "the file is empty"
+    }
     if {$size < 6 || [binary scan $data SuSu length head] != 2 || $length != 6 || $head != 2} {
-        fail "not a GDS file (no HEADER record)"
+        fail "not a GDS stream (it does not begin with a HEADER record)"
     }
 
     set units 0
@@ -265,6 +268,7 @@ proc bola::gds::parse {data wanted} {
                 set shapes {}
                 set unjudged {}
                 set refs {}
+                set texts {}
             }
             STRNAME {
                 binary scan $data @${body}a$count cell
@@ -274,18 +278,18 @@ proc bola::gds::parse {data wanted} {
                 }
             }
             ENDSTR {
-                dict set structures $cell [dict create shapes $shapes unjudged $unjudged refs $refs]
+                dict set structures $cell [dict create shapes $shapes unjudged $unjudged refs $refs texts $texts]
                 set cell ""
             }
             BOUNDARY - BOX - PATH - SREF - AREF - TEXT - NODE {
                 set kind [lindex $records $type]
                 array set element {layer 0 datatype 0 pathtype 0 width 0 strans 0
-                    angle 0.0 magnification 1.0 columns 1 rows 1 child "" xy 0 values 0}
+                    angle 0.0 magnification 1.0 columns 1 rows 1 child "" xy 0 values 0 string ""}
             }
             LAYER {
                 binary scan $data @${body}Su element(layer)
             }
-            DATATYPE - BOXTYPE {
+            DATATYPE - BOXTYPE - TEXTTYPE {
                 binary scan $data @${body}Su element(datatype)
             }
             PATHTYPE {
@@ -305,6 +309,10 @@ proc bola::gds::parse {data wanted} {
             }
             COLROW {
                 binary scan $data @${body}SuSu element(columns) element(rows)
+            }
+            STRING {
+                binary scan $data @${body}a$count element(string)
+                set element(string) [string trimright $element(string) \0]
             }
             SNAME {
                 binary scan $data @${body}a$count element(child)
@@ -335,6 +343,13 @@ proc bola::gds::parse {data wanted} {
                             } else {
                                 dict lappend shapes $pair {*}$rects
                             }
+                        }
+                    }
+                    TEXT {
+                        set pair $element(layer)/$element(datatype)
+                        if {[dict exists $text_pairs $pair] && $element(values) >= 2} {
+                            set point [lrange [coordinates $data $element(xy) 2 $cell] 0 1]
+                            lappend texts [list $pair $element(string) {*}$point]
                         }
                     }
                     SREF - AREF {
@@ -468,7 +483,7 @@ proc bola::gds::count {text pair x y} {
 # 0.1 nm, and the cell's own prBoundary (235/4). Returns a dict with shapes
 # (name -> rects), unjudged (a list of dicts: layer, text, point where it is
 # first placed, count of placements) and boundary (bounding box, or empty).
-proc bola::gds::drawn {file cell layers} {
+proc bola::gds::drawn {file cell layers {ports {}}} {
     variable path $file
     variable structures
     variable placed
@@ -482,6 +497,12 @@ proc bola::gds::drawn {file cell layers} {
     set boundary_pair 235/4
     if {![dict exists $wanted $boundary_pair]} {
         dict set wanted $boundary_pair {}
+    }
+    dict for {pair port} $ports {
+        set pin [lindex $port 1]
+        if {![dict exists $wanted $pin]} {
+            dict set wanted $pin {}
+        }
     }
 
     if {![file exists $file]} {
@@ -505,7 +526,7 @@ proc bola::gds::drawn {file cell layers} {
     array unset held
     set unjudged {}
     try {
-        parse $data $wanted
+        parse $data $wanted $ports
         unset data
         if {![dict exists $structures $cell]} {
             fail "cell $cell is not in the file"
@@ -515,6 +536,7 @@ proc bola::gds::drawn {file cell layers} {
         if {[dict exists $own $boundary_pair]} {
             set boundary [bola::rects::bbox [dict get $own $boundary_pair]]
         }
+        set labels [port_texts [dict get $structures $cell texts] $own $ports]
         dict for {pair names} $wanted {
             if {[llength $names] == 0} {
                 dict for {name structure} $structures {
@@ -554,5 +576,36 @@ proc bola::gds::drawn {file cell layers} {
         array unset placed
         array unset held
     }
-    return [dict create shapes $shapes unjudged $found boundary $boundary]
+    return [dict create shapes $shapes unjudged $found boundary $boundary labels $labels]
+}
+
+# Port labels from the cell's own texts. PORTS maps a text's layer/datatype
+# to {layer pin_pair optional}: the label takes the pin shape of the cell
+# under the text as its rect, and without one it is a point, or no port at
+# all when the pin shape is required.
+proc bola::gds::port_texts {texts own ports} {
+    set labels {}
+    foreach text $texts {
+        lassign $text pair string x y
+        lassign [dict get $ports $pair] layer pin required
+        set rect {}
+        if {[dict exists $own $pin]} {
+            foreach candidate [dict get $own $pin] {
+                lassign $candidate x1 y1 x2 y2
+                if {$x1 <= $x && $x <= $x2 && $y1 <= $y && $y <= $y2} {
+                    set rect $candidate
+                    break
+                }
+            }
+        }
+        if {[llength $rect] == 0} {
+            if {$required} continue
+            set rect [list $x $y $x $y]
+        }
+        set label [dict create text $string type $layer layer $layer rect $rect port 1 index ""]
+        if {$label ni $labels} {
+            lappend labels $label
+        }
+    }
+    return $labels
 }

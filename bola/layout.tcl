@@ -8,6 +8,7 @@ namespace eval bola::layout {
     variable material {}            ;# LEF layer -> Magic types that carry it
     variable cuts {}                ;# Magic contact type -> {lower upper}
     variable label_layer {}         ;# Magic type -> LEF layer of a label on it
+    variable contact_layers {}      ;# Magic contact type -> routing layers it carries
 
     # Drawn purpose of each layer and cut in the kit's GDS map. Magic reads
     # the pin purpose (16) as the same metal, so the drawn shapes come from
@@ -18,6 +19,17 @@ namespace eval bola::layout {
         mcon {67 44} via1 {68 44} via2 {69 44} via3 {70 44} via4 {71 44}
     }
     variable drawn_cuts {mcon {li1 met1} via1 {met1 met2} via2 {met2 met3} via3 {met3 met4} via4 {met4 met5}}
+
+    # GDS texts that are ports: a text on the label or pin purpose of a
+    # routing layer takes the pin shape under it, or is a point without one.
+    # A well text is a port only on a pin shape, as in Magic's GDS input.
+    variable port_texts {
+        67/5 {li1 67/16 0} 67/16 {li1 67/16 0} 68/5 {met1 68/16 0} 68/16 {met1 68/16 0}
+        69/5 {met2 69/16 0} 69/16 {met2 69/16 0} 70/5 {met3 70/16 0} 70/16 {met3 70/16 0}
+        71/5 {met4 71/16 0} 71/16 {met4 71/16 0} 72/5 {met5 72/16 0} 72/16 {met5 72/16 0}
+        64/5 {nwell 64/16 1} 64/16 {nwell 64/16 1}
+        64/59 {pwell 122/16 1} 122/5 {pwell 122/16 1} 122/16 {pwell 122/16 1}
+    }
 }
 
 proc bola::layout::input_error {message} {
@@ -124,9 +136,14 @@ proc bola::layout::read_tech {path} {
         }
         dict set material $layer [lsort -unique $types]
     }
+    variable contact_layers {}
     dict for {name layers} $carried {
         if {[llength $layers] == 2} {
             dict set cuts $name $layers
+        }
+        set routing [lmap layer $layers {expr {$layer in {nwell pwell} ? [continue] : $layer}}]
+        if {[llength $routing]} {
+            dict set contact_layers $name $routing
         }
     }
     return $material
@@ -339,13 +356,21 @@ proc bola::layout::reset {} {
     magic::snap internal
 }
 
-# A port label lies on the layer of its type. Labels of subcells are no
-# ports once flattened, so only the cell's own count.
+# A port label lies on the layer of its type. A label on a contact lies on
+# every routing layer that the contact carries, and is given once for each.
+# Labels of subcells are no ports once flattened, so only the cell's own count.
 proc bola::layout::port_labels {labels} {
     variable label_layer
+    variable contact_layers
     set result {}
     foreach label $labels {
         set type [dict get $label type]
+        if {[dict exists $contact_layers $type]} {
+            foreach layer [dict get $contact_layers $type] {
+                lappend result [dict set label layer $layer]
+            }
+            continue
+        }
         dict set label layer [expr {[dict exists $label_layer $type] ? [dict get $label_layer $type] : ""}]
         lappend result $label
     }
@@ -389,7 +414,7 @@ proc bola::layout::read_cell {path cell work {keep {}}} {
                 set boundary [to_units $path 0 [dict get $flat properties FIXED_BBOX] [dict get $flat scale]]
             }
             lassign [mag_shapes $flat] layers cuts unjudged
-            set labels [dict get $flat labels]
+            set labels [port_labels [dict get $flat labels]]
         }
         .gds - .gds2 - .gdsii {
             if {$cell eq ""} {
@@ -400,7 +425,8 @@ proc bola::layout::read_cell {path cell work {keep {}}} {
             # first, so that a file it cannot read is named as such.
             variable drawn_purpose
             variable drawn_cuts
-            set drawn [bola::gds::drawn $path $cell $drawn_purpose]
+            variable port_texts
+            set drawn [bola::gds::drawn $path $cell $drawn_purpose $port_texts]
             set boundary [dict get $drawn boundary]
             set layers {}
             set cuts {}
@@ -412,24 +438,8 @@ proc bola::layout::read_cell {path cell work {keep {}}} {
                 }
             }
             set unjudged [dict get $drawn unjudged]
+            set labels [dict get $drawn labels]
             unset drawn
-
-            # Magic reads the labels, and only the cell's own, so the cell is
-            # saved alone without being flattened.
-            if {[catch {magic::gds read [file normalize $path]} message]} {
-                input_error "layout: Magic cannot read $path: $message"
-            }
-            if {$cell ni [magic::cellname list allcells]} {
-                input_error "layout: $path holds no cell $cell"
-            }
-            magic::load $cell
-            if {[magic::cellname list self] ne $cell} {
-                input_error "layout: Magic did not load $cell from $path"
-            }
-            magic::save $own
-            magic::load bola__empty
-            set labels [dict get [read_mag $own.mag] labels]
-            file delete $own.mag
         }
         default {
             input_error "layout: $path is neither a .mag nor a GDS file"
@@ -445,7 +455,6 @@ proc bola::layout::read_cell {path cell work {keep {}}} {
         }
     }
 
-    set labels [port_labels $labels]
     outside $cell $labels $layers $cuts $boundary
     bola::connect::pass $layers $cuts
     unset layers cuts

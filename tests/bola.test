@@ -406,6 +406,8 @@ proc bola_case::pair_list {name first} {
     return $list
 }
 
+# The labels are read from the GDS exactly, so dp_and2 moved by 0.5 nm gives
+# three findings a pin.
 test bola-half-nm-list {a 0.5 nm GDS first leaves the findings of the cells after it unchanged} -body {
     set half [file join $bola_case::work dp_and2_half.gds]
     bola_case::gds_edit edit [file join $::root build gds dp_and2.gds] $half dp_and2 --half
@@ -413,7 +415,7 @@ test bola-half-nm-list {a 0.5 nm GDS first leaves the findings of the cells afte
     set lines [split [lindex $result 1] \n]
     list [lindex $result 0] [llength [lsearch -all -regexp $lines {^\S+: \S+ dp_and2 }]] \
         [lsearch -all -inline -regexp $lines {^\S+: \S+ dp_(or4|tapend) }] [lindex $lines end]
-} -result [list 1 13 {} "bola: 13 findings in 3 cells; $bola_case::summary"]
+} -result [list 1 19 {} "bola: 19 findings in 3 cells; $bola_case::summary"]
 
 test bola-half-nm-control {the correct pair alone is clean} -body {
     bola_case::bola --list [bola_case::pair_list alone ""]

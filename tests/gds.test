@@ -202,7 +202,7 @@ test gds-pin-purpose {a met2 pin shape (69/16) is not drawn met2 (69/20)} -body 
         [gds_case::boundary 69 20 {100 0 150 0 150 50 100 50}] \
         [gds_case::text 69 20 10 10 A]]]
     bola::gds::drawn $file top {met2 {69 20} met1 {68 20}}
-} -result {shapes {met2 {{1000 0 1500 500}} met1 {}} unjudged {} boundary {}}
+} -result {shapes {met2 {{1000 0 1500 500}} met1 {}} unjudged {} boundary {} labels {}}
 
 # UNITS
 
@@ -322,7 +322,62 @@ test gds-unjudged-other-layer {a slanted polygon on a layer that was not asked f
     gds_case::unjudged [gds_case::gds other [gds_case::structure top [gds_case::boundary 68 20 {0 0 100 0 100 100}]]] top
 } -result {{} {}}
 
+# PORT TEXTS
+# The units are 1 nm, so a coordinate of 10 reads as 100 in 0.1 nm.
+
+proc gds_case::ports {file cell} {
+    return [lmap label [dict get [bola::gds::drawn $file $cell $gds_case::met2 $gds_case::port_texts] labels] {
+        list [dict get $label text] [dict get $label layer] [dict get $label rect]
+    }]
+}
+
+namespace eval gds_case {
+    variable port_texts {69/5 {met2 69/16 0} 69/16 {met2 69/16 0} 64/5 {nwell 64/16 1}}
+}
+
+test gds-port-text-on-pin {a label text over a pin shape takes the pin shape} -body {
+    gds_case::ports [gds_case::gds port_pin [gds_case::structure top \
+        [gds_case::boundary 69 20 {0 0 50 0 50 50 0 50}] \
+        [gds_case::boundary 69 16 {0 0 50 0 50 50 0 50}] \
+        [gds_case::boundary 69 16 {100 0 150 0 150 50 100 50}] \
+        [gds_case::text 69 5 10 10 A]]] top
+} -result {{A met2 {0 0 500 500}}}
+
+test gds-port-text-no-pin {a label text with no pin shape under it is a point port} -body {
+    gds_case::ports [gds_case::gds port_point [gds_case::structure top \
+        [gds_case::boundary 69 20 {0 0 50 0 50 50 0 50}] \
+        [gds_case::text 69 5 10 20 A]]] top
+} -result {{A met2 {100 200 100 200}}}
+
+test gds-port-text-pin-purpose {a text on the pin purpose is a port as well} -body {
+    gds_case::ports [gds_case::gds port_on_pin [gds_case::structure top \
+        [gds_case::boundary 69 16 {0 0 50 0 50 50 0 50}] \
+        [gds_case::text 69 16 10 10 A]]] top
+} -result {{A met2 {0 0 500 500}}}
+
+test gds-port-text-well {a well text is a port on a well pin shape and none without} -body {
+    gds_case::ports [gds_case::gds port_well [gds_case::structure top \
+        [gds_case::boundary 64 16 {0 0 50 0 50 50 0 50}] \
+        [gds_case::text 64 5 10 10 VPB] [gds_case::text 64 5 100 100 VNB]]] top
+} -result {{VPB nwell {0 0 500 500}}}
+
+test gds-port-text-other {texts on other layers and purposes, and of subcells, are no ports} -body {
+    gds_case::ports [gds_case::gds port_other [gds_case::structure leaf [gds_case::text 69 5 10 10 B]] \
+        [gds_case::structure top [gds_case::text 83 44 10 10 top] [gds_case::text 69 20 10 10 C] \
+        [gds_case::sref leaf 0 0]]] top
+} -result {}
+
+test gds-port-text-twice {the same text twice on one pin shape is one port} -body {
+    gds_case::ports [gds_case::gds port_twice [gds_case::structure top \
+        [gds_case::boundary 69 16 {0 0 50 0 50 50 0 50}] \
+        [gds_case::text 69 5 10 10 A] [gds_case::text 69 5 20 20 A]]] top
+} -result {{A met2 {0 0 500 500}}}
+
 # BAD INPUT
+
+test gds-empty-file {an empty file is named as empty} -body {
+    bola::gds::drawn [gds_case::write empty ""] top $gds_case::met2
+} -returnCodes error -errorCode {BOLA INPUT} -result "gds: [file join $gds_case::work empty.gds]: the file is empty"
 
 test gds-missing-file {a missing file is named} -body {
     bola::gds::drawn [file join $gds_case::work nothing.gds] top $gds_case::met2
@@ -331,7 +386,7 @@ test gds-missing-file {a missing file is named} -body {
 test gds-text-file {a text file is not taken for GDS} -body {
     bola::gds::drawn [gds_case::write text "MACRO dp_and2\nEND dp_and2\n"] top $gds_case::met2
 } -returnCodes error -errorCode {BOLA INPUT} \
-  -result "gds: [file join $gds_case::work text.gds]: not a GDS file (no HEADER record)"
+  -result "gds: [file join $gds_case::work text.gds]: not a GDS stream (it does not begin with a HEADER record)"
 
 test gds-cut-short {a GDS cut in the middle of a record is named with the record's offset} -body {
     set bytes [gds_case::library 1e-9 [list [gds_case::structure top [gds_case::boundary 69 20 {0 0 10 0 10 10 0 10}]]]]

@@ -30,6 +30,29 @@ def edit(arguments):
         layer, datatype = (int(part) for part in pair.split("/"))
         top.shapes(layout.layer(layer, datatype)).insert(box(layout, values))
 
+    # TEXTS
+    for string in arguments.remove_text:
+        found = [
+            (index, shape)
+            for index in layout.layer_indexes()
+            for shape in top.shapes(index).each()
+            if shape.is_text() and shape.text_string == string
+        ]
+        if not found:
+            sys.exit(f"no text {string} in {arguments.cell}")
+        for index, shape in found:
+            top.shapes(index).erase(shape)
+    for pair, x, y, string in arguments.text:
+        layer, datatype = (int(part) for part in pair.split("/"))
+        position = db.Trans(round(float(x) / layout.dbu), round(float(y) / layout.dbu))
+        top.shapes(layout.layer(layer, datatype)).insert(db.Text(string, position))
+
+    # The cell placed once, magnified, in a new top cell of the same name
+    if arguments.magnify:
+        top.name = arguments.cell + "_leaf"
+        parent = layout.create_cell(arguments.cell)
+        parent.insert(db.CellInstArray(top.cell_index(), db.ICplxTrans(arguments.magnify, 0, False, 0, 0)))
+
     # A database unit of 0.5 nm, with every shape moved by one unit, so that
     # no coordinate lies on the 1 nm grid.
     if arguments.half:
@@ -60,6 +83,9 @@ edit_parser.add_argument("cell")
 edit_parser.add_argument("--remove", nargs=5, action="append", default=[], metavar=("L/D", "X1", "Y1", "X2", "Y2"))
 edit_parser.add_argument("--add", nargs=5, action="append", default=[], metavar=("L/D", "X1", "Y1", "X2", "Y2"))
 edit_parser.add_argument("--half", action="store_true")
+edit_parser.add_argument("--remove-text", action="append", default=[], metavar="STRING")
+edit_parser.add_argument("--text", nargs=4, action="append", default=[], metavar=("L/D", "X", "Y", "STRING"))
+edit_parser.add_argument("--magnify", type=float, default=0)
 edit_parser.set_defaults(run=edit)
 big_parser = commands.add_parser("big")
 big_parser.add_argument("output")
