@@ -49,6 +49,18 @@ proc bola::checks::pin_shapes {pin tech} {
                     }
                 }
                 default {
+                    # A PATH without WIDTH takes the layer's own.
+                    if {[dict get $shape kind] eq "path" && ![dict exists $shape width]} {
+                        set layer [dict get $shape layer]
+                        if {![dict exists $tech layers $layer width]} {
+                            lappend unjudged [list $shape "PATH has no WIDTH and the technology LEF gives $layer none"]
+                            continue
+                        }
+                        lassign [bola::rects::path [dict get $shape points] [dict get $tech layers $layer width]] rects problem
+                        dict set shape rects $rects
+                        dict set shape slanted [expr {$problem ne ""}]
+                        dict set shape problem $problem
+                    }
                     if {[dict get $shape slanted]} {
                         lappend unjudged [list $shape "[dict get $shape problem]"]
                         continue

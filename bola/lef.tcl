@@ -984,9 +984,17 @@ proc bola::lef::read {file {wanted *}} {
         ::close $channel
     }
 
+    if {[string length $data] == 0} {
+        return -code error -errorcode {BOLA INPUT} "lef: $file: the file is empty"
+    }
+
     # The token lists of a library LEF are large, so they are freed on every way out.
     try {
         tokenize [chunks $data $wanted]
+        variable count
+        if {$count == 0} {
+            return -code error -errorcode {BOLA INPUT} "lef: $file: the file holds no LEF statement"
+        }
         set contents [parse]
     } finally {
         variable tokens {}

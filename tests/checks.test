@@ -472,3 +472,32 @@ test checks-span-hole {a label whose centre line is on no covering metal has no 
     set set [list [checks_case::box 0 1.39 7.82 1.50] [checks_case::box 0 1.56 7.82 1.67]]
     checks_case::span_um $set [checks_case::box 1 1.39 2 1.67] y
 } -result {}
+
+# PATHS IN A PORT
+
+proc checks_case::path {layer points args} {
+    set shape [dict create layer $layer kind path line 0 points [lmap value $points {u $value}] \
+        rects {} slanted 0 problem ""]
+    if {[llength $args]} {
+        dict set shape width [u [lindex $args 0]]
+        lassign [bola::rects::path [dict get $shape points] [dict get $shape width]] rects problem
+        dict set shape rects $rects
+    }
+    return $shape
+}
+
+test checks-path-layer-width {a PATH without WIDTH takes met1's 0.14 um from the technology LEF} -body {
+    lindex [bola::checks::pin_shapes [checks_case::pin A [checks_case::path met1 {1 1 2 1}]] $checks_case::tech] 0 0 1
+} -result {{9300 9300 20700 10700}}
+
+test checks-path-own-width {a PATH with its own WIDTH keeps it} -body {
+    lindex [bola::checks::pin_shapes [checks_case::pin A [checks_case::path met1 {1 1 2 1} 0.28]] $checks_case::tech] 0 0 1
+} -result {{8600 8600 21400 11400}}
+
+test checks-path-no-width {a PATH on a layer without WIDTH in the technology LEF is not judged} -body {
+    lindex [bola::checks::pin_shapes [checks_case::pin A [checks_case::path nwell {1 1 2 1}]] $checks_case::tech] 1 0 1
+} -result {PATH has no WIDTH and the technology LEF gives nwell none}
+
+test checks-path-slanted {a PATH with a slanted segment is not judged} -body {
+    lindex [bola::checks::pin_shapes [checks_case::pin A [checks_case::path met1 {1 1 2 2}]] $checks_case::tech] 1 0 1
+} -result {path with a slanted segment}

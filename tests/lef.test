@@ -281,9 +281,9 @@ test lef-error-code {an input error carries the code BOLA INPUT} -body {
     dict get $options -errorcode
 } -result {BOLA INPUT}
 
-test lef-empty {an empty file and one of comments only give empty dicts} -body {
-    list [bola::lef::read [lef_text empty ""]] [bola::lef::read [lef_text comments "# nothing\n\n  # here\n"]]
-} -match glob -result {{file */empty.lef grid {} layers {} sites {} vias {} macros {}} {file */comments.lef grid {} layers {} sites {} vias {} macros {}}}
+test lef-empty {an empty LEF is named as empty} -body {
+    bola::lef::read [lef_text empty ""]
+} -returnCodes error -match glob -result {lef: */empty.lef: the file is empty}
 
 # POLYGONS
 
@@ -465,3 +465,74 @@ test lef-skip-quote {a skipped MACRO with a quoted string is parsed in full} -bo
 test lef-skip-unknown {an unknown statement in a skipped MACRO is not parsed} -body {
     dict keys [dict get [bola::lef::read [lef_two skip_unknown [string trimright [read [set channel [open [lef_case unknown_statement]]]][close $channel]]] dp_two] macros]
 } -result {dp_two}
+
+# LEF 5.8 STATEMENTS OF A MACRO
+
+proc lef_macro_with {name macro_lines obs_lines} {
+    lef_text $name [string map [list @M $macro_lines @O $obs_lines] {MACRO dp_one
+  CLASS BLOCK ;
+  @M
+  SIZE 7.820 BY 2.720 ;
+  OBS
+    @O
+  END
+END dp_one
+}]
+}
+
+test lef-iterate-rect {RECT ITERATE places columns before rows} -body {
+    set path [lef_macro_with iterate "" "LAYER met1 ;\n      RECT ITERATE 0 0 0.1 0.1 DO 2 BY 2 STEP 0.5 1 ;"]
+    lmap shape [lef_obs $path dp_one] {dict get $shape rects}
+} -result {{{0 0 1000 1000}} {{5000 0 6000 1000}} {{0 10000 1000 11000}} {{5000 10000 6000 11000}}}
+
+test lef-iterate-mask {RECT MASK ITERATE and VIA ITERATE MASK are read} -body {
+    set path [lef_macro_with iterate_mask "" "LAYER met1 ;\n      RECT MASK 1 ITERATE 0 0 0.1 0.1 DO 1 BY 2 STEP 0 1 ;\n      VIA ITERATE MASK 031 1 1 M1M2_PR DO 2 BY 1 STEP 0.5 0 ;"]
+    lmap shape [lef_obs $path dp_one] {list [dict get $shape kind] [dict get $shape points]}
+} -result {{rect {0 0 1000 1000}} {rect {0 10000 1000 11000}} {via {10000 10000}} {via {15000 10000}}}
+
+test lef-iterate-no-step {ITERATE without its DO pattern is refused} -body {
+    bola::lef::read [lef_macro_with iterate_bad "" "LAYER met1 ;\n      RECT ITERATE 0 0 0.1 0.1 ;"]
+} -returnCodes error -match glob -result {lef: */iterate_bad.lef:7: RECT: found ; where DO was expected}
+
+test lef-path-polygon-iterate {PATH and POLYGON ITERATE are read} -body {
+    set path [lef_macro_with path_iterate "" "LAYER met1 ;\n      WIDTH 0.2 ;\n      PATH ITERATE 0 0 1 0 DO 1 BY 2 STEP 0 1 ;"]
+    lmap shape [lef_obs $path dp_one] {dict get $shape rects}
+} -result {{{-1000 -1000 11000 1000}} {{-1000 9000 11000 11000}}}
+
+test lef-path-no-width {a PATH before any WIDTH keeps its points and leaves its rects to the checks} -body {
+    set path [lef_macro_with path_bare "" "LAYER met1 ;\n      PATH 0 0 1 0 ;"]
+    set shape [lindex [lef_obs $path dp_one] 0]
+    list [dict get $shape points] [dict get $shape rects] [dict exists $shape width]
+} -result {{0 0 10000 0} {} 0}
+
+test lef-parentheses {points in parentheses read as without} -body {
+    set path [lef_macro_with parentheses "ORIGIN ( 0 0 ) ;\n  FOREIGN dp_one ( 0.1 0 ) N ;" "LAYER met1 ;\n      RECT ( 0 0 ) ( 0.1 0.2 ) ;"]
+    set macro [dict get [bola::lef::read $path] macros dp_one]
+    list [dict get $macro origin] [dict get [lindex [dict get $macro foreign] 0] point] \
+        [dict get [lindex [dict get $macro obs] 0] rects]
+} -result {{0 0} {1000 0} {{0 0 1000 2000}}}
+
+test lef-macro-statements {FIXEDMASK, EEQ and DENSITY are read} -body {
+    set path [lef_macro_with statements "FIXEDMASK ;\n  EEQ dp_two ;\n  DENSITY\n    LAYER met1 ;\n      RECT 0 0 1 1 40.5 ;\n  END" "LAYER met1 ;\n      RECT 0 0 0.1 0.1 ;"]
+    set macro [dict get [bola::lef::read $path] macros dp_one]
+    list [dict get $macro fixedmask] [dict get $macro eeq] [llength [dict get $macro obs]]
+} -result {1 dp_two 1}
+
+test lef-density-garbled {a DENSITY value that is no number is refused} -body {
+    bola::lef::read [lef_macro_with density_bad "DENSITY\n    LAYER met1 ;\n      RECT 0 0 1 1 high ;\n  END" ""]
+} -returnCodes error -match glob -result {lef: */density_bad.lef:5: RECT: density high is not a number}
+
+test lef-foreign-one-coordinate {a FOREIGN point with one coordinate is refused} -body {
+    bola::lef::read [lef_macro_with foreign_half "FOREIGN dp_one 0.1 ;" ""]
+} -returnCodes error -match glob -result {lef: */foreign_half.lef:3: FOREIGN: the point has one coordinate}
+
+test lef-foreign-twice {every FOREIGN of a MACRO is kept} -body {
+    set path [lef_macro_with foreign_twice "FOREIGN dp_one ;\n  FOREIGN dp_two 1 2 FN ;" ""]
+    lmap statement [dict get [bola::lef::read $path] macros dp_one foreign] {
+        list [dict get $statement name] [dict get $statement point] [dict get $statement orient]
+    }
+} -result {{dp_one {} N} {dp_two {10000 20000} FN}}
+
+test lef-only-comments {a LEF of comments only holds no statement} -body {
+    bola::lef::read [lef_text comments "# VERSION 5.8 ;\n\n"]
+} -returnCodes error -match glob -result {lef: */comments.lef: the file holds no LEF statement}

@@ -449,3 +449,17 @@ test rects-polygon-slanted {a polygon with a slanted edge is not cut} -body {
 test rects-polygon-crossing {a polygon that crosses itself is not cut} -body {
     bola::rects::polygon {0 0 20 0 20 10 10 10 10 -10 0 -10 0 0}
 } -result {{} {self-overlapping polygon}}
+
+# LEF PATHS
+
+test rects-path-ends {a path reaches half its width past both ends and fills its corner} -body {
+    bola::rects::path {0 0 100 0 100 50} 20
+} -result {{{-10 -10 110 10} {90 -10 110 60}} {}}
+
+test rects-path-point {a path of one point is a square of its width} -body {
+    bola::rects::path {10 10} 20
+} -result {{{0 0 20 20}} {}}
+
+test rects-path-odd {a path whose width has no half on the grid is not judged} -body {
+    lindex [bola::rects::path {0 0 100 0} 5] 1
+} -result {path of width 0.0005 um, which has no half on the 0.1 nm grid}
