@@ -347,10 +347,19 @@ proc bola::layout::microns {value} {
 proc bola::layout::reset {} {
     magic::locking disable
     magic::load bola__empty
-    foreach name [magic::cellname list allcells] {
-        if {$name ni {bola__empty (UNNAMED)}} {
-            catch {magic::cellname delete $name}
+
+    # Magic deletes no cell that another still places, so the top cells go
+    # round by round. A subcell left from an earlier cell would otherwise
+    # stand in for a missing file of the same name.
+    while 1 {
+        set deleted 0
+        foreach name [magic::cellname list topcells] {
+            if {$name in {bola__empty (UNNAMED)}} continue
+            if {![catch {magic::cellname delete $name}]} {
+                incr deleted
+            }
         }
+        if {!$deleted} break
     }
     catch {magic::cif istyle [magic::cif list istyle]}
     magic::snap internal
@@ -523,18 +532,35 @@ proc bola::layout::outside {cell labels layers cuts boundary} {
 # Loads a .mag that places subcells in Magic, flattens it into a scratch
 # cell and reads that back from the file saved as OWN.
 proc bola::layout::flattened {path cell own} {
-    if {[catch {magic::load [file normalize $path]} message]} {
-        input_error "layout: Magic cannot load $path: $message"
-    }
-    if {[magic::cellname list self] ne $cell} {
-        input_error "layout: Magic did not load $cell from $path"
+    set file [file normalize $path]
+    foreach {kind text} [list "cell name" $cell path $file] {
+        set char [refused_character $text]
+        if {$char ne ""} {
+            input_error "layout: the $kind $text holds the character $char, which Magic does not take in a cell it loads"
+        }
     }
 
-    # Magic turns a prBoundary shape into the FIXED_BBOX property, which
-    # flatten does not copy.
-    set fixed [magic::property FIXED_BBOX]
-    magic::drc off
-    magic::flatten bola__flat
+    # Magic takes a subcell that is missing beside its parent from the
+    # working folder, so it loads from Bola's own.
+    set here [pwd]
+    cd [file dirname $own]
+    try {
+        if {[catch {magic::load $file} message]} {
+            input_error "layout: Magic cannot load $path: $message"
+        }
+        if {[lindex [magic::cellname list self] 0] ne $cell} {
+            input_error "layout: Magic did not load $cell from $path"
+        }
+
+        # Magic turns a prBoundary shape into the FIXED_BBOX property, which
+        # flatten does not copy.
+        set fixed [magic::property FIXED_BBOX]
+        magic::drc off
+        magic::flatten bola__flat
+        missing_subcells $path $cell
+    } finally {
+        cd $here
+    }
     magic::load bola__flat
     if {[llength $fixed] == 4} {
         magic::property FIXED_BBOX $fixed
@@ -544,6 +570,38 @@ proc bola::layout::flattened {path cell own} {
     set flat [read_mag $own.mag]
     file delete $own.mag
     return $flat
+}
+
+# Magic reads a subcell only when flatten needs it, and one whose file it
+# cannot read is left empty with the flag not-found and only a message.
+proc bola::layout::missing_subcells {path cell} {
+    set seen [list $cell]
+    set queue [list $cell]
+    while {[llength $queue]} {
+        set queue [lassign $queue parent]
+        foreach child [magic::cellname list children $parent] {
+            if {$child in $seen} continue
+            lappend seen $child
+            lappend queue $child
+            if {"not-found" in [magic::cellname list flags $child]} {
+                input_error "layout: $path: the subcell $child placed in $parent cannot be read from [magic::cellname list filepath $child]"
+            }
+        }
+    }
+}
+
+# The first character of TEXT that Magic refuses in a cell name or a path
+# it loads, shown as a Unicode code point unless printable, or empty
+proc bola::layout::refused_character {text} {
+    foreach char [split $text ""] {
+        if {$char in {[ ] ,}} {
+            return "\"$char\""
+        }
+        if {![string is ascii $char] || [string is control $char]} {
+            return [format U+%04X [scan $char %c]]
+        }
+    }
+    return ""
 }
 
 # Splits the shapes of a flattened .mag into layers and cuts. A contact type

@@ -276,3 +276,96 @@ test repairs-magnified {a GDS placement with magnification is reported as not ju
     set pair [dict get {nwell 64/20 li1 67/20 mcon 67/44 met1 68/20 via1 68/44 met2 69/20} $layer]
     string cat "pins dp_and2 $layer: dp_and2 $pair: dp_and2_leaf placed at (0, 0) with MAG 2 is not judged and joins no net at (0, 0)"
 }]
+
+# 12. A SUBCELL WHOSE FILE IS MISSING
+# dp_top places dp_and2 and carries dp_and2's port labels as its own. Its
+# LEF is dp_and2's with the MACRO renamed.
+
+proc repairs::parent {name with_child} {
+    variable work
+    set folder [file join $work $name]
+    file delete -force $folder
+    set child [read [file join $::root build mag dp_and2.mag]]
+    set labels [string range $child [string first "<< labels >>" $child] end]
+    write [file join $folder dp_top.mag] [join [list magic "tech sky130A" "magscale 1 2" "timestamp 0" \
+        "use dp_and2  dp_and2_0" "timestamp 0" "transform 1 0 0 0 1 0" "box 0 0 1564 544" $labels] \n]
+    if {$with_child} {
+        write [file join $folder dp_and2.mag] $child
+    }
+    set lef [string map {"MACRO dp_and2" "MACRO dp_top" "FOREIGN dp_and2 " "FOREIGN dp_top " "END dp_and2" "END dp_top"} \
+        [read [file join $::root lef dp_and2.lef]]]
+    write [file join $folder dp_top.lef] $lef
+    return $folder
+}
+
+test repairs-missing-subcell {a .mag whose subcell file is missing is an input error naming the subcell} -body {
+    set folder [repairs::parent missing 0]
+    repairs::verdict [repairs::bola [file join $folder dp_top.mag] [file join $folder dp_top.lef]]
+} -result [list 2 [list "bola: error: dp_top ([file join $repairs::work missing dp_top.mag]): layout: [file join $repairs::work missing dp_top.mag]: the subcell dp_and2 placed in dp_top cannot be read from [file join $repairs::work missing dp_and2.mag]"]]
+
+test repairs-present-subcell {the same .mag with its subcell beside it is judged and clean} -body {
+    set folder [repairs::parent present 1]
+    repairs::verdict [repairs::bola [file join $folder dp_top.mag] [file join $folder dp_top.lef]]
+} -result {0 {}}
+
+test repairs-subcell-after-list {a missing subcell is found after a cell of the same name was judged} -body {
+    set folder [repairs::parent missing_late 0]
+    set list [repairs::write [file join $folder cells.list] \
+        "build/mag/dp_and2.mag lef/dp_and2.lef\n[file join $folder dp_top.mag] [file join $folder dp_top.lef]\n"]
+    lindex [repairs::verdict [repairs::bola --list $list]] 0
+} -result 2
+
+# 13. A RUN FOLDER THAT CANNOT BE MADE
+
+test repairs-tmpdir-file {TMPDIR naming a file exits 2 with one line} -body {
+    set file [repairs::write [file join $repairs::work not_a_folder] ""]
+    catch {exec env TMPDIR=$file [file join $::root bin bola] $and2_gds lef/dp_and2.lef 2>@1} output options
+    list [lindex [dict get $options -errorcode] 2] [regsub {\nchild process exited abnormally$} $output {}]
+} -result [list 2 "bola: error: the run folder cannot be made in [file join $repairs::work not_a_folder], which is not a writable folder (set TMPDIR to one)"]
+
+test repairs-tmpdir-missing {TMPDIR naming a missing folder exits 2 with one line} -body {
+    set missing [file join $repairs::work no_such_folder]
+    catch {exec env TMPDIR=$missing [file join $::root bin bola] $and2_gds lef/dp_and2.lef 2>@1} output options
+    list [lindex [dict get $options -errorcode] 2] [regsub {\nchild process exited abnormally$} $output {}]
+} -result [list 2 "bola: error: the run folder cannot be made in [file join $repairs::work no_such_folder], which is not a writable folder (set TMPDIR to one)"]
+
+# 14. INPUTS THAT ARE NOT WHAT THEY ARE GIVEN AS
+
+test repairs-empty-lef {an empty LEF is named as empty} -body {
+    set lef [repairs::write [file join $repairs::work empty.lef] ""]
+    repairs::verdict [repairs::bola $and2_gds $lef]
+} -result [list 2 [list "bola: error: dp_and2 ($and2_gds): lef: [file join $repairs::work empty.lef]: the file is empty"]]
+
+test repairs-empty-gds {an empty file given as GDS is named as empty} -body {
+    set gds [repairs::write [file join $repairs::work empty.gds] ""]
+    repairs::verdict [repairs::bola $gds lef/dp_and2.lef --cell dp_and2]
+} -result [list 2 [list "bola: error: dp_and2 ([file join $repairs::work empty.gds]): gds: [file join $repairs::work empty.gds]: the file is empty"]]
+
+test repairs-text-as-gds {a LEF given as GDS is named as no GDS stream} -body {
+    set gds [repairs::write [file join $repairs::work text.gds] [repairs::read [file join $::root lef dp_and2.lef]]]
+    repairs::verdict [repairs::bola $gds lef/dp_and2.lef --cell dp_and2]
+} -result [list 2 [list "bola: error: dp_and2 ([file join $repairs::work text.gds]): gds: [file join $repairs::work text.gds]: not a GDS stream (it does not begin with a HEADER record)"]]
+
+test repairs-refused-name {a .mag that Magic must load under a name with \[ is an input error naming the character} -body {
+    set folder [repairs::parent bracket 1]
+    file rename [file join $folder dp_top.mag] [file join $folder {dp_top[1].mag}]
+    set lef [repairs::write [file join $folder {dp_top[1].lef}] \
+        [string map {dp_top {dp_top[1]}} [repairs::read [file join $folder dp_top.lef]]]]
+    repairs::verdict [repairs::bola [file join $folder {dp_top[1].mag}] $lef]
+} -result [list 2 [list "bola: error: dp_top\[1\] ([file join $repairs::work bracket {dp_top[1].mag}]): layout: the cell name dp_top\[1\] holds the character \"\[\", which Magic does not take in a cell it loads"]]
+
+test repairs-bracket-flat {a flat .mag and a GDS structure named dp_and2[1] are read without Magic and judged} -body {
+    set folder [file join $repairs::work bracket_flat]
+    set mag [repairs::write [file join $folder {dp_and2[1].mag}] [repairs::read [file join $::root build mag dp_and2.mag]]]
+    set lef [repairs::write [file join $folder {dp_and2[1].lef}] \
+        [string map {"MACRO dp_and2" "MACRO dp_and2[1]" "FOREIGN dp_and2 " "FOREIGN dp_and2[1] " "END dp_and2" "END dp_and2[1]"} \
+        [repairs::read [file join $::root lef dp_and2.lef]]]]
+    set python [expr {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne "" ? $::env(PYTHON_EXE) : "python3"}]
+    exec $python -c "import klayout.db as db, sys
+layout = db.Layout()
+layout.read(sys.argv\[1\])
+layout.cell('dp_and2').name = 'dp_and2\[1\]'
+layout.write(sys.argv\[2\])" [file join $::root build gds dp_and2.gds] [file join $folder dp_and2.gds]
+    list [repairs::verdict [repairs::bola $mag $lef]] \
+        [repairs::verdict [repairs::bola [file join $folder dp_and2.gds] $lef --cell {dp_and2[1]}]]
+} -result {{0 {}} {0 {}}}
