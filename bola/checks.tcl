@@ -321,13 +321,18 @@ proc bola::checks::pins {cell macro tech layout} {
             }
             set across [expr {[length $run_x] >= [length $run_y] ? "y" : "x"}]
 
-            # Only metal over the label along the wire and within the run
-            # across it can give the wire's width there.
+            # Only metal within the run across the wire can give its width
+            # there. Along the wire the metal is read as far as the run
+            # goes, up to 10 um past the label, because a branch is told
+            # from the wire by how far it reaches.
             lassign [dict get $label rect] x1 y1 x2 y2
+            set reach 100000
             if {$across eq "y"} {
-                set region [list $x1 [lindex $run_y 0] $x2 [lindex $run_y 1]]
+                set region [list [expr {max([lindex $run_x 0], $x1 - $reach)}] [lindex $run_y 0] \
+                    [expr {min([lindex $run_x 1], $x2 + $reach)}] [lindex $run_y 1]]
             } else {
-                set region [list [lindex $run_x 0] $y1 [lindex $run_x 1] $y2]
+                set region [list [lindex $run_x 0] [expr {max([lindex $run_y 0], $y1 - $reach)}] \
+                    [lindex $run_x 1] [expr {min([lindex $run_y 1], $y2 + $reach)}]]
             }
             if {$whole} {
                 set metal [reaching $metal $region]

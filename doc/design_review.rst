@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding below is a failing case worked through the plan, with its severity, its fix and the test or run that covers it. DR1 to DR9 came before any design work, R2-1 to R2-3 from a second reading of the plan, B1 from building the first slices, B2 and B3 from building Bola's first checks, DR10 to DR13 from the review of the frame change to H = 2.72 um, and DR15 and B4 to B6 from rebuilding Bola's layout reader for blocks. Where the covering part is not built yet, the last column names the part that brings it.
+Each finding below is a failing case worked through the plan, with its severity, its fix and the test or run that covers it. DR1 to DR9 came before any design work, R2-1 to R2-3 from a second reading of the plan, B1 from building the first slices, B2 and B3 from building Bola's first checks, DR10 to DR13 from the review of the frame change to H = 2.72 um, DR15 and B4 to B6 from rebuilding Bola's layout reader for blocks, and B7 to B14 from inputs built one at a time against release 1 and from real LEFs of the kit. Each case of B7 to B14 is in tests/repairs.test, with its inputs in tests/cases/bola/. Run on 2f0b799 (tests/repairs.test and its inputs copied into a worktree of that commit, with this commit's built cells), every case failed and the five controls (``repairs-rectilinear``, ``repairs-foreign-origin``, ``repairs-clk-away``, ``repairs-repeated-pin-control``, ``repairs-present-subcell``) passed. Where the covering part is not built yet, the last column names the part that brings it.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +110,7 @@ Each finding below is a failing case worked through the plan, with its severity,
    * - DR15
      - Magic reads a GDS pin shape as metal (the kit's technology: ``layer m1 MET1,MET1TXT,MET1PIN``). A connectivity pass over Magic's types after a GDS read makes a label moved off its wire an island of metal exactly its PIN's size, and the pins and obs checks pass it.
      - high
-     - The connectivity pass takes a GDS's shapes from Bola's own reader, drawn purposes only, and never from Magic's types. Magic reads only the labels.
+     - The connectivity pass takes a GDS's shapes from Bola's own reader, drawn purposes only, and never from Magic's types. Since B12 Magic does not read a GDS at all.
      - Tests ``bola-gds-met1-pin-only`` (a 68/16 box off its 68/20 wire is reported) and ``bola-gds-pin-only`` (the same on met2). The label_off_metal fault reads dp_and2's GDS in ``signoff run signoff/slices.toml`` in ``make test`` on this commit.
    * - B4
      - Nets found with Magic's ``select net`` count GDS pin shapes as metal before they are trimmed to drawn shapes. A pin shape stretched over a 0.16 um gap from pin A to a drawn met2 wire of Y joins the two, and a second RECT of PIN A on Y's wire passed the pins check.
@@ -127,4 +127,43 @@ Each finding below is a failing case worked through the plan, with its severity,
      - medium
      - Bola's Magic session runs with file locking disabled, which reads the file and leaves the other session's lock alone.
      - Tests ``bola-locked`` (a second Magic process holds the file while Bola runs, and is still running after) and ``bola-locked-control``.
-
+   * - B7
+     - A label square where a met1 stub leaves dp_and2's CLK line (x 0.60 to 0.93) was measured 0.78 um across, the line and the stub together, so no LEF passes a label at a T-junction.
+     - high
+     - Of the metal that runs the whole length of the label, only what reaches along the wire as far as the metal inside the label's own extent across counts as the wire. A branch that ends at the label's ends is left out.
+     - Tests ``repairs-clk-junction`` (clean), ``repairs-clk-junction-narrow`` (a PIN 0.005 um short is reported), ``repairs-clk-away`` (control), the ``checks-span-*`` cases of tests/checks.test (a label narrower than the stub, a small label on a pad, a pad flush with its wire, a landing, a hole) and ``checks-pins-label-in-foot`` with its narrow case (the kit's a2111o_1 D1, a label in the foot of an L under its bar, where the metal must be read along the wire past the label as the PIN is).
+   * - B8
+     - ``FOREIGN dp_or4 0.460 0.000 FS`` and ``FOREIGN dp_and2 0 2.72 FS`` in dp_and2's LEF gave no finding, though stream-out places the named structure at that point and orientation.
+     - medium
+     - The boundary check requires every FOREIGN to name the layout's cell and to place it at (0, 0) in N, where the checks compare it with the pins. A FOREIGN without a name or with an orientation that LEF does not define is an input error.
+     - Tests ``repairs-foreign-other``, ``repairs-foreign-flipped``, ``repairs-foreign-origin`` (control), ``repairs-foreign-no-name``, ``repairs-foreign-bad-orient``, ``lef-foreign-one-coordinate`` and ``lef-foreign-twice``.
+   * - B9
+     - A VIA in a PORT, and a cut layer's RECT in a PORT as the SkyWater PDK's LEFs give their supply pins, were judged against net metal, and nets hold no cuts, so every cut was off-net.
+     - high
+     - A cut shape of a PORT must lie on drawn cuts of its layer that meet the net's metal below them, and is not compared with labels. The metal landings of a VIA are judged as RECTs of their layers.
+     - Tests ``repairs-via-in-port`` (only the via's met1 landing, which no met1 label covers, is reported), ``repairs-cut-in-port`` (clean from GDS and from .mag) and ``repairs-cut-off-net``.
+   * - B10
+     - A port label without area (``flabel metal2 690 204 690 204``) was reported as the whole PIN reaching past the labels.
+     - medium
+     - A label without area is a finding of its own, because Magic's ``lef write -pinonly`` writes a 0.01 um square PIN from it. The PIN is still judged at the label's point, and a PIN rectangle holding the point is not compared with the labels.
+     - Tests ``repairs-point-label`` and ``repairs-point-label-off`` (a PIN off its metal is still reported).
+   * - B11
+     - The kit's probe_p_8 labels X on via4 and on every contact of its stack, and each was reported as on no LEF layer.
+     - medium
+     - A label on a contact type is judged on every routing layer that the technology file's contact section gives it.
+     - Test ``repairs-contact-label``: no label of probe_p_8 is on no LEF layer, the via4 labels pass on met4, and the via1 and via2 labels are reported on met2, where the PIN has no shape.
+   * - B12
+     - A GDS port given as a text on the label purpose over drawn metal, with no pin shape (the kit's dfbbp_1 RESET_B), was no port, because Magic makes a port only of a text on a pin shape.
+     - high
+     - Bola reads a GDS's texts itself. A text on the label or pin purpose of li1 or met1 to met5 is a port, with the pin shape under it as its rectangle or a point without one. A well text is a port only on a well pin shape.
+     - Tests ``repairs-text-no-pin-shape``, ``repairs-text-kit`` and the ``gds-port-text-*`` cases of tests/gds.test.
+   * - B13
+     - Legal LEF stopped the whole file: a triangle, FIXEDMASK, DENSITY and EEQ, PATH in OBS, RECT ITERATE, lengths with six decimals, and one MACRO repeating a PIN name (the kit's sky130_ef_io and sky130_fd_io LEFs do, and sky130_fd_pr.lef writes six decimals).
+     - high
+     - Every MACRO statement of LEF 5.8 is read. Zeros past the fourth decimal are exact, a slanted shape in a PIN is reported as not judged, and a repeated PIN is an input error of its MACRO only. Every LEF under the kit's libs.ref now reads.
+     - Tests ``repairs-triangle``, ``repairs-rectilinear``, ``repairs-macro-statements``, ``repairs-unknown-statement``, ``repairs-path-iterate``, ``repairs-iterate-off``, ``repairs-repeated-pin``, ``repairs-repeated-pin-control``, ``repairs-six-decimals``, ``repairs-five-decimals``, and the statement cases of tests/lef.test.
+   * - B14
+     - Inputs that cannot be judged were not reported so: a .mag whose subcell file is missing gave findings and exit 0, a TMPDIR that is not a writable folder a Tcl traceback and exit 1, and an empty LEF, an empty or text file given as GDS and a cell name that Magic refuses the wrong cause.
+     - high
+     - Each is an input error of one line with its cause. Magic loads a .mag in Bola's own run folder, the cells of the last cell are deleted round by round, and a subcell flagged not-found is named. A GDS is read without Magic, so a structure named ``dp_and2[1]`` is judged.
+     - Tests ``repairs-missing-subcell``, ``repairs-present-subcell`` (control), ``repairs-subcell-after-list``, ``repairs-tmpdir-file``, ``repairs-tmpdir-missing``, ``repairs-empty-lef``, ``repairs-empty-gds``, ``repairs-text-as-gds``, ``repairs-refused-name`` and ``repairs-bracket-flat``.

@@ -501,3 +501,22 @@ test checks-path-no-width {a PATH on a layer without WIDTH in the technology LEF
 test checks-path-slanted {a PATH with a slanted segment is not judged} -body {
     lindex [bola::checks::pin_shapes [checks_case::pin A [checks_case::path met1 {1 1 2 2}]] $checks_case::tech] 1 0 1
 } -result {path with a slanted segment}
+
+# The kit's a2111o_1 D1: an L of li1 whose foot (x 1.29 to 1.72) holds the
+# label and whose bar (x 1.515 to 1.72) rises from it. The PIN is the whole
+# L, and both are measured on the bar, which the label lies under.
+test checks-pins-label-in-foot {a label in the foot of an L under its bar is measured alike on metal and PIN} -body {
+    set rects [list [checks_case::box 1.515 1.29 1.72 2.465] [checks_case::box 1.29 1.05 1.72 1.29]]
+    set layout [checks_case::layout [list [checks_case::label D1 locali li1 1.525 1.105 1.695 1.275]] \
+        [dict create D1 [dict create li1 $rects]]]
+    checks_case::run pins [checks_case::macro pins [dict create D1 [checks_case::pin D1 \
+        [checks_case::shape li1 1.515 1.29 1.72 2.465] [checks_case::shape li1 1.29 1.05 1.72 1.29]]]] $layout
+} -result {{pins D1/li1 {PIN reaches 0.315175 um² past the port labels of D1 on li1}}}
+
+test checks-pins-label-in-foot-narrow {the same L with a PIN bar 0.005 um narrower is reported} -body {
+    set rects [list [checks_case::box 1.515 1.29 1.72 2.465] [checks_case::box 1.29 1.05 1.72 1.29]]
+    set layout [checks_case::layout [list [checks_case::label D1 locali li1 1.525 1.105 1.695 1.275]] \
+        [dict create D1 [dict create li1 $rects]]]
+    lsearch -all -inline -glob [checks_case::run pins [checks_case::macro pins [dict create D1 [checks_case::pin D1 \
+        [checks_case::shape li1 1.52 1.29 1.72 2.465] [checks_case::shape li1 1.29 1.05 1.72 1.29]]]] $layout] "*across*"
+} -result {{pins D1/li1 {PIN is 0.2 um across the wire at the label, the drawn wire 0.205 um}}}

@@ -7,23 +7,23 @@ It comes from one run of Bola over every cell of sky130_fd_sc_hd, each read in p
 
 | | |
 |---|---|
-| run | `make kit` on ed0b756, 2026-12-20 |
+| run | `make kit` on 4973f0e with uncommitted changes, 2026-12-20 |
 | cells | 437 |
-| time | 5 s in one Magic session |
+| time | 6 s in one Magic session |
 | cells with a finding | 437 |
 | cells not judged (input error) | 0 |
 
 Last line of the report:
 
 ```
-bola: 3061 findings in 437 cells; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)
+bola: 3405 findings in 437 cells; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)
 ```
 
 ## Findings by check
 
 | check | findings |
 |---|---|
-| pins | 3055 |
+| pins | 3399 |
 | boundary | 0 |
 | class | 0 |
 | grid | 0 |
@@ -34,8 +34,8 @@ bola: 3061 findings in 437 cells; run: pins, boundary, class, grid, area; not ru
 | check | findings | example |
 |---|---|---|
 | pins | 2585 | `sky130_fd_sc_hd__a2111o_1 A1/li1: PIN reaches 0.4258 um² past the port labels of A1 on li1 at (2.985, 0.285)` |
-| pins | 380 | `sky130_fd_sc_hd__a211oi_4 B1/li1: no PIN shape on li1 covers the label at (6.675, 1.47)` |
-| pins | 60 | `sky130_fd_sc_hd__probe_p_8 X: port label on via4, which is no LEF layer at (3.56, 1.27)` |
+| pins | 461 | `sky130_fd_sc_hd__a211oi_4 B1/li1: no PIN shape on li1 covers the label at (6.675, 1.47)` |
+| pins | 323 | `sky130_fd_sc_hd__a2111o_1 D1/li1: PIN is 0.205 um across the wire at the label, the drawn wire 0.43 um at (1.61, 1.19)` |
 | pins | 10 | `sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 VPB/nwell: PIN has 9.1126 um² off the drawn nwell of net VPB at (-0.19, 1.305)` |
 | pins | 9 | `sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 VGND/pwell: PIN has 7.48645 um² off the drawn pwell of net VGND at (3.005, 0.16)` |
 | area | 6 | `sky130_fd_sc_hd__probe_p_8 X/met5: pin piece of 0.6342 um² is under the met5 AREA of 4 um² at (1.25, 1.95)` |
@@ -51,21 +51,22 @@ Each macro of sky130_sram_macros is read from its GDS with its own LEF, in a Bol
 
 | macro | time | last line of the report |
 |---|---|---|
-| sky130_sram_1kbyte_1rw1r_32x256_8 | 43 s | `bola: 6 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)` |
-| sky130_sram_1kbyte_1rw1r_8x1024_8 | 42 s | `bola: 6 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)` |
-| sky130_sram_2kbyte_1rw1r_32x512_8 | 97 s | `bola: 6 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)` |
-| sram_1rw1r_32_256_8_sky130 | 114 s | `bola: 10670 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)` |
+| sky130_sram_1kbyte_1rw1r_32x256_8 | 34 s | `bola: 135 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)` |
+| sky130_sram_1kbyte_1rw1r_8x1024_8 | 33 s | `bola: 64 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)` |
+| sky130_sram_2kbyte_1rw1r_32x512_8 | 65 s | `bola: 137 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)` |
+| sram_1rw1r_32_256_8_sky130 | 78 s | `bola: 16001 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)` |
 
 Findings by kind over these macros:
 
 | check | findings | example |
 |---|---|---|
+| pins | 5649 | `sky130_sram_1kbyte_1rw1r_32x256_8 din0[0]/met4: port label has no area, so the PIN's extent along the wire is not judged at (106.95, 0.53)` |
 | pins | 5331 | `sram_1rw1r_32_256_8_sky130 din0[0]/m4: layer m4 is not defined in the technology LEF at (58.21, 0.33)` |
 | pins | 5331 | `sram_1rw1r_32_256_8_sky130 din0[0]/met4: no PIN shape on met4 covers the label at (58.36, 0.48)` |
 | pins | 8 | `sky130_sram_1kbyte_1rw1r_32x256_8 met1: sky130_fd_bd_sram__openram_dp_cell 68/20: polygon with a slanted edge at (2.4, 1.475), placed 8192 times, is not judged and joins no net at (142.955, 210.675)` |
 | pins | 8 | `sky130_sram_1kbyte_1rw1r_32x256_8 met1: sky130_fd_bd_sram__openram_dp_cell_dummy 68/20: polygon with a slanted edge at (2.4, 1.475), placed 130 times, is not judged and joins no net at (138.155, 340.025)` |
 | pins | 8 | `sky130_sram_1kbyte_1rw1r_32x256_8 met1: sky130_fd_bd_sram__openram_dp_cell_replica 68/20: polygon with a slanted edge at (2.4, 1.475), placed 258 times, is not judged and joins no net at (138.155, 210.675)` |
-| pins | 2 | `sram_1rw1r_32_256_8_sky130 rbl_bl1: labelled port on metal3 has no PIN in the LEF at (376.48, 401.71)` |
+| pins | 2 | `sram_1rw1r_32_256_8_sky130 rbl_bl1: labelled port on met3 has no PIN in the LEF at (376.48, 401.71)` |
 
 ## Changes from the last run
 
