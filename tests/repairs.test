@@ -369,3 +369,12 @@ layout.write(sys.argv\[2\])" [file join $::root build gds dp_and2.gds] [file joi
     list [repairs::verdict [repairs::bola $mag $lef]] \
         [repairs::verdict [repairs::bola [file join $folder dp_and2.gds] $lef --cell {dp_and2[1]}]]
 } -result {{0 {}} {0 {}}}
+
+# A LISTED MISS
+# The kit's GDS draws no p-well, and Bola's GDS reader takes none, so the
+# VNB label of a kit cell read from GDS is on no drawn pwell.
+test repairs-gds-pwell {the kit's dfbbp_1 read from GDS gives no finding for its p-well label} -body {
+    set result [repairs::bola [file join $repairs::kit gds sky130_fd_sc_hd.gds] \
+        [file join $repairs::kit lef sky130_fd_sc_hd.lef] --cell sky130_fd_sc_hd__dfbbp_1]
+    lsearch -all -inline [lindex [repairs::verdict $result] 1] "*VNB/pwell*"
+} -result {}
