@@ -214,7 +214,7 @@ proc bola::gds::reference {kind child points strans angle magnification columns 
 # RECORDS
 
 # Reads every structure into STRUCTURES, keeping only shapes on the pairs of
-# WANTED (layer/datatype -> names).
+# WANTED (layer/datatype -> names) and texts on the pairs of TEXT_PAIRS.
 proc bola::gds::parse {data wanted {text_pairs {}}} {
     variable records
     variable structures {}
@@ -482,7 +482,8 @@ proc bola::gds::count {text pair x y} {
 # Drawn shapes of LAYERS (name -> {layer datatype}) in CELL and below, in
 # 0.1 nm, and the cell's own prBoundary (235/4). Returns a dict with shapes
 # (name -> rects), unjudged (a list of dicts: layer, text, point where it is
-# first placed, count of placements) and boundary (bounding box, or empty).
+# first placed, count of placements), boundary (bounding box, or empty) and
+# labels, the cell's own port texts by PORTS (see port_texts).
 proc bola::gds::drawn {file cell layers {ports {}}} {
     variable path $file
     variable structures
