@@ -114,9 +114,9 @@ proc bola::checks::cut_pairs {macro tech} {
     return $pairs
 }
 
-# Drawn cuts of LAYER that overlap RECT and the metal of net NAME below them
-proc bola::checks::net_cuts {layout name layer rect tech} {
-    set pair [dict get [cut_layers $tech] $layer]
+# Drawn cuts between the layers of PAIR that overlap RECT and the metal of
+# net NAME below them
+proc bola::checks::net_cuts {layout name pair rect} {
     if {![dict exists $layout cuts $pair]} {
         return {}
     }
@@ -251,16 +251,15 @@ proc bola::checks::pins {cell macro tech layout} {
         }
         # The rects are taken as the LEF gives them: what is off or past is
         # the same set whichever way the pin is cut into rects, and it is
-        # normalized before it is reported.
-        # A cut of a PORT lies on drawn cuts of its layer on the net, and
-        # labels are on metal only.
+        # normalized before it is reported. A cut of a PORT lies on drawn
+        # cuts of its layer on the net, and labels are on metal only.
         set cut_layers [cut_layers $tech]
         dict for {layer rects} $pin_layers {
             set is_cut [dict exists $cut_layers $layer]
             set off {}
             foreach rect $rects {
                 if {$is_cut} {
-                    set metal [net_cuts $layout $name $layer $rect $tech]
+                    set metal [net_cuts $layout $name [dict get $cut_layers $layer] $rect]
                 } else {
                     set metal [bola::layout::metal $layout $name $layer $rect]
                 }
@@ -285,7 +284,7 @@ proc bola::checks::pins {cell macro tech layout} {
             }
             set past {}
             foreach rect $rects {
-                if {[llength $points] && [bola::checks::reaching $points $rect] ne ""} continue
+                if {[llength $points] && [llength [reaching $points $rect]]} continue
                 if {![inside $rect $labelled]} {
                     lappend past {*}[bola::rects::cut $rect $labelled]
                 }
