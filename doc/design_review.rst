@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding below is a failing case worked through the plan, with its severity, its fix and the test or run that covers it. DR1 to DR9 came before any design work, R2-1 to R2-3 from a second reading of the plan, B1 from building the first slices, B2 and B3 from building Bola's first checks, DR10 to DR13 from the review of the frame change to H = 2.72 um, DR15 and B4 to B6 from rebuilding Bola's layout reader for blocks, and B7 to B14 from inputs built one at a time against release 1 and from real LEFs of the kit. Each case of B7 to B14 is in tests/repairs.test, with its inputs in tests/cases/bola/. Run on 2f0b799 (tests/repairs.test and its inputs copied into a worktree of that commit, with this commit's built cells), every case failed and the five controls (``repairs-rectilinear``, ``repairs-foreign-origin``, ``repairs-clk-away``, ``repairs-repeated-pin-control``, ``repairs-present-subcell``) passed. Where the covering part is not built yet, the last column names the part that brings it.
+Each finding below is a failing case worked through the plan, with its severity, its fix and the test or run that covers it. DR1 to DR9 came before any design work, R2-1 to R2-3 from a second reading of the plan, B1 from building the first slices, B2 and B3 from building Bola's first checks, DR10 to DR13 from the review of the frame change to H = 2.72 um, DR14 and DR16 to DR18 from the review of the pitch change to 4.08 um, DR15 and B4 to B6 from rebuilding Bola's layout reader for blocks, and B7 to B14 from inputs built one at a time against release 1 and from real LEFs of the kit. Each case of B7 to B14 is in tests/repairs.test, with its inputs in tests/cases/bola/. Run on 2f0b799 (tests/repairs.test and its inputs copied into a worktree of that commit, with this commit's built cells), every case failed and the five controls (``repairs-rectilinear``, ``repairs-foreign-origin``, ``repairs-clk-away``, ``repairs-repeated-pin-control``, ``repairs-present-subcell``) passed. Where the covering part is not built yet, the last column names the part that brings it.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ Each finding below is a failing case worked through the plan, with its severity,
      - Seen only between two taps, no two slices ever touch, so poly near both side edges passes every signed-off cell and fails where two slices meet.
      - high
      - signoff/blocks.toml judges three bits between taps for every slice, a row of every ordered pair, and two rows flipped about VDD and about VSS.
-     - Run: ``signoff run signoff/blocks.toml`` in ``make test`` on this commit. DRC, LVS and the lef check pass on dp_and2_x3, dp_or4_x3, dp_mux2_x3, dp_pairs (fourteen bits in which every ordered pair of dp_and2, dp_or4 and dp_mux2 stands side by side) and dp_rows_vdd and dp_rows_vss, which now hold all three one-bit slices. dp_clkdrv is judged beside a dp_tapend only, and its place in mirrored rows is a row of signoff/pending.
+     - Run: ``signoff run signoff/blocks.toml`` in ``make test`` on this commit. DRC, LVS and the lef check pass on dp_and2_x3, dp_or4_x3, dp_mux2_x3, dp_pairs (eleven bits in two tap groups, the first a full group of six, in which every ordered pair of dp_and2, dp_or4 and dp_mux2 stands side by side) and dp_rows_vdd and dp_rows_vss, which now hold all three one-bit slices. dp_clkdrv is judged beside a dp_tapend only, and its place in mirrored rows is a row of signoff/pending.
    * - DR6
      - The leakage bench held every input low, which in dp_and2 leaves two off devices in series and in dp_mux2 is not a legal state.
      - medium
@@ -95,13 +95,13 @@ Each finding below is a failing case worked through the plan, with its severity,
    * - DR11
      - Two dp_tapend placed from their own GDS and mirrored about a shared rail put their tap implants 0.36 um apart, under the 0.38 um of nsdm.1 and psdm.1. Flattened arrays pass, and so do hierarchical ones written by Magic, because its GDS writer fills the gap in the parent cell.
      - high
-     - nsdm, psdm and hvtp stay 0.19 um inside every edge of every slice: diffusion 0.315 um from each side edge, pfet diffusion no higher than 2.405 um, tap centres 0.52 um from the top and bottom edges. dp_tapend keeps 0.92 um with a 0.25 x 0.41 um tap. The arrays are assembled by slices/assemble.py from the slices' own GDS files as instances, with straps and labels in the array's top cell.
+     - nsdm, psdm and hvtp stay 0.19 um inside every edge of every slice: diffusion 0.315 um from each side edge, pfet diffusion no higher than 2.405 um, tap centres 0.52 um from the top and bottom edges. dp_tapend is 1.02 um wide with a 0.25 x 0.41 um tap. The arrays are assembled by slices/assemble.py from the slices' own GDS files as instances, with straps and labels in the array's top cell.
      - Run: ``signoff run signoff/blocks.toml`` on this commit, DRC of dp_and2_x3, dp_rows_vdd and dp_rows_vss, each holding the slices as instances. dp_rows_vdd and dp_rows_vss are the rows mirrored about both rails. Test: the assembled array's top cell holds instances and no slice shapes.
    * - DR12
      - dp_clkdrv re-fingered as a generator cell of nf 10 does not fit 2.72 um. The generator contacts every finger top and bottom, its pad poly reaches 0.485 um past the diffusion and its n-well 0.50 um, and the nfet stage crosses the n-well limit.
      - high
      - Chains of one-finger devices with the generator's contacts off and pads drawn by the slice, nfet and pfet fingers on the same x with joined poly, or a driver two rows tall (doc/template.md).
-     - Built as chains of one-finger devices, 6.44 um wide (doc/template.md). Run: ``signoff run signoff/slices.toml`` in ``make test`` on this commit, where dp_clkdrv_tapped passes drc, lvs (24 fingers merged into the schematic's four devices), pex, lef, original and logic at tt and ss. The spec row clkdrv_slew waits for the slew bench of issue 5.
+     - Built as chains of one-finger devices, 6.46 um wide (doc/template.md). Run: ``signoff run signoff/slices.toml`` in ``make test`` on this commit, where dp_clkdrv_tapped passes drc, lvs (24 fingers merged into the schematic's four devices), pex, lef, original and logic at tt and ss. The spec row clkdrv_slew waits for the slew bench of issue 5.
    * - DR13
      - A two-row dp_xor2 in one-row arrays: the n-well band cuts the upper half's p-region off from every p-tap, leaving 3.74 to 4.08 um of the middle bit out of reach of LU.2, and no array puts a flipped one-row slice beside the upper half.
      - medium
@@ -112,6 +112,26 @@ Each finding below is a failing case worked through the plan, with its severity,
      - high
      - The connectivity pass takes a GDS's shapes from Bola's own reader, drawn purposes only, and never from Magic's types. Since B12 Magic does not read a GDS at all.
      - Tests ``bola-gds-met1-pin-only`` (a 68/16 box off its 68/20 wire is reported) and ``bola-gds-pin-only`` (the same on met2). The label_off_metal fault reads dp_and2's GDS in ``signoff run signoff/slices.toml`` in ``make test`` on this commit.
+   * - DR14
+     - P = 7.82 um is the least common multiple of 0.34 um and the technology LEF's 0.46 um met2 pitch. dp_and2 fills about 5 um of it and dp_mux2 about 6 um, so every one-bit slice is 21.3 um², 1.89 to 3.4 times the kit's static cells.
+     - high
+     - P = 4.08 um on the datapath's own met2 tracks, 0.34 um apart from x = 0.17, with pins on alternate tracks and dp_tapend 1.02 um wide. The one-bit slices are redrawn as one nfet chain each, with MPI and MPP sharing a diffusion (doc/template.md). template::check stops the build on a pitch or slice width that is no whole number of met2 tracks.
+     - Run: ``signoff run signoff/slices.toml`` and ``signoff run signoff/blocks.toml`` in ``make test`` on this commit, DRC and LVS of every tapped slice and array, and the goals mux2_area_vs_mux2_1, or4_area_vs_or4_1 and and2_area_vs_a21o_1 (doc/area.md). Tests ``template-pitch-over``, ``template-pitch-under``, ``template-tapend-off``, ``template-clkdrv-off`` and ``build-pitch-off-tracks``.
+   * - DR16
+     - dp_or8, two bits wide, fell out of every list keyed on one-bit slices (its tapped cell, its x3 array, dp_pairs, Liberty), so the only unfooted slice would get no DRC beside neighbours, no margin bench and no Liberty. A pin on its last track would come 0.04 um from the next dp_tapend's strap, and no array would show it.
+     - high
+     - The sign-off lists name every logic slice, dp_or8 included, and the first and last met2 track of every slice stay empty.
+     - signoff/slices.toml lists dp_or8_tapped and signoff/blocks.toml dp_or8_x3, both open in signoff/pending until dp_or8 is drawn in release 3. dp_pairs holds the release 1 slices only, and the row bola:pairs_release3 of signoff/pending stands until the release 3 slices join it. No drawn slice has a pin on its first or last track (doc/template.md).
+   * - DR17
+     - The release 2 macro: a dp_mux2 row and a dp_or4 row, both eight bits wide, are 177.6 um² with no driver or tap, 1.27 times the kit's 140.1 um² core.
+     - medium
+     - The zero detect shares the mux row, with each dp_or4 between the four bits it reduces and a static NOR2 after them. The release 2 issue states the composition and its area sum from the drawn widths before drawing.
+     - Not built yet. The area of dp_muxzd8 beside the kit's figure comes with the release 2 macro.
+   * - DR18
+     - dp_clkdrv was planned at about 4.7 um for ten fingers. Contacted fingers need 4.55 um of diffusion, so with the side clearances the driver is at least 5.44 um.
+     - low
+     - The driver is drawn at a whole number of 0.34 um tracks, 19 tracks (6.46 um). The chain needs 5.57 um, and with the CK pin on track 1 the slice needs 6.255 um.
+     - Width of lef/dp_clkdrv.lef (6.46 um), built in ``make`` on this commit. Tests ``build-clkdrv-past-edge`` and ``build-clkdrv-left-edge``.
    * - B4
      - Nets found with Magic's ``select net`` count GDS pin shapes as metal before they are trimmed to drawn shapes. A pin shape stretched over a 0.16 um gap from pin A to a drawn met2 wire of Y joins the two, and a second RECT of PIN A on Y's wire passed the pins check.
      - high

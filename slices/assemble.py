@@ -27,13 +27,10 @@ def three(cell):
 
 
 # Every ordered pair of one-bit slices, each also beside itself, stands side
-# by side inside one of these groups of three bits.
+# by side inside one of these groups, and the first fills a whole tap group.
 PAIRS = [
-    ["dp_and2", "dp_and2", "dp_or4"],
-    ["dp_or4", "dp_or4", "dp_mux2"],
-    ["dp_mux2", "dp_mux2", "dp_and2"],
-    ["dp_and2", "dp_mux2", "dp_or4"],
-    ["dp_or4", "dp_and2"],
+    ["dp_and2", "dp_and2", "dp_or4", "dp_or4", "dp_mux2", "dp_mux2"],
+    ["dp_mux2", "dp_and2", "dp_mux2", "dp_or4", "dp_and2"],
 ]
 
 # Rows are stacked upward from y = 0, each given its DEF orientation: N as
@@ -393,7 +390,9 @@ def assemble(name, rows, slices, units):
     if len(rows) > 1:
         lines = {net: [p.rectangle for p in ports if p.name == net] for net in SHARED}
         right = width - widths[rows[0][1][-1]]
-        for x, track, net in ((0, 0, "VDD"), (0, 1, "VSS"), (right, 0, "CLK")):
+        # Two 0.32 um straps on neighbouring 0.34 um tracks would be 0.02 um
+        # apart, so VSS takes the third track of the first tap column.
+        for x, track, net in ((0, 0, "VDD"), (0, 2, "VSS"), (right, 0, "CLK")):
             metal, holes = strap(x, track, top, lines[net], units)
             straps.append(metal)
             cuts.extend(holes)

@@ -1,15 +1,12 @@
 namespace eval dp_clkdrv {
-    variable tracks 14              ;# slice width in met2 tracks
     variable first 2                ;# fingers of the first stage
     variable driver 10              ;# fingers of the row driver
     variable nfet_w 0.52
     variable pfet_w 0.80
     variable column 0.29            ;# contact column between two gates
-    variable pin_track 1            ;# CK
-
-    # The chain starts 0.55 um in, so that the CKB line, which ends 0.06 um
-    # past its mcon on the first drain, keeps 0.14 um of met1 from the CK pin pad.
-    variable left 0.55
+    variable pin_track 1            ;# CK, off the end tracks that meet dp_tapend straps
+    variable ckb_end 0.06           ;# CKB line past its end mcons (m1.5)
+    variable met1_space 0.14        ;# CKB line to the CK pin's met1 pad (m1.2)
 
     # The gate bars keep their licons 0.19 um over the nfet diffusion
     # (licon.14) and 0.40 um under the pfet diffusion.
@@ -22,10 +19,21 @@ proc dp_clkdrv::pitch {} {
     return [expr {$column + $::template::lmin}]
 }
 
-proc dp_clkdrv::column_x {i} {
-    variable left
+# The chain starts as far left as the CKB line allows, which puts the CK pad
+# over column 0 and leaves the spare width on the right.
+proc dp_clkdrv::left {} {
+    variable pin_track
     variable column
-    return [expr {$left + $column / 2.0 + $i * [pitch]}]
+    variable ckb_end
+    variable met1_space
+    set pad_edge [expr {[::template::met2_track $pin_track] + [lindex $::template::pad_met1 0] / 2.0}]
+    set ckb_x [expr {$pad_edge + $met1_space + $::template::mcon_size / 2.0 + $ckb_end}]
+    return [expr {$ckb_x - $column / 2.0 - [pitch]}]
+}
+
+proc dp_clkdrv::column_x {i} {
+    variable column
+    return [expr {[left] + $column / 2.0 + $i * [pitch]}]
 }
 
 proc dp_clkdrv::gate_x {i} {
@@ -44,13 +52,24 @@ proc dp_clkdrv::gate_pad {x bottom} {
     draw::rect li1 [expr {$x - 0.085}] $bottom [expr {$x + 0.085}] $pad_top
 }
 
+# Stops when the chain would bring diffusion closer to a side edge than the
+# template allows, as a wider first stage or a pin further right would.
+proc dp_clkdrv::check_fit {left right width} {
+    set clearance $::template::edge_clearance
+    if {$left < $clearance - 1e-9 || $right > $width - $clearance + 1e-9} {
+        error [format "dp_clkdrv: diffusion from %.3f to %.3f um is closer than %.3f um\
+            to a side edge of the %.2f um slice" $left $right $clearance $width]
+    }
+}
+
 proc slices::dp_clkdrv {name} {
-    set width [expr {$::dp_clkdrv::tracks * $::template::met2_pitch}]
+    set width $::template::clkdrv_width
     set length $::template::lmin
     set first $::dp_clkdrv::first
     set fingers [expr {$first + $::dp_clkdrv::driver}]
-    set left $::dp_clkdrv::left
+    set left [dp_clkdrv::left]
     set right [expr {[dp_clkdrv::column_x $fingers] + $::dp_clkdrv::column / 2.0}]
+    dp_clkdrv::check_fit $left $right $width
     set nbottom [expr {$::template::nrow_y + 0.13}]
     set ntop [expr {$nbottom + $::dp_clkdrv::nfet_w}]
     set ptop $::template::pdiff_top
@@ -122,8 +141,9 @@ proc slices::dp_clkdrv {name} {
     }
 
     # CKB
-    draw::rect met1 [expr {$ckb_x - $half_cut - 0.06}] [expr {$bar_bottom + 0.02}] \
-        [expr {[lindex $pads end] + $half_cut + 0.06}] [expr {$bar_top - 0.02}]
+    set ckb_end $::dp_clkdrv::ckb_end
+    draw::rect met1 [expr {$ckb_x - $half_cut - $ckb_end}] [expr {$bar_bottom + 0.02}] \
+        [expr {[lindex $pads end] + $half_cut + $ckb_end}] [expr {$bar_top - 0.02}]
 
     # PORTS
     # CLK is the frame's met1 line, driven from here.

@@ -74,7 +74,7 @@ test bola-dr2-default {a default-mode lef write of dp_and2 is reported by the pi
     bola_case::magic "load [file join $::root build mag dp_and2.mag]\nlef write [file join $bola_case::work dp_and2]"
     set result [bola_case::bola build/gds/dp_and2.gds [file join $bola_case::work dp_and2.lef]]
     list [lindex $result 0] \
-        [regexp -line {^\S+: pins dp_and2 A/met1: PIN reaches 0.0832 um² past the port labels of A on met1} [lindex $result 1]] \
+        [regexp -line {^\S+: pins dp_and2 A/met1: PIN reaches 0.10735 um² past the port labels of A on met1} [lindex $result 1]] \
         [regexp -line {^\S+: pins dp_and2 A/li1: PIN reaches} [lindex $result 1]]
 } -result {1 1 1}
 
@@ -209,10 +209,10 @@ proc bola_case::moved_label {format} {
     set write [expr {$format eq "gds" ? "gds write [file join $path dp_and2.gds]" : "save [file join $path dp_and2]"}]
     bola_case::magic [join [list \
         "load [file join $::root build mag dp_and2.mag]" \
-        "box values 3.31um 0.835um 3.59um 1.205um" \
+        "box values 2.07um 0.835um 2.35um 1.205um" \
         "select area label" \
         "delete" \
-        "box values 3.91um 0.835um 4.19um 1.205um" \
+        "box values 2.67um 0.835um 2.95um 1.205um" \
         "label A FreeSans 20 0 0 0 c metal2" \
         "select area label" \
         "port make 1" \
@@ -223,12 +223,12 @@ proc bola_case::moved_label {format} {
 
 test bola-mag-pin-only {a label moved off its metal is reported from the .mag} -body {
     set result [bola_case::bola [bola_case::moved_label mag] lef/dp_and2.lef]
-    list [lindex $result 0] [regexp -line {^\S+dp_and2.(mag|gds): pins dp_and2 A/met2: label is not on drawn met2 at \(4.05, 1.02\)$} [lindex $result 1]]
+    list [lindex $result 0] [regexp -line {^\S+dp_and2.(mag|gds): pins dp_and2 A/met2: label is not on drawn met2 at \(2.81, 1.02\)$} [lindex $result 1]]
 } -result {1 1}
 
 test bola-gds-pin-only {a label moved off its metal is reported from the GDS} -body {
     set result [bola_case::bola [bola_case::moved_label gds] lef/dp_and2.lef]
-    list [lindex $result 0] [regexp -line {^\S+dp_and2.(mag|gds): pins dp_and2 A/met2: label is not on drawn met2 at \(4.05, 1.02\)$} [lindex $result 1]]
+    list [lindex $result 0] [regexp -line {^\S+dp_and2.(mag|gds): pins dp_and2 A/met2: label is not on drawn met2 at \(2.81, 1.02\)$} [lindex $result 1]]
 } -result {1 1}
 
 test bola-interactive {the procedures load into a Magic session and give the same report} -body {
@@ -263,7 +263,10 @@ proc bola_case::and2_lef {name rects} {
     set channel [open [file join $::root lef dp_and2.lef]]
     set text [read $channel]
     close $channel
-    set rect "        RECT 3.310 0.835 3.590 1.205 ;\n"
+    set rect "        RECT 2.070 0.835 2.350 1.205 ;\n"
+    if {[string first $rect $text] < 0} {
+        error "lef/dp_and2.lef has no RECT 2.070 0.835 2.350 1.205 for pin A"
+    }
     set path [file join $work $name.lef]
     set channel [open $path w]
     puts -nonewline $channel [string map [list $rect [join [lmap item $rects {
@@ -276,26 +279,30 @@ proc bola_case::and2_lef {name rects} {
 # The pin shape (69/16) of A is stretched 0.21 um right, over a 0.16 um gap
 # to a drawn met2 wire of Y, and PIN A gains a RECT on that wire inside the
 # stretched label. Magic reads the pin shape as metal, so A and Y were one net.
+# Y's pad lies left of A, so the wire runs in the pin row from x 2.51 to 3.00,
+# rises at x 2.72 to 3.00 and comes back at y 1.99 to 2.27, over the pads, to
+# the met2 of Y (x 0.71 to 0.99, up to y 2.27).
 proc bola_case::bridge {name gap} {
     variable work
     set gds [file join $work $name.gds]
-    set options [list --add 69/20 3.75 0.835 5.15 1.205 \
-        --remove 69/16 3.31 0.835 3.59 1.205 --add 69/16 3.31 0.835 3.80 1.205]
+    set options [list --add 69/20 2.51 0.835 3.00 1.205 --add 69/20 2.72 1.205 3.00 2.27 \
+        --add 69/20 0.99 1.99 3.00 2.27 \
+        --remove 69/16 2.07 0.835 2.35 1.205 --add 69/16 2.07 0.835 2.56 1.205]
     if {$gap eq "filled"} {
-        lappend options --add 69/20 3.59 0.835 3.75 1.205
+        lappend options --add 69/20 2.35 0.835 2.51 1.205
     }
     gds_edit edit [file join $::root build gds dp_and2.gds] $gds dp_and2 {*}$options
     return $gds
 }
 
 test bola-bridge {a pin shape over a gap joins no nets, so a RECT of PIN A on Y's wire is off A's metal} -body {
-    set lef [bola_case::and2_lef bridge {{3.310 0.835 3.590 1.205} {3.750 0.835 3.800 1.205}}]
+    set lef [bola_case::and2_lef bridge {{2.070 0.835 2.350 1.205} {2.510 0.835 2.560 1.205}}]
     set result [bola_case::bola [bola_case::bridge bridge open] $lef --cell dp_and2]
-    list [lindex $result 0] [regexp -line {^\S+: pins dp_and2 A/met2: PIN has 0.0185 um² off the drawn met2 of net A at \(3.75, 0.835\)$} [lindex $result 1]]
+    list [lindex $result 0] [regexp -line {^\S+: pins dp_and2 A/met2: PIN has 0.0185 um² off the drawn met2 of net A at \(2.51, 0.835\)$} [lindex $result 1]]
 } -result {1 1}
 
 test bola-bridge-drawn {a PIN over the same label on drawn met2 that joins A to the wire is clean} -body {
-    set lef [bola_case::and2_lef bridge_drawn {{3.310 0.835 3.800 1.205}}]
+    set lef [bola_case::and2_lef bridge_drawn {{2.070 0.835 2.560 1.205}}]
     bola_case::last [bola_case::bola [bola_case::bridge bridge_drawn filled] $lef --cell dp_and2]
 } -result [list 0 "bola: 0 findings in 1 cell; $bola_case::summary"]
 
@@ -306,7 +313,7 @@ test bola-gds-met1-pin-only {a met1 pin box off its drawn wire is reported from 
     file mkdir $path
     bola_case::magic [join [list \
         "load [file join $::root build mag dp_and2.mag]" \
-        "box values 0um 1.39um 7.82um 1.67um" \
+        "box values 0um 1.39um 4.08um 1.67um" \
         "select area label" \
         "delete" \
         "box values 1.0um 0.40um 1.9um 0.68um" \
@@ -359,7 +366,7 @@ proc bola_case::locked_parent {} {
     file mkdir $folder
     file copy -force [file join $::root build mag dp_and2.mag] [file join $folder dp_and2.mag]
     set channel [open [file join $folder dp_parent.mag] w]
-    puts $channel "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\nuse dp_and2 dp_and2_0\ntransform 1 0 0 0 1 0\nbox 0 0 1564 544\n<< properties >>\nstring FIXED_BBOX 0 0 1564 544\n<< end >>"
+    puts $channel "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\nuse dp_and2 dp_and2_0\ntransform 1 0 0 0 1 0\nbox 0 0 816 544\n<< properties >>\nstring FIXED_BBOX 0 0 816 544\n<< end >>"
     close $channel
     set channel [open [file join $::root lef dp_and2.lef]]
     set text [string map {dp_and2 dp_parent} [read $channel]]

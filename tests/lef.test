@@ -194,7 +194,7 @@ test lef-slice-dp-and2 {the committed dp_and2 LEF reads with its six-decimal are
     list [dict get $macro class] [dict get $macro origin] [dict get $macro size] \
         [dict keys [dict get $macro pins]] [dict get $macro pins Y antenna] \
         [llength [dict get $macro obs]]
-} -result {BLOCK {0 0} {78200 27200} {A B CLK Y VDD VSS} {{ANTENNAGATEAREA 420000 {}} {ANTENNADIFFAREA 365400 {}}} 40}
+} -result {BLOCK {0 0} {40800 27200} {A B CLK Y VDD VSS} {{ANTENNAGATEAREA 420000 {}} {ANTENNADIFFAREA 365400 {}}} 31}
 
 test lef-committed-all {every committed LEF reads and holds its own macro} -body {
     set wrong {}
@@ -377,7 +377,7 @@ quit -noprompt
     set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set output [exec magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1]
     regexp -line -inline {^size .*$} $output
-} -result {{size 78200 27200}}
+} -result {{size 40800 27200}}
 
 # SKIPPED MACROS
 # Only the MACROs asked for are parsed. A skipped one must still end with its

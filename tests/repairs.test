@@ -86,7 +86,7 @@ set and2_mag build/mag/dp_and2.mag
 
 test repairs-triangle {a triangle in a PORT is not judged and the rest is, a triangle in OBS is read} -body {
     repairs::verdict [repairs::bola $and2_gds [repairs::lef triangle]]
-} -result {1 {{pins dp_and2 A/met2: polygon with a slanted edge, so the shape is not judged at (3.31, 0.835)}}}
+} -result {1 {{pins dp_and2 A/met2: polygon with a slanted edge, so the shape is not judged at (2.07, 0.835)}}}
 
 test repairs-rectilinear {the same pin and OBS as rectilinear polygons are judged and clean} -body {
     repairs::verdict [repairs::bola $and2_gds [repairs::lef rectilinear]]
@@ -109,9 +109,12 @@ test repairs-path-iterate {a PATH in OBS and a RECT ITERATE in a PORT are read a
     repairs::verdict [repairs::bola $and2_gds [repairs::lef path_iterate]]
 } -result {0 {}}
 
+# The second RECT lies at x 2.35 to 2.49, right of the pad (2.07 to 2.35).
+# Each RECT is 0.14 x 0.37 = 0.0518 um², and the one on the pad is half its
+# 0.28 um width.
 test repairs-iterate-off {an ITERATE step that puts a copy off the pad is reported} -body {
     repairs::verdict [repairs::bola $and2_gds [repairs::lef iterate_off]]
-} -result {1 {{pins dp_and2 A/met2: PIN has 0.0518 um² off the drawn met2 of net A at (3.59, 0.835)} {pins dp_and2 A/met2: PIN reaches 0.0518 um² past the port labels of A on met2 at (3.59, 0.835)} {pins dp_and2 A/met2: PIN is 0.14 um across the wire at the label, the drawn wire 0.28 um at (3.45, 1.02)} {area dp_and2 A/met2: pin piece of 0.0518 um² is under the met2 AREA of 0.0676 um² at (3.31, 0.835)} {area dp_and2 A/met2: pin piece of 0.0518 um² is under the met2 AREA of 0.0676 um² at (3.59, 0.835)}}}
+} -result {1 {{pins dp_and2 A/met2: PIN has 0.0518 um² off the drawn met2 of net A at (2.35, 0.835)} {pins dp_and2 A/met2: PIN reaches 0.0518 um² past the port labels of A on met2 at (2.35, 0.835)} {pins dp_and2 A/met2: PIN is 0.14 um across the wire at the label, the drawn wire 0.28 um at (2.21, 1.02)} {area dp_and2 A/met2: pin piece of 0.0518 um² is under the met2 AREA of 0.0676 um² at (2.07, 0.835)} {area dp_and2 A/met2: pin piece of 0.0518 um² is under the met2 AREA of 0.0676 um² at (2.35, 0.835)}}}
 
 # 4. A PIN NAME REPEATED
 
@@ -159,7 +162,7 @@ test repairs-six-decimals {lengths with six decimals, zeros past the fourth, are
 
 test repairs-five-decimals {a fifth decimal other than zero stays an input error} -body {
     repairs::verdict [repairs::bola $and2_gds [repairs::lef five_decimals]]
-} -result [list 2 [list "bola: error: dp_and2 ($and2_gds): lef: [file join $repairs::work five_decimals lef dp_and2.lef]:16: RECT: length 3.31005 has a digit other than zero past the fourth decimal"]]
+} -result [list 2 [list "bola: error: dp_and2 ($and2_gds): lef: [file join $repairs::work five_decimals lef dp_and2.lef]:16: RECT: length 2.07005 has a digit other than zero past the fourth decimal"]]
 
 # 6. FOREIGN
 
@@ -185,31 +188,37 @@ test repairs-foreign-bad-orient {FOREIGN with an orientation that LEF does not d
 
 # 7. A LABEL AT A BRANCH
 # CLK's label and pin shape moved onto the CLK line where the met1 stub at
-# x 0.60 to 0.93 leaves it, and in the control 1 um right of the stub.
+# x 0.975 to 1.205 leaves it, and in the control 1 um right of the stub.
+# The square is only as wide as the stub, so that the stub covers the
+# label's whole length. Its PIN piece of 0.23 x 0.28 = 0.0644 um² (0.23 x
+# 0.275 = 0.06325 um² when narrow) is then under the met1 AREA of 0.083 um²,
+# and the area check reports it in every case.
 
 proc repairs::clk_moved {name x1 x2} {
     set middle [format %.3f [expr {($x1 + $x2) / 2.0}]]
-    return [gds_edit $name.gds --remove 68/16 0 1.39 7.82 1.67 --add 68/16 $x1 1.39 $x2 1.67 \
+    return [gds_edit $name.gds --remove 68/16 0 1.39 4.08 1.67 --add 68/16 $x1 1.39 $x2 1.67 \
         --remove-text CLK --text 68/5 $middle 1.53 CLK]
 }
 
 test repairs-clk-junction {a label square where a stub leaves the wire is measured on the wire} -body {
-    repairs::verdict [repairs::bola [repairs::clk_moved junction 0.60 0.93] [repairs::lef clk_junction] --cell dp_and2]
-} -result {0 {}}
+    repairs::verdict [repairs::bola [repairs::clk_moved junction 0.975 1.205] [repairs::lef clk_junction] --cell dp_and2]
+} -result {1 {{area dp_and2 CLK/met1: pin piece of 0.0644 um² is under the met1 AREA of 0.083 um² at (0.975, 1.39)}}}
 
 test repairs-clk-junction-narrow {a PIN 0.005 um short of the wire there is still reported} -body {
-    repairs::verdict [repairs::bola [repairs::clk_moved junction_narrow 0.60 0.93] [repairs::lef clk_junction_narrow] --cell dp_and2]
-} -result {1 {{pins dp_and2 CLK/met1: PIN is 0.275 um across the wire at the label, the drawn wire 0.28 um at (0.765, 1.53)}}}
+    repairs::verdict [repairs::bola [repairs::clk_moved junction_narrow 0.975 1.205] [repairs::lef clk_junction_narrow] --cell dp_and2]
+} -result {1 {{pins dp_and2 CLK/met1: PIN is 0.275 um across the wire at the label, the drawn wire 0.28 um at (1.09, 1.53)} {area dp_and2 CLK/met1: pin piece of 0.06325 um² is under the met1 AREA of 0.083 um² at (0.975, 1.39)}}}
 
-test repairs-clk-away {the same square 1 um from the stub is clean} -body {
-    repairs::verdict [repairs::bola [repairs::clk_moved away 1.60 1.93] [repairs::lef clk_away] --cell dp_and2]
-} -result {0 {}}
+test repairs-clk-away {the same square 1 um from the stub is clean in the pins check} -body {
+    repairs::verdict [repairs::bola [repairs::clk_moved away 1.975 2.205] [repairs::lef clk_away] --cell dp_and2]
+} -result {1 {{area dp_and2 CLK/met1: pin piece of 0.0644 um² is under the met1 AREA of 0.083 um² at (1.975, 1.39)}}}
 
 # 8. CUTS IN A PORT
 
+# The via's met1 (2.08 to 2.34, 0.86 to 1.18) is the drawn landing, with no
+# met1 label of A over it: 0.26 x 0.32 = 0.0832 um².
 test repairs-via-in-port {a VIA in a PORT over the drawn via1 gives no finding for its cut} -body {
     repairs::verdict [repairs::bola $and2_gds [repairs::lef via_in_port]]
-} -result {1 {{pins dp_and2 A/met1: PIN reaches 0.0832 um² past the port labels of A on met1 at (3.29, 0.89)}}}
+} -result {1 {{pins dp_and2 A/met1: PIN reaches 0.0832 um² past the port labels of A on met1 at (2.08, 0.86)}}}
 
 test repairs-cut-in-port {an mcon RECT in a PORT over the drawn mcon of its net is clean} -body {
     set lef [repairs::lef cut_in_port]
@@ -219,30 +228,30 @@ test repairs-cut-in-port {an mcon RECT in a PORT over the drawn mcon of its net 
 test repairs-cut-off-net {an mcon RECT where no mcon is drawn is reported} -body {
     set lef [repairs::lef cut_off_net]
     list [repairs::verdict [repairs::bola $and2_gds $lef]] [repairs::verdict [repairs::bola $and2_mag $lef]]
-} -result [lrepeat 2 {1 {{pins dp_and2 VSS/mcon: PIN has 0.0289 um² off the drawn mcon of net VSS at (1.46, 0.095)}}}]
+} -result [lrepeat 2 {1 {{pins dp_and2 VSS/mcon: PIN has 0.0289 um² off the drawn mcon of net VSS at (1.835, 0.095)}}}]
 
 # 9. A LABEL WITHOUT AREA
 
 proc repairs::point_label {} {
     variable work
     set text [read [file join $::root build mag dp_and2.mag]]
-    set before "flabel metal2 662 167 718 241 0 FreeSans 160 0 0 0 A\n"
+    set before "flabel metal2 414 167 470 241 0 FreeSans 160 0 0 0 A\n"
     if {[string first $before $text] < 0} {
-        error "dp_and2.mag has no label A at 662 167 718 241"
+        error "dp_and2.mag has no label A at 414 167 470 241"
     }
-    set text [string map [list $before "flabel metal2 690 204 690 204 0 FreeSans 160 0 0 0 A\n"] $text]
+    set text [string map [list $before "flabel metal2 442 204 442 204 0 FreeSans 160 0 0 0 A\n"] $text]
     return [write [file join $work point dp_and2.mag] $text]
 }
 
 test repairs-point-label {a port label without area is named once and the PIN judged at its point} -body {
     repairs::verdict [repairs::bola [repairs::point_label] lef/dp_and2.lef]
-} -result {1 {{pins dp_and2 A/met2: port label has no area, so the PIN's extent along the wire is not judged at (3.45, 1.02)}}}
+} -result {1 {{pins dp_and2 A/met2: port label has no area, so the PIN's extent along the wire is not judged at (2.21, 1.02)}}}
 
 # The second RECT of the step does not hold the label's point, so it is still
 # judged against the labels.
 test repairs-point-label-off {a PIN off its metal is still reported at a point label} -body {
     repairs::verdict [repairs::bola [repairs::point_label] [repairs::lef iterate_off]]
-} -result {1 {{pins dp_and2 A/met2: PIN has 0.0518 um² off the drawn met2 of net A at (3.59, 0.835)} {pins dp_and2 A/met2: PIN reaches 0.0518 um² past the port labels of A on met2 at (3.59, 0.835)} {pins dp_and2 A/met2: port label has no area, so the PIN's extent along the wire is not judged at (3.45, 1.02)} {pins dp_and2 A/met2: PIN is 0.14 um across the wire at the label, the drawn wire 0.28 um at (3.45, 1.02)} {area dp_and2 A/met2: pin piece of 0.0518 um² is under the met2 AREA of 0.0676 um² at (3.31, 0.835)} {area dp_and2 A/met2: pin piece of 0.0518 um² is under the met2 AREA of 0.0676 um² at (3.59, 0.835)}}}
+} -result {1 {{pins dp_and2 A/met2: PIN has 0.0518 um² off the drawn met2 of net A at (2.35, 0.835)} {pins dp_and2 A/met2: PIN reaches 0.0518 um² past the port labels of A on met2 at (2.35, 0.835)} {pins dp_and2 A/met2: port label has no area, so the PIN's extent along the wire is not judged at (2.21, 1.02)} {pins dp_and2 A/met2: PIN is 0.14 um across the wire at the label, the drawn wire 0.28 um at (2.21, 1.02)} {area dp_and2 A/met2: pin piece of 0.0518 um² is under the met2 AREA of 0.0676 um² at (2.07, 0.835)} {area dp_and2 A/met2: pin piece of 0.0518 um² is under the met2 AREA of 0.0676 um² at (2.35, 0.835)}}}
 
 # 10. A LABEL ON A CONTACT
 
@@ -257,9 +266,9 @@ test repairs-contact-label {labels on the kit's probe_p_8 contacts are judged on
 # 11. GDS TEXTS AS PORTS
 
 test repairs-text-no-pin-shape {a GDS text with no pin shape under it is a port without area} -body {
-    repairs::verdict [repairs::bola [repairs::gds_edit no_pin.gds --remove 69/16 3.31 0.835 3.59 1.205] \
+    repairs::verdict [repairs::bola [repairs::gds_edit no_pin.gds --remove 69/16 2.07 0.835 2.35 1.205] \
         lef/dp_and2.lef --cell dp_and2]
-} -result {1 {{pins dp_and2 A/met2: port label has no area, so the PIN's extent along the wire is not judged at (3.45, 1.02)}}}
+} -result {1 {{pins dp_and2 A/met2: port label has no area, so the PIN's extent along the wire is not judged at (2.21, 1.02)}}}
 
 test repairs-text-kit {the kit's dfbbp_1 RESET_B, a text over drawn li1 with no pin shape, is a port} -body {
     set result [repairs::bola [file join $repairs::kit gds sky130_fd_sc_hd.gds] \
@@ -288,7 +297,7 @@ proc repairs::parent {name with_child} {
     set child [read [file join $::root build mag dp_and2.mag]]
     set labels [string range $child [string first "<< labels >>" $child] end]
     write [file join $folder dp_top.mag] [join [list magic "tech sky130A" "magscale 1 2" "timestamp 0" \
-        "use dp_and2  dp_and2_0" "timestamp 0" "transform 1 0 0 0 1 0" "box 0 0 1564 544" $labels] \n]
+        "use dp_and2  dp_and2_0" "timestamp 0" "transform 1 0 0 0 1 0" "box 0 0 816 544" $labels] \n]
     if {$with_child} {
         write [file join $folder dp_and2.mag] $child
     }

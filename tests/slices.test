@@ -31,8 +31,8 @@ test mos-unknown {an unknown device kind is refused} -body {
 # GRID
 
 test units-on-grid {a length on the 0.005 um grid converts exactly} -body {
-    list [draw::units 7.82] [draw::units 0.195] [draw::units 0.005]
-} -result {1564 39 1}
+    list [draw::units 4.08] [draw::units 0.195] [draw::units 0.005]
+} -result {816 39 1}
 
 test units-off-grid {half a grid step is refused} -body {
     draw::units 0.1925
@@ -44,12 +44,12 @@ test template-on-grid {the template as written is on the grid} -body {
 
 test template-off-grid {a template number half a step off the grid is named} -setup {
     set saved $template::pitch
-    set template::pitch 7.8225
+    set template::pitch 4.0825
 } -body {
     template::check
 } -cleanup {
     set template::pitch $saved
-} -returnCodes error -result {template: pitch = 7.8225 is off the 0.005 um manufacturing grid}
+} -returnCodes error -result {template: pitch = 4.0825 is off the 0.005 um manufacturing grid}
 
 test template-garbled {a template number that is no number is named} -setup {
     set saved $template::clk_y
@@ -79,7 +79,7 @@ test build-unknown-cell {an unknown slice name stops the build and writes no cel
 test build-off-grid {a template number off the grid stops the build and writes no cell} -body {
     lassign [build_copy off_grid "dp_tapend" off_grid_pitch.patch] status output files
     list $status [build_error $output] $files
-} -result {1 {error: template: pitch = 7.8225 is off the 0.005 um manufacturing grid} {}}
+} -result {1 {error: template: pitch = 4.0825 is off the 0.005 um manufacturing grid} {}}
 
 test build-no-list {a build with no list of cells stops and writes nothing} -body {
     lassign [build_copy no_list -] status output files
@@ -110,3 +110,23 @@ test build-pin-off-track {a pin row one grid step off its met3 track stops the b
     lassign [build_copy pin_off_track "dp_tapend dp_and2" pin_off_track.patch] status output files
     list $status [build_error $output] $files
 } -result {1 {error: template: pin_y = 1.025 is off the met3 tracks (0.34 + k x 0.68 um)} {}}
+
+test build-pitch-off-tracks {a pitch one grid step off twelve met2 tracks stops the build and writes no cell} -body {
+    lassign [build_copy pitch_off_tracks "dp_tapend dp_and2" pitch_off_tracks.patch] status output files
+    list $status [build_error $output] $files
+} -result {1 {error: template: pitch = 4.085 is not a whole number of met2 tracks (0.34 um)} {}}
+
+test build-tap-bits-far {seven bits between taps stop the build and write no cell} -body {
+    lassign [build_copy tap_bits_far "dp_tapend dp_and2" tap_bits_far.patch] status output files
+    list $status [build_error $output] $files
+} -result {1 {error: template: tap_bits = 7 puts diffusion 14.790 um from a tap, more than tap_reach = 14.0 um} {}}
+
+test build-clkdrv-past-edge {a driver chain pushed past the side clearance stops the build and writes no cell} -body {
+    lassign [build_copy clkdrv_past_edge "dp_tapend dp_clkdrv" clkdrv_past_edge.patch] status output files
+    list $status [build_error $output] $files
+} -result {1 {error: dp_clkdrv: diffusion from 1.050 to 6.620 um is closer than 0.315 um to a side edge of the 6.46 um slice} {}}
+
+test build-clkdrv-left-edge {a driver chain pulled past the left side clearance stops the build and writes no cell} -body {
+    lassign [build_copy clkdrv_left_edge "dp_tapend dp_clkdrv" clkdrv_left_edge.patch] status output files
+    list $status [build_error $output] $files
+} -result {1 {error: dp_clkdrv: diffusion from 0.030 to 5.600 um is closer than 0.315 um to a side edge of the 6.46 um slice} {}}

@@ -19,44 +19,44 @@ import assemble  # noqa: E402
 # Stand-ins for the slices, drawn in the 2.72 um frame of tests/cases/frame.tcl
 # with the real ports and widths. Signal pins sit on met2 tracks.
 SLICES = {
-    "dp_tapend": (0.92, [
-        "CLK met1 0 1.39 0.92 1.67 input clock",
-        "VDD met1 0 2.46 0.92 2.72 inout power",
-        "VSS met1 0 0 0.92 0.26 inout ground",
+    "dp_tapend": (1.02, [
+        "CLK met1 0 1.39 1.02 1.67 input clock",
+        "VDD met1 0 2.46 1.02 2.72 inout power",
+        "VSS met1 0 0 1.02 0.26 inout ground",
     ]),
-    "dp_and2": (7.82, [
-        "A met2 3.31 0.835 3.59 1.205 input signal",
-        "B met2 1.93 0.835 2.21 1.205 input signal",
-        "CLK met1 0 1.39 7.82 1.67 input clock",
-        "Y met2 5.15 0.835 5.43 1.205 output signal",
-        "VDD met1 0 2.46 7.82 2.72 inout power",
-        "VSS met1 0 0 7.82 0.26 inout ground",
+    "dp_and2": (4.08, [
+        "A met2 2.07 0.835 2.35 1.205 input signal",
+        "B met2 1.39 0.835 1.67 1.205 input signal",
+        "CLK met1 0 1.39 4.08 1.67 input clock",
+        "Y met2 0.71 0.835 0.99 1.205 output signal",
+        "VDD met1 0 2.46 4.08 2.72 inout power",
+        "VSS met1 0 0 4.08 0.26 inout ground",
     ]),
-    "dp_or4": (7.82, [
-        "A met2 1.01 0.835 1.29 1.205 input signal",
-        "B met2 1.93 0.835 2.21 1.205 input signal",
-        "C met2 3.31 0.835 3.59 1.205 input signal",
-        "D met2 4.23 0.835 4.51 1.205 input signal",
-        "CLK met1 0 1.39 7.82 1.67 input clock",
-        "Y met2 6.07 0.835 6.35 1.205 output signal",
-        "VDD met1 0 2.46 7.82 2.72 inout power",
-        "VSS met1 0 0 7.82 0.26 inout ground",
+    "dp_or4": (4.08, [
+        "A met2 1.39 0.835 1.67 1.205 input signal",
+        "B met2 2.07 0.835 2.35 1.205 input signal",
+        "C met2 2.75 0.835 3.03 1.205 input signal",
+        "D met2 3.43 0.835 3.71 1.205 input signal",
+        "CLK met1 0 1.39 4.08 1.67 input clock",
+        "Y met2 0.71 0.835 0.99 1.205 output signal",
+        "VDD met1 0 2.46 4.08 2.72 inout power",
+        "VSS met1 0 0 4.08 0.26 inout ground",
     ]),
-    "dp_mux2": (7.82, [
-        "D0 met2 1.01 0.835 1.29 1.205 input signal",
-        "D1 met2 1.93 0.835 2.21 1.205 input signal",
-        "S met2 3.31 0.835 3.59 1.205 input signal",
-        "SN met2 4.23 0.835 4.51 1.205 input signal",
-        "CLK met1 0 1.39 7.82 1.67 input clock",
-        "Y met2 6.07 0.835 6.35 1.205 output signal",
-        "VDD met1 0 2.46 7.82 2.72 inout power",
-        "VSS met1 0 0 7.82 0.26 inout ground",
+    "dp_mux2": (4.08, [
+        "D0 met2 2.75 0.835 3.03 1.205 input signal",
+        "D1 met2 2.07 0.835 2.35 1.205 input signal",
+        "S met2 1.39 0.835 1.67 1.205 input signal",
+        "SN met2 3.43 0.835 3.71 1.205 input signal",
+        "CLK met1 0 1.39 4.08 1.67 input clock",
+        "Y met2 0.71 0.835 0.99 1.205 output signal",
+        "VDD met1 0 2.46 4.08 2.72 inout power",
+        "VSS met1 0 0 4.08 0.26 inout ground",
     ]),
-    "dp_clkdrv": (6.44, [
-        "CK met2 1.47 0.835 1.75 1.205 input clock",
-        "CLK met1 0 1.39 6.44 1.67 output clock",
-        "VDD met1 0 2.46 6.44 2.72 inout power",
-        "VSS met1 0 0 6.44 0.26 inout ground",
+    "dp_clkdrv": (6.46, [
+        "CK met2 0.37 0.835 0.65 1.205 input clock",
+        "CLK met1 0 1.39 6.46 1.67 output clock",
+        "VDD met1 0 2.46 6.46 2.72 inout power",
+        "VSS met1 0 0 6.46 0.26 inout ground",
     ]),
 }
 HEIGHT = 2.72
@@ -118,8 +118,8 @@ class Geometry(unittest.TestCase):
         self.assertEqual(assemble.merge_rows(rails), rails)
 
     def test_transform_flipped(self):
-        moved = assemble.transform((3310, 835, 3590, 1205), 920, 2720, True, 2720)
-        self.assertEqual(moved, (4230, 4235, 4510, 4605))
+        moved = assemble.transform((2070, 835, 2350, 1205), 1020, 2720, True, 2720)
+        self.assertEqual(moved, (3090, 4235, 3370, 4605))
 
 
 # TEMPLATE
@@ -132,18 +132,30 @@ class Template(unittest.TestCase):
 
     def test_missing_number(self):
         with self.assertRaisesRegex(assemble.AssemblyError, "template: via1_cut is missing"):
-            assemble.template_units({"grid": 0.005, "height": 2.72, "met2_offset": 0.23,
-                                     "met2_pitch": 0.46, "strap_width": 0.32}, 0.001)
+            assemble.template_units({"grid": 0.005, "height": 2.72, "met2_offset": 0.17,
+                                     "met2_pitch": 0.34, "strap_width": 0.32}, 0.001)
 
     def test_project_tap_bits(self):
         numbers = assemble.read_template(ROOT / "slices" / "template.tcl")
-        self.assertEqual(assemble.tap_limit(numbers), 3)
+        self.assertEqual(assemble.tap_limit(numbers), 6)
 
     def test_tap_bits_not_whole(self):
         for value in (3.5, 0.0, [3.0, 4.0]):
             with self.subTest(value=value):
                 with self.assertRaisesRegex(assemble.AssemblyError, "template: tap_bits = .* is no whole number"):
                     assemble.tap_limit({"tap_bits": value})
+
+
+# PAIRS
+
+class Pairs(unittest.TestCase):
+    def test_every_ordered_pair(self):
+        beside = {(left, right) for group in assemble.PAIRS for left, right in zip(group, group[1:])}
+        self.assertEqual(beside, {(left, right) for left in assemble.BITS for right in assemble.BITS})
+
+    def test_first_group_fills_tap_group(self):
+        numbers = assemble.read_template(ROOT / "slices" / "template.tcl")
+        self.assertEqual(len(assemble.PAIRS[0]), assemble.tap_limit(numbers))
 
 
 # BAD INPUT
@@ -249,9 +261,9 @@ class Orientations(Cases):
     def test_rows_unequal(self):
         longer = ["dp_tapend", "dp_and2", "dp_and2", "dp_tapend"]
         self.assert_refused([("N", TAPPED), ("FS", longer)],
-                            "assemble: dp_case row 1 is 17.48 um long and row 0 9.66 um")
+                            "assemble: dp_case row 1 is 10.2 um long and row 0 6.12 um")
         self.assert_refused([("N", longer), ("FS", TAPPED)],
-                            "assemble: dp_case row 1 is 9.66 um long and row 0 17.48 um")
+                            "assemble: dp_case row 1 is 6.12 um long and row 0 10.2 um")
 
     def test_rows_alike_in_length(self):
         self.assert_accepted([("N", ["dp_tapend", "dp_mux2", "dp_tapend"]), ("FS", TAPPED)])
@@ -285,49 +297,51 @@ class Orientations(Cases):
 
 
 class TapBits(Cases):
-    def test_three_bits(self):
-        self.assert_accepted([("N", ["dp_tapend", "dp_and2", "dp_or4", "dp_mux2", "dp_tapend"])])
+    def test_six_bits(self):
+        self.assert_accepted([("N", ["dp_tapend", "dp_and2", "dp_or4", "dp_mux2", "dp_and2", "dp_or4", "dp_mux2",
+                                     "dp_tapend"])])
 
-    def test_four_bits(self):
-        self.assert_refused([("N", ["dp_tapend"] + ["dp_and2"] * 4 + ["dp_tapend"])],
-                            r"assemble: dp_case row 0 holds 4 bits between taps, the template allows 3 \(tap_bits\)")
+    def test_seven_bits(self):
+        self.assert_refused([("N", ["dp_tapend"] + ["dp_and2"] * 7 + ["dp_tapend"])],
+                            r"assemble: dp_case row 0 holds 7 bits between taps, the template allows 6 \(tap_bits\)")
 
     def test_tap_resets_count(self):
-        self.assert_accepted([("N", ["dp_tapend"] + ["dp_and2"] * 3 + ["dp_tapend"] + ["dp_mux2"] * 3
+        self.assert_accepted([("N", ["dp_tapend"] + ["dp_and2"] * 6 + ["dp_tapend"] + ["dp_mux2"] * 6
                                + ["dp_tapend"])])
 
-    def test_four_bits_after_tap(self):
-        self.assert_refused([("N", ["dp_tapend"] + ["dp_and2"] * 3 + ["dp_tapend"] + ["dp_or4"] * 4
+    def test_seven_bits_after_tap(self):
+        self.assert_refused([("N", ["dp_tapend"] + ["dp_and2"] * 6 + ["dp_tapend"] + ["dp_or4"] * 7
                               + ["dp_tapend"])],
-                            "assemble: dp_case row 0 holds 4 bits between taps")
+                            "assemble: dp_case row 0 holds 7 bits between taps")
 
-    def test_four_bits_without_tap(self):
-        self.assert_refused([("N", ["dp_and2"] * 4)], "assemble: dp_case row 0 holds 4 bits between taps")
+    def test_seven_bits_without_tap(self):
+        self.assert_refused([("N", ["dp_and2"] * 7)], "assemble: dp_case row 0 holds 7 bits between taps")
 
     def test_every_row_counted(self):
-        self.assert_refused([("N", TAPPED), ("FS", ["dp_tapend"] + ["dp_and2"] * 4 + ["dp_tapend"])],
-                            "assemble: dp_case row 1 holds 4 bits between taps")
+        self.assert_refused([("N", TAPPED), ("FS", ["dp_tapend"] + ["dp_and2"] * 7 + ["dp_tapend"])],
+                            "assemble: dp_case row 1 holds 7 bits between taps")
 
     def test_driver_is_no_tap(self):
-        self.assert_refused([("N", ["dp_tapend", "dp_and2", "dp_and2", "dp_clkdrv", "dp_and2", "dp_and2",
-                                    "dp_tapend"])],
-                            "assemble: dp_case row 0 holds 4 bits between taps")
+        self.assert_refused([("N", ["dp_tapend"] + ["dp_and2"] * 3 + ["dp_clkdrv"] + ["dp_and2"] * 4
+                              + ["dp_tapend"])],
+                            "assemble: dp_case row 0 holds 7 bits between taps")
 
     def test_driver_is_no_bit(self):
-        self.assert_accepted([("N", ["dp_clkdrv", "dp_tapend"] + ["dp_and2"] * 3 + ["dp_tapend"])])
+        self.assert_accepted([("N", ["dp_clkdrv", "dp_tapend"] + ["dp_and2"] * 6 + ["dp_tapend"])])
         names = list(dict.fromkeys(fields[0] for fields in self.ports()))
-        self.assertEqual(names, ["CK", "A0", "B0", "Y0", "A1", "B1", "Y1", "A2", "B2", "Y2", "CLK", "VDD", "VSS"])
+        self.assertEqual(names, ["CK", "A0", "B0", "Y0", "A1", "B1", "Y1", "A2", "B2", "Y2", "A3", "B3", "Y3",
+                                 "A4", "B4", "Y4", "A5", "B5", "Y5", "CLK", "VDD", "VSS"])
         self.assertEqual({fields[6] for fields in self.ports() if fields[0] == "CLK"}, {"output"})
 
     def test_limit_from_template(self):
-        template = Path(self.folder.name) / "two.tcl"
-        template.write_text(FRAME.read_text().replace("tap_bits 3", "tap_bits 2"))
-        self.assert_refused([("N", TAPPED)],
-                            "assemble: dp_and2_x3 row 0 holds 3 bits between taps, the template allows 2", template)
+        template = Path(self.folder.name) / "five.tcl"
+        template.write_text(FRAME.read_text().replace("tap_bits 6", "tap_bits 5"))
+        self.assert_refused([("N", ["dp_tapend"] + ["dp_and2"] * 6 + ["dp_tapend"])],
+                            "assemble: dp_case row 0 holds 6 bits between taps, the template allows 5", template)
 
     def test_template_without_tap_bits(self):
         template = Path(self.folder.name) / "none.tcl"
-        template.write_text(FRAME.read_text().replace("    variable tap_bits 3\n", ""))
+        template.write_text(FRAME.read_text().replace("    variable tap_bits 6\n", ""))
         self.assert_refused([("N", TAPPED)], "template: tap_bits is missing", template)
 
 
@@ -409,11 +423,11 @@ class Arrays(unittest.TestCase):
 
     def test_straps_in_top_cell(self):
         straps = sorted(str(box) for box in self.top_shapes("dp_rows_vss", (69, 20)))
-        self.assertEqual(straps, ["(24450,0;24770,5440)", "(530,0;850,5440)", "(70,0;390,5440)"])
+        self.assertEqual(straps, ["(10,0;330,5440)", "(13270,0;13590,5440)", "(690,0;1010,5440)"])
         cuts = sorted((box.center().x, box.center().y, box.width())
                       for box in self.top_shapes("dp_rows_vss", (68, 44)))
-        self.assertEqual(cuts, [(230, 130, 150), (230, 5310, 150), (690, 2720, 150),
-                                (24610, 1190, 150), (24610, 4250, 150)])
+        self.assertEqual(cuts, [(170, 130, 150), (170, 5310, 150), (850, 2720, 150),
+                                (13430, 1190, 150), (13430, 4250, 150)])
 
     def test_one_row_has_no_strap(self):
         self.assertEqual(self.top_shapes("dp_and2_x3", (69, 20)), [])
@@ -427,8 +441,8 @@ class Arrays(unittest.TestCase):
         self.assertEqual(sorted(text.string for text in texts), sorted(signals + shared))
         self.assertTrue(all(text.size > 0 for text in texts))
         pins = sorted(str(box) for box in self.top_shapes("dp_rows_vss", (68, 16)))
-        self.assertEqual(pins, ["(0,0;25300,260)", "(0,1050;25300,1330)", "(0,2460;25300,2980)",
-                                "(0,4110;25300,4390)", "(0,5180;25300,5440)"])
+        self.assertEqual(pins, ["(0,0;14280,260)", "(0,1050;14280,1330)", "(0,2460;14280,2980)",
+                                "(0,4110;14280,4390)", "(0,5180;14280,5440)"])
 
     def test_port_order_as_schematic(self):
         for name in assemble.LAYOUTS:
@@ -440,12 +454,12 @@ class Arrays(unittest.TestCase):
 
     def test_one_bit_keeps_slice_ports(self):
         self.assertEqual([" ".join(fields) for fields in self.ports("dp_and2_tapped")], [
-            "A met2 4.23 0.835 4.51 1.205 input signal",
-            "B met2 2.85 0.835 3.13 1.205 input signal",
-            "CLK met1 0 1.39 9.66 1.67 input clock",
-            "Y met2 6.07 0.835 6.35 1.205 output signal",
-            "VDD met1 0 2.46 9.66 2.72 inout power",
-            "VSS met1 0 0 9.66 0.26 inout ground",
+            "A met2 3.09 0.835 3.37 1.205 input signal",
+            "B met2 2.41 0.835 2.69 1.205 input signal",
+            "CLK met1 0 1.39 6.12 1.67 input clock",
+            "Y met2 1.73 0.835 2.01 1.205 output signal",
+            "VDD met1 0 2.46 6.12 2.72 inout power",
+            "VSS met1 0 0 6.12 0.26 inout ground",
         ])
 
     def test_mux2_names(self):
@@ -457,10 +471,10 @@ class Arrays(unittest.TestCase):
 
     def test_driver_sets_clk(self):
         self.assertEqual([" ".join(fields) for fields in self.ports("dp_clkdrv_tapped")], [
-            "CK met2 1.47 0.835 1.75 1.205 input clock",
-            "CLK met1 0 1.39 7.36 1.67 output clock",
-            "VDD met1 0 2.46 7.36 2.72 inout power",
-            "VSS met1 0 0 7.36 0.26 inout ground",
+            "CK met2 0.37 0.835 0.65 1.205 input clock",
+            "CLK met1 0 1.39 7.48 1.67 output clock",
+            "VDD met1 0 2.46 7.48 2.72 inout power",
+            "VSS met1 0 0 7.48 0.26 inout ground",
         ])
 
 

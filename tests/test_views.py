@@ -48,6 +48,11 @@ class Committed(unittest.TestCase):
 
 # SIGN-OFF ENTRIES
 
+PAIRS_BITS = [cell for cell in assemble.LAYOUTS["dp_pairs"][0][1] if cell in assemble.BITS]
+INPUTS = {"dp_and2": ("A", "B"), "dp_or4": ("A", "B", "C", "D"), "dp_mux2": ("D0", "D1", "S", "SN")}
+VALUES = {"dp_and2": 4, "dp_or4": 16, "dp_mux2": 8}      # the select pair is one-hot
+
+
 class Entries(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
@@ -80,16 +85,23 @@ class Entries(unittest.TestCase):
         seen = {}
         for step in steps[1::3]:
             levels = dict(word.split("=") for word in step.split())
-            for bit, ports in ((0, "A B"), (2, "A B C D"), (5, "D0_ D1_ S SN")):
-                key = tuple(levels[f"{port}{bit}"] for port in ports.split())
+            for bit, cell in enumerate(PAIRS_BITS):
+                key = tuple(levels[assemble.bit_name(port, bit)] for port in INPUTS[cell])
                 seen.setdefault(bit, set()).add(key)
-            self.assertNotEqual(levels["S5"], levels["SN5"])
-        self.assertEqual([len(seen[bit]) for bit in (0, 2, 5)], [4, 16, 8])
+                if cell == "dp_mux2":
+                    self.assertNotEqual(levels[f"S{bit}"], levels[f"SN{bit}"])
+        self.assertEqual([len(seen[bit]) for bit in range(len(PAIRS_BITS))],
+                         [VALUES[cell] for cell in PAIRS_BITS])
 
     def test_pairs_neighbours_differ(self):
+        neighbours = [bit for bit in range(1, len(PAIRS_BITS)) if PAIRS_BITS[bit] == PAIRS_BITS[bit - 1]]
+        self.assertEqual(neighbours, [1, 3, 5, 6])
         for step in self.steps("dp_pairs")[1::3]:
             levels = dict(word.split("=") for word in step.split())
-            self.assertNotEqual((levels["A0"], levels["B0"]), (levels["A1"], levels["B1"]))
+            for bit in neighbours:
+                cell = PAIRS_BITS[bit]
+                self.assertNotEqual([levels[assemble.bit_name(port, bit - 1)] for port in INPUTS[cell]],
+                                    [levels[assemble.bit_name(port, bit)] for port in INPUTS[cell]])
 
     def test_unknown_bit_refused(self):
         with self.assertRaisesRegex(views.ViewError, "no input sequence for dp_nand9"):
@@ -116,6 +128,14 @@ class HandChecked(unittest.TestCase):
             "    assign CLK = CK;",
             "endmodule",
         ])
+
+    def test_pairs_tap_groups(self):
+        spice = lines_of(ROOT / "cells" / "dp_pairs.spice")
+        self.assertEqual(spice[0], "* Eleven bits of dp_and2, dp_or4 and dp_mux2 in one row with three dp_tapend "
+                                   "slices, written by slices/views.py.")
+        instances = [line.split()[0] for line in spice if line.startswith("X")]
+        self.assertEqual(instances, ["XLEFT", "XBIT0", "XBIT1", "XBIT2", "XBIT3", "XBIT4", "XBIT5", "XTAP1",
+                                     "XBIT6", "XBIT7", "XBIT8", "XBIT9", "XBIT10", "XRIGHT"])
 
     def test_rows_vdd_mux2_in_second_row(self):
         text = lines_of(ROOT / "verilog" / "dp_rows_vdd.v")

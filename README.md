@@ -47,13 +47,13 @@ The project needs these on the machine, with the sky130A PDK under `$PDK_ROOT`:
 
 `make` builds in three steps:
 
-1. Magic runs slices/build.tcl, which draws every slice as one flat cell and writes build/mag, build/gds, build/lef (`lef write -pinonly`) and build/ports. A port file holds one line for each port in index order: name, layer, rectangle in um as drawn, direction and use (`A met2 3.31 0.835 3.59 1.205 input signal`).
+1. Magic runs slices/build.tcl, which draws every slice as one flat cell and writes build/mag, build/gds, build/lef (`lef write -pinonly`) and build/ports. A port file holds one line for each port in index order: name, layer, rectangle in um as drawn, direction and use (`A met2 2.07 0.835 2.35 1.205 input signal`).
 2. slices/assemble.py builds every array from the slices' own GDS. The slices are placed as instances in the array's top cell, rows upward from y = 0 and every flipped row mirrored about x, and the top cell holds only the straps, the labels and pins, and the boundary (235/4). It writes the array's GDS and port file.
 3. Magic runs slices/array_lef.tcl, which reads each array's GDS, finds the label of every line of its port file, sets the port's index, direction and use again (they are lost in GDS) and writes the array's LEF. Magic makes pwell under the slices' n-diffusion and p-taps when it reads GDS, so an array's LEF carries pwell OBS that a slice's LEF drawn in Magic does not.
 
 The arrays are assembled outside Magic because a block's GDS is merged from its cells' own GDS, with nothing computed in the parent. Magic's GDS writer fills implant gaps between interacting instances in the parent cell, so an array assembled in Magic would hide an abutment defect that a block shows.
 
-A build that meets a device under the least width, an unknown cell name, a template number off the 0.005 um grid, a height that is no whole multiple of 0.68 um, or a CLK line or pin row off its met1 or met3 track stops with an error that names the number and writes no cell. The assembly stops in the same way, and writes no array, on an unknown array or slice, a row orientation other than N or FS or two neighbouring rows alike, more one-bit slices between two dp_tapend than the template's tap_bits (3), a block of rows whose rows differ in length or do not begin and end with dp_tapend, a slice whose GDS, port file or boundary is missing, or a template number it cannot read.
+A build that meets a device under the least width, an unknown cell name, a template number off the 0.005 um grid, a height that is no whole multiple of 0.68 um, a CLK line or pin row off its met1 or met3 track, a slice width that is no whole number of met2 tracks, a tap_bits that puts diffusion farther than 14 um from a tap, or a driver chain that comes closer than 0.315 um to a side edge stops with an error that names the number and writes no cell. The assembly stops in the same way, and writes no array, on an unknown array or slice, a row orientation other than N or FS or two neighbouring rows alike, more one-bit slices between two dp_tapend than the template's tap_bits (6), a block of rows whose rows differ in length or do not begin and end with dp_tapend, a slice whose GDS, port file or boundary is missing, or a template number it cannot read.
 
 The arrays' schematics, Verilog models and sign-off entries (the one-hot select pairs of dp_mux2 bits, and the input sequence of dp_pairs) follow from their rows. `make views` writes them with slices/views.py, and a unit test fails when the committed ones differ. In an array of several bits a port is named by its slice port and bit number (A0, Y2), with an underscore where the slice port ends in a digit (D0_1 for D0 of bit 1).
 
@@ -61,21 +61,21 @@ The arrays' schematics, Verilog models and sign-off entries (the one-hot select 
 
 | cell | contents | size (um) |
 |---|---|---|
-| dp_tapend | n-tap and p-tap, rails and CLK line carried through | 0.92 x 2.72 |
-| dp_and2 | footed domino AND2, Y = A & B | 7.82 x 2.72 |
-| dp_or4 | footed domino OR4, Y = A \| B \| C \| D | 7.82 x 2.72 |
-| dp_mux2 | footed domino MUX2, Y = S & D1 \| SN & D0 with S and SN one-hot | 7.82 x 2.72 |
-| dp_clkdrv | precharge clock driver, CK buffered onto the row's CLK line | 6.44 x 2.72 |
-| dp_and2_tapped, dp_or4_tapped, dp_mux2_tapped | dp_tapend, the slice, dp_tapend | 9.66 x 2.72 |
-| dp_clkdrv_tapped | dp_clkdrv, dp_tapend | 7.36 x 2.72 |
-| dp_and2_x3, dp_or4_x3, dp_mux2_x3 | dp_tapend, three bits of the slice, dp_tapend | 25.30 x 2.72 |
-| dp_pairs | fourteen bits in five groups, each closed by dp_tapend, in which every ordered pair of dp_and2, dp_or4 and dp_mux2 stands side by side | 115.00 x 2.72 |
-| dp_rows_vdd | two rows of dp_tapend, dp_and2, dp_or4, dp_mux2, dp_tapend flipped about a shared VDD rail | 25.30 x 5.44 |
-| dp_rows_vss | the same two rows flipped about a shared VSS rail | 25.30 x 5.44 |
+| dp_tapend | n-tap and p-tap, rails and CLK line carried through | 1.02 x 2.72 |
+| dp_and2 | footed domino AND2, Y = A & B | 4.08 x 2.72 |
+| dp_or4 | footed domino OR4, Y = A \| B \| C \| D | 4.08 x 2.72 |
+| dp_mux2 | footed domino MUX2, Y = S & D1 \| SN & D0 with S and SN one-hot | 4.08 x 2.72 |
+| dp_clkdrv | precharge clock driver, CK buffered onto the row's CLK line | 6.46 x 2.72 |
+| dp_and2_tapped, dp_or4_tapped, dp_mux2_tapped | dp_tapend, the slice, dp_tapend | 6.12 x 2.72 |
+| dp_clkdrv_tapped | dp_clkdrv, dp_tapend | 7.48 x 2.72 |
+| dp_and2_x3, dp_or4_x3, dp_mux2_x3 | dp_tapend, three bits of the slice, dp_tapend | 14.28 x 2.72 |
+| dp_pairs | eleven bits in two groups, each closed by dp_tapend, the first a full tap group of six bits, in which every ordered pair of dp_and2, dp_or4 and dp_mux2 stands side by side | 47.94 x 2.72 |
+| dp_rows_vdd | two rows of dp_tapend, dp_and2, dp_or4, dp_mux2, dp_tapend flipped about a shared VDD rail | 14.28 x 5.44 |
+| dp_rows_vss | the same two rows flipped about a shared VSS rail | 14.28 x 5.44 |
 
-In the two-row arrays, met2 straps in the first dp_tapend column join every VDD rail and every VSS rail, and a met2 strap in the last column joins the CLK lines, so each is one net in metal.
+In the two-row arrays, met2 straps on tracks 0 and 2 of the first dp_tapend column join every VDD rail and every VSS rail, and a met2 strap in the last column joins the CLK lines, so each is one net in metal.
 
-Every slice is drawn in a frame 2.72 um high (doc/template.md), in which nsdm, psdm and hvtp stay 0.19 um inside every edge, so that any two slices abut side by side or mirrored about a shared rail. Every one-bit slice is 21.3 um², down from 31.9 um² in the first frame of 4.08 um. That is 2.83 times sky130_fd_sc_hd__a21o_1 and 3.4 times and2_1 for dp_and2, 2.83 times or4_1 for dp_or4 and 1.89 times mux2_1 for dp_mux2. These figures come from `signoff run signoff/slices.toml` in `make test` on this commit (its area goals), and doc/area.md sets them side by side. They are figures to reach, not bounds.
+Every slice is drawn in a frame 2.72 um high, and every one-bit slice is one bit pitch of 4.08 um wide, on the datapath's own met2 tracks 0.34 um apart (doc/template.md). nsdm, psdm and hvtp stay 0.19 um inside every edge, so that any two slices abut side by side or mirrored about a shared rail. A one-bit slice is 11.1 um², down from 21.3 um² at the pitch of 7.82 um and 31.9 um² in the first frame. That is 1.48 times sky130_fd_sc_hd__a21o_1 and 1.77 times and2_1 for dp_and2, 1.48 times or4_1 for dp_or4 and 0.99 times mux2_1 for dp_mux2. These figures come from `signoff run signoff/slices.toml` in `make test` on this commit (its area goals), and doc/area.md sets them side by side. They are figures to reach, not bounds.
 
 ## Bola runs
 

@@ -16,8 +16,8 @@ bin/bola starts Magic 8.3 in batch mode with the kit's sky130A setup, in a run f
 Each finding is one line: the layout file it came from, the check, the cell, the object (pin and layer, or the LEF statement), what disagrees, and where in microns. The file is named because `make` judges every slice from its .mag and from its GDS in one list.
 
 ```
-build/gds/dp_and2.gds: pins dp_and2 A/met2: label is not on drawn met2 at (4.05, 1.02)
-build/gds/dp_and2.gds: area dp_and2 A/met2: pin piece of 0.0672 um² is under the met2 AREA of 0.0676 um² at (3.31, 0.835)
+build/gds/dp_and2.gds: pins dp_and2 A/met2: label is not on drawn met2 at (2.81, 1.02)
+build/gds/dp_and2.gds: area dp_and2 A/met2: pin piece of 0.0672 um² is under the met2 AREA of 0.0676 um² at (2.07, 0.835)
 bola: 2 findings in 1 cell; run: pins, boundary, class, grid, area; not run: obs, access, mustjoin, antenna, abutment, wells (release 2)
 ```
 
@@ -122,7 +122,7 @@ Each fault is a patch in tests/cases/faults/ and a `[[fault]]` of signoff/slices
 |---|---|---|
 | label_off_metal | label A drawn 0.6 um right of its pad (slices/draw.tcl) | `pins dp_and2 A/met2: label is not on drawn met2` |
 | site_added | `SITE unithd` in the CLASS BLOCK LEF | `class dp_and2 SITE: CLASS BLOCK carries SITE unithd` |
-| pin_half_grid | pin A moved 0.0025 um in the LEF | `grid dp_and2 A/met2: RECT 3.3125 0.835 3.5925 1.205 has 3.3125 3.5925 off the 0.005 um grid` |
+| pin_half_grid | pin A moved 0.0025 um in the LEF | `grid dp_and2 A/met2: RECT 2.0725 0.835 2.3525 1.205 has 2.0725 2.3525 off the 0.005 um grid` |
 | pin_under_area | pin A cut to 0.28 x 0.24 um in the LEF | `area dp_and2 A/met2: pin piece of 0.0672 um² is under the met2 AREA of 0.0676 um²` |
 
 ## Speed
