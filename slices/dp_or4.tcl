@@ -38,7 +38,7 @@ proc slices::dp_or4 {name} {
     draw::input_pin A 4 1 [dict get $pads MNA]
     draw::input_pin B 6 2 [dict get $pads MNB]
     draw::input_pin C 8 3 [dict get $pads MNC]
-    slices::dp_or4_far_pin D 10 4 [dict get $pads MND]
+    draw::input_pin D 10 4 [dict get $pads MND] far
     draw::clock_port $width 5
     draw::rail_ports $width 7 8
 }
@@ -55,22 +55,4 @@ proc slices::dp_or4_return {first second between} {
     draw::rect li1 $x1 $bottom $x4 $top
     lassign $between . . . column_top
     draw::trim_column $between [expr {$top + 0.17 + 0.08}] [expr {$column_top - 0.08}]
-}
-
-# Input pin whose gate pad stands well left of its track. The mcon's met1 is
-# enclosed by 0.03 on the left and 0.06 above and below, because the usual
-# 0.06 on the left would come 0.115 from the landing of the pin beside it.
-proc slices::dp_or4_far_pin {name k index pad} {
-    set x [::template::met2_track $k]
-    set y $::template::pin_y
-    set half [expr {$::template::mcon_size / 2.0}]
-    lassign $::template::pad_met1 long short
-    draw::pin_pad $name $k $index input
-    draw::cut via1 $::template::via1_size $x $y
-    draw::centred met1 $short $long $x $y
-
-    set px [draw::mid $pad x]
-    draw::cut mcon $::template::mcon_size $px $y
-    draw::rect met1 [expr {$px - $half - 0.03}] [expr {$y - $half - 0.06}] $x [expr {$y + $half + 0.06}]
-    return [list $x $y]
 }

@@ -126,8 +126,15 @@ proc draw::pin_stack {name k index direction} {
 # met1 landing, and met1 across to an mcon on the pad. The mcon's met1 is
 # enclosed by 0.06 across and 0.03 along it, so that over a raised pad it still
 # keeps 0.14 under the CLK line. The pad's li1 is stretched down to the mcon
-# where the pad sits too high for that.
-proc draw::input_pin {name k index pad} {
+# where the pad sits too high for that. A pad far from its track takes the
+# 0.06 above and below instead, so that the bar keeps 0.14 from the landing
+# of the pin beside it.
+proc draw::input_pin {name k index pad {distance near}} {
+    switch -- $distance {
+        near { lassign {0.06 0.03} along across }
+        far { lassign {0.03 0.06} along across }
+        default { error "draw: pin $name is $distance from its pad, not near or far" }
+    }
     set x [::template::met2_track $k]
     set y $::template::pin_y
     set half [expr {$::template::mcon_size / 2.0}]
@@ -142,9 +149,8 @@ proc draw::input_pin {name k index pad} {
     set py [expr {min(max($y, $py1 + $half), $ceiling)}]
     rect li1 $px1 [expr {min($py1, $py - $half)}] $px2 $py2
     cut mcon $::template::mcon_size $px $py
-    set reach [expr {$half + 0.06}]
-    rect met1 [expr {min($px - $reach, $x)}] [expr {$py - $half - 0.03}] \
-        [expr {max($px + $reach, $x)}] [expr {$py + $half + 0.03}]
+    rect met1 [expr {min($px - $half - $along, $x)}] [expr {$py - $half - $across}] \
+        [expr {max($px + $half + $along, $x)}] [expr {$py + $half + $across}]
     return [list $x $y]
 }
 

@@ -130,3 +130,7 @@ test build-clkdrv-left-edge {a driver chain pulled past the left side clearance 
     lassign [build_copy clkdrv_left_edge "dp_tapend dp_clkdrv" clkdrv_left_edge.patch] status output files
     list $status [build_error $output] $files
 } -result {1 {error: dp_clkdrv: diffusion from 0.030 to 5.600 um is closer than 0.315 um to a side edge of the 6.46 um slice} {}}
+
+test input-pin-distance {an input pin neither near nor far from its pad is refused} -body {
+    draw::input_pin A 6 1 {2.035 0.935 2.205 1.265} beside
+} -returnCodes error -result {draw: pin A is beside from its pad, not near or far}

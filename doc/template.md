@@ -175,7 +175,7 @@ The nets run as follows:
 - Y. li1 climbs the left edge at x = 0.205 to 0.375 um from MNI's drain to MPI's drain, whose contacts start at y = 1.995 um. An mcon at (0.46, 2.11) takes Y onto met1 at y = 1.965 to 2.255 um, which runs over to an mcon on the keeper's pad at x = 2.85 um. A via1 at (0.85, 2.11) takes Y down met2 track 2 to its pin pad.
 - MPK's gate. Its pad licon lies at y = 1.525 to 1.695 um, right over MNC's pad, and its poly starts 0.21 um above the poly of that pad. The pad's li1 climbs over the gate to the met1 of Y.
 - CLK. MNF's pad li1 is widened left to x = 1.005 um, and an mcon at (1.09, 1.18) carries met1 up into the CLK line.
-- A, B, C and D. Each pin has a via1 in the pin row on a turned met1 landing (0.26 x 0.32 um), and met1 across to an mcon on its gate pad at y = 1.02 um. D's pad is 0.29 um from its track, so its met1 encloses the mcon by only 0.03 um on the left and by 0.06 um above and below (slices::dp_or4_far_pin). The usual 0.06 um on the left would leave 0.115 um of met1 to C's landing.
+- A, B, C and D. Each pin has a via1 in the pin row on a turned met1 landing (0.26 x 0.32 um), and met1 across to an mcon on its gate pad at y = 1.02 um. D's pad is 0.29 um from its track, so its met1 encloses the mcon by only 0.03 um on the left and by 0.06 um above and below, as draw::input_pin draws a pad far from its track. The usual 0.06 um on the left would leave 0.115 um of met1 to C's landing.
 
 | pin | met2 track | x (um) | from its gate (um) |
 |---|---|---|---|
