@@ -11,21 +11,13 @@ proc slices::dp_and2 {name} {
     set pad_a [draw::chain_pad [dict get $nfets MNA]]
 
     # KEEPER
-    # Its diffusion ends at the right side clearance, and its pad keeps 0.22
-    # of li1 from the X riser.
-    set length [expr {0.58 + $::template::keeper_l}]
-    set keeper_x [expr {$width - $::template::edge_clearance - $length}]
-    set drain [draw::keeper $keeper_x 2.85 [dict get $head output]]
+    # Its pad keeps 0.22 of li1 from the X riser.
+    set drain [draw::keeper $width 2.85 [dict get $head output]]
 
     # DYNAMIC NODE
     # X rises from MNA's drain beside its pad into the keeper's drain, and the
     # crossing from the head meets it on the way.
-    set riser [expr {[lindex $pad_a 2] + 0.17}]
-    draw::riser [lindex [dict get $nfets columns] end] $riser [lindex $drain 3]
-    lassign [dict get $head crossing] x1 y1 . y2
-    draw::rect li1 $x1 $y1 [expr {$riser + 0.17}] $y2
-    lassign $drain dx1 . dx2 dy2
-    draw::rect li1 $dx1 $y1 $dx2 $dy2
+    draw::dynamic_node $head [lindex [dict get $nfets columns] end] $pad_a $drain
 
     # PORTS
     draw::input_pin A 6 1 $pad_a

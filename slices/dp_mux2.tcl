@@ -27,19 +27,12 @@ proc slices::dp_mux2 {name} {
     draw::foot_bar [list [lindex $columns 2] $foot_end]
 
     # KEEPER
-    set length [expr {0.58 + $::template::keeper_l}]
-    set keeper_x [expr {$width - $::template::edge_clearance - $length}]
-    set drain [draw::keeper $keeper_x 2.85 [dict get $head output]]
+    set drain [draw::keeper $width 2.85 [dict get $head output]]
 
     # DYNAMIC NODE
     # X rises from the column between the data devices, 0.17 clear of both
     # pads, into the keeper's drain, and the crossing from the head meets it.
-    set riser [expr {[lindex [dict get $pads MND1] 2] + 0.17}]
-    draw::riser [lindex $columns 4] $riser [lindex $drain 3]
-    lassign [dict get $head crossing] x1 y1 . y2
-    draw::rect li1 $x1 $y1 [expr {$riser + 0.17}] $y2
-    lassign $drain dx1 . dx2 dy2
-    draw::rect li1 $dx1 $y1 $dx2 $dy2
+    draw::dynamic_node $head [lindex $columns 4] [dict get $pads MND1] $drain
 
     # PORTS
     draw::input_pin D0 8 1 [dict get $pads MND0]

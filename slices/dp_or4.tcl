@@ -14,9 +14,7 @@ proc slices::dp_or4 {name} {
     lassign [dict get $nfets columns] . . foot_a dynamic_a foot_b dynamic_b foot_c
 
     # KEEPER
-    set length [expr {0.58 + $::template::keeper_l}]
-    set keeper_x [expr {$width - $::template::edge_clearance - $length}]
-    set drain [draw::keeper $keeper_x 2.85 [dict get $head output]]
+    set drain [draw::keeper $width 2.85 [dict get $head output]]
 
     # DYNAMIC NODE
     # X rises between the MNA and MNB pads into the crossing from the head,

@@ -375,13 +375,15 @@ proc draw::chain_pad {device {bottom ""}} {
     return $li
 }
 
-# The half keeper MPK, with its diffusion from x and its top at keeper_top.
-# Its gate pad stands under the diffusion at pad_x, and li1 climbs from the pad
-# over the gate to an mcon on Y's met1, which is drawn across from output.
-# Its source goes to VDD. Returns the li1 of its drain, the left column.
-proc draw::keeper {x pad_x output} {
+# The half keeper MPK, with its diffusion ending at the right side clearance
+# of a slice WIDTH wide and its top at keeper_top. Its gate pad stands under
+# the diffusion at pad_x, and li1 climbs from the pad over the gate to an mcon
+# on Y's met1, which is drawn across from output. Its source goes to VDD.
+# Returns the li1 of its drain, the left column.
+proc draw::keeper {width pad_x output} {
     set w $::template::keeper_w
     set l $::template::keeper_l
+    set x [expr {$width - $::template::edge_clearance - 0.58 - $l}]
     set y [expr {$::template::keeper_top - $w}]
     set keeper [mos pfet_01v8_hvt MPK $x $y $w $l]
     lassign [dict get $keeper gate] gx1 gy1 gx2
@@ -410,6 +412,18 @@ proc draw::keeper {x pad_x output} {
 
     to_rail [dict get $keeper right] VDD
     return [dict get $keeper left]
+}
+
+# X from a contact column of the chain: a riser 0.17 right of the pad beside
+# it into the keeper's drain, the crossing from the head carried on to the
+# riser, and the keeper's drain down into the crossing
+proc draw::dynamic_node {head column pad drain} {
+    set riser [expr {[lindex $pad 2] + 0.17}]
+    riser $column $riser [lindex $drain 3]
+    lassign [dict get $head crossing] x1 y1 . y2
+    rect li1 $x1 $y1 [expr {$riser + 0.17}] $y2
+    lassign $drain dx1 . dx2 dy2
+    rect li1 $dx1 $y1 $dx2 $dy2
 }
 
 # WIRING
